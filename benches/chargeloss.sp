@@ -1,0 +1,26 @@
+* chargeloss: 100 ns pulse inside a frame and across a bank swap
+* ------------------------------------------------------------------------------
+* 10 uA for 100 ns in the middle of a frame, then centred on the frame boundary
+* at 12.625 us, with zero input otherwise.
+
+.include $ROOT/benches/common/fixture.sp
+.include $ROOT/circuits/qie_channel.sp
+.include $ROOT/sim/qie_seq_cosim.sp
+.include sg13g2_stdcell.spice
+
+* power-down released once, at 0.51 us; frames then start at 0.625 us + k us
+vpd pd_src 0 pwl(0 {vddd} 0.51u {vddd} 0.512u 0)
+
+* two pulses, 5 ns edges
+isrc isense 0 pwl(0 0 6.075u 0 6.080u 10u 6.175u 10u 6.180u 0
++ 12.575u 0 12.580u 10u 12.675u 10u 12.680u 0)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd)
+tran 10n 18.6u
+wrdata chargeloss.dat v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd)
+rusage totiter cputime
+.endc
+.end

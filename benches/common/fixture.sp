@@ -1,0 +1,65 @@
+* ------------------------------------------------------------------------------
+* fixture.sp    supplies, references, sources and ADC load of the channel
+* ------------------------------------------------------------------------------
+* Each deck adds the input current (isrc isense 0 ...), the pd waveform
+* (vpd pd_src 0 ...) and the sequencer view.
+
+* ==============================================================================
+* Supplies and references
+* ==============================================================================
+* References come from the chip through 1 kOhm, vrst through 200 Ohm.
+
+vdd   vdd   0 {vdd}
+vddd  vddd  0 {vddd}
+
+vvcm  vcm_src  0 0.30
+rvcm  vcm_src  vcm  1k
+vvthr vthr_src 0 1.85
+rvthr vthr_src vthr 1k
+vvrst vrst_src 0 2.45
+rvrst vrst_src vrst 200
+
+* master bias: 5 uA into the pin from a source of 10 MOhm
+ibias 0 ibias 5u
+rbias ibias 0 10Meg
+
+* ==============================================================================
+* Sense mirror
+* ==============================================================================
+* Ideal sink with its output resistance and capacitance; vsense reads the
+* current that the sink pulls.
+
+vsense  iin isense 0
+rmirror iin 0 10Meg
+cmirror iin 0 2p
+
+* ==============================================================================
+* Clock and power-down
+* ==============================================================================
+* Both reach the macro through kit buffers, so they arrive with cell edges.
+* The buffers have a supply of their own, kept out of the macro's power.
+
+vbench vbench  0 {vddd}
+vclk   clk_src 0 pulse(0 {vddd} 0 1n 1n 30.25n 62.5n)
+xclk   clk clk_src vbench 0 sg13g2_buf_2
+xpd    pd  pd_src  vbench 0 sg13g2_buf_1
+
+* ==============================================================================
+* ADC sampling load
+* ==============================================================================
+* 2 pF on out through kit switches while valid is high, discharged to vss at
+* every other time. The gate drive is the bench's own level shift of valid.
+
+vadc     vadc    0 {vdd}
+eadc_on  adc_on  0 valid 0 {vdd/vddd}
+eadc_off adc_off 0 vadc adc_on 1
+xadc_n   out adc_on  adc_top 0   sg13_hv_nmos w=4u l=0.45u as=1.92p ad=1.92p ps=8.96u pd=8.96u
+xadc_p   out adc_off adc_top vadc sg13_hv_pmos w=8u l=0.45u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+xadc_d   adc_top adc_off 0 0     sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xadc_c   adc_top 0 cap_cmim w=36.5u l=36.5u
+
+* ==============================================================================
+* Channel
+* ==============================================================================
+
+xchan iin ibias vcm vthr vrst out code0 code1 valid clk pd vdd vddd 0 qie_channel

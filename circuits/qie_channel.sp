@@ -1,0 +1,81 @@
+* ------------------------------------------------------------------------------
+* qie_channel.sp    top level of the current digitizer channel
+* ------------------------------------------------------------------------------
+* Connects the blocks only. The sequencer view (RTL under d_cosim, or the
+* synthesised cell netlist) is included by each bench.
+
+.subckt qie_channel iin ibias vcm vthr vrst out code0 code1 valid clk pd
++ vdd vddd vss
+
+* ==============================================================================
+* Input side
+* ==============================================================================
+
+xbias  ibias vcm vthr iin vcas vclamp vpre ib_ota ib_buf pdh pdh_b vdd vss
++      qie_bias
+xota   iin vcm base vpre ib_ota pdh pdh_b vdd vss qie_ota
+xsplit iin base vcas vclamp bus1 bus2 bus3 bus4 vdd vss qie_split
+
+* ==============================================================================
+* Banks and comparators
+* ==============================================================================
+
+xbank1 bus1 h1a h1b ia ia_b ib ib_b ra_b rb_b vrst vdd vss qie_bank
+xbank2 bus2 h2a h2b ia ia_b ib ib_b ra_b rb_b vrst vdd vss qie_bank
+xbank3 bus3 h3a h3b ia ia_b ib ib_b ra_b rb_b vrst vdd vss qie_bank
+xbank4 bus4 h4a h4b ia ia_b ib ib_b ra_b rb_b vrst vdd vss qie_bank
+
+xcmp1 h1a h1b vthr sa sa_b sb sb_b st cmp1 vdd vddd vss qie_cmp
+xcmp2 h2a h2b vthr sa sa_b sb sb_b st cmp2 vdd vddd vss qie_cmp
+xcmp3 h3a h3b vthr sa sa_b sb sb_b st cmp3 vdd vddd vss qie_cmp
+xcmp4 h4a h4b vthr sa sa_b sb sb_b st cmp4 vdd vddd vss qie_cmp
+
+* ==============================================================================
+* Read-out
+* ==============================================================================
+
+xmux h1a h1b h2a h2b h3a h3b h4a h4b
++    m0 m0_b m1 m1_b m2 m2_b m3 m3_b m4 m4_b m5 m5_b m6 m6_b m7 m7_b
++    pre_b vrst mbus vdd vss qie_mux
+xbuf mbus out ib_buf pdh pdh_b vdd vss qie_buf
+
+* ==============================================================================
+* Logic and drivers
+* ==============================================================================
+
+xseq clk pd cmp1 cmp2 cmp3 cmp4 code0 code1 valid bank samp_a samp_b strobe pre
++    rst_a rst_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pda vddd vss qie_seq
+
+xdrv bank samp_a samp_b strobe pre rst_a rst_b sel0 sel1 sel2 sel3 sel4 sel5
++    sel6 sel7 pda ia ia_b ib ib_b ra_b rb_b sa sa_b sb sb_b st pre_b
++    m0 m0_b m1 m1_b m2 m2_b m3 m3_b m4 m4_b m5 m5_b m6 m6_b m7 m7_b
++    pdh pdh_b vdd vddd vss qie_drv
+
+* ==============================================================================
+* Reference decoupling and wire loads
+* ==============================================================================
+* vrst gives the held bank 1 pC at every reset through 200 Ohm from the chip.
+
+xdecap vrst vss cap_cmim w=70u l=70u
+
+* estimated wire loads: control lines run past all four ranges
+cw_ia   ia    vss 25f
+cw_iab  ia_b  vss 25f
+cw_ib   ib    vss 25f
+cw_ibb  ib_b  vss 25f
+cw_ra   ra_b  vss 20f
+cw_rb   rb_b  vss 20f
+cw_sa   sa    vss 20f
+cw_sab  sa_b  vss 20f
+cw_sb   sb    vss 20f
+cw_sbb  sb_b  vss 20f
+cw_st   st    vss 20f
+cw_bus1 bus1  vss 8f
+cw_bus2 bus2  vss 8f
+cw_bus3 bus3  vss 8f
+cw_bus4 bus4  vss 8f
+cw_base base  vss 15f
+cw_in   iin   vss 15f
+cw_out  out   vss 10f
+
+.ends qie_channel

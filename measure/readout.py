@@ -1,0 +1,150 @@
+# ------------------------------------------------------------------------------
+# readout.py    samples of the channel and their nominal transfer
+# ------------------------------------------------------------------------------
+"""One sample per falling edge of valid, with the input that it integrated."""
+
+import dataclasses
+
+from . import waveform
+
+# ==============================================================================
+# Channel constants
+# ==============================================================================
+
+FRAME         = 1e-6                     # s
+STATE         = FRAME / 16
+READ_DELAY    = 14 * STATE               # frame start to valid falling
+C_BANK        = 1.67e-12                 # F
+V_RESET       = 2.45                     # V
+FULL_SCALE    = 0.60                     # V, vrst - vthr
+WEIGHTS       = (27 / 40, 9 / 40, 3 / 40, 1 / 40)
+BOUNDARIES    = (1.48e-6, 4.44e-6, 13.3e-6)
+PEDESTAL      = 90e-9                    # A, bias sink plus 0.3 V on 10 MOhm
+GRAY_TO_RANGE = {(0, 0): 1, (0, 1): 2, (1, 1): 3, (1, 0): 4}
+EDGE_SLACK    = 20e-9                    # s, source and clock edges
+SETTLE        = 0.3e-6                   # s, input node back at vcm after a step
+
+
+@dataclasses.dataclass
+class Sample:
+    time: float          # valid falling edge
+    out: float           # V at that edge
+    range: int           # 1 to 4, from the Gray code
+    start: float         # integration window
+    current: float       # mean input over the window, A
+
+
+def decode(code1, code0):
+    """Range 1 to 4 from the Gray-coded pins (code1 is the upper bit)."""
+    return GRAY_TO_RANGE[(int(code1), int(code0))]
+
+
+def logic(volts, supply):
+    """A logic level from a voltage, refusing one between the rails."""
+    if volts < 0.3 * supply:
+        return 0
+    if volts > 0.7 * supply:
+        return 1
+    raise waveform.BadWaveform(f"logic level {volts:.3f} V lies between the rails of {supply:.2f} V")
+
+
+def samples(table, supply):
+    """Every sample that the ADC takes (valid falling), oldest first."""
+    time = table["time"]
+    found = []
+    for edge in waveform.crossings(time, table["v(valid)"], supply / 2, rising=False):
+        start = edge - READ_DELAY - FRAME
+        if start < time[0]:
+            continue
+        code1 = logic(waveform.value_at(time, table["v(code1)"], edge), supply)
+        code0 = logic(waveform.value_at(time, table["v(code0)"], edge), supply)
+        found.append(Sample(edge, waveform.value_at(time, table["v(out)"], edge), decode(code1, code0),
+                            start, waveform.mean_over(time, table["i(vsense)"], start, start + FRAME)))
+    return found
+
+
+def steps(time, current, grid=1e-9):
+    """Instants where the input starts to move to a new level."""
+    found, moving = [], False
+    instant, previous = time[0], waveform.value_at(time, current, time[0])
+    while instant + grid <= time[-1]:
+        instant += grid
+        value = waveform.value_at(time, current, instant)
+        change = abs(value - previous) > max(0.2e-9, 1e-4 * abs(previous))
+        if change and not moving:
+            found.append(instant - grid)
+        moving, previous = change, value
+    return found
+
+
+def settled(sample, edges, end, settle):
+    """Whether the sample's frame starts settle or more after the last step and ends before the next."""
+    before = [edge for edge in edges if edge <= sample.start + settle]
+    after = [edge for edge in edges if edge > sample.start] + [end]
+    return (not before or sample.start >= before[-1] + settle) and sample.start + FRAME <= after[0] + EDGE_SLACK
+
+
+def expected_range(current):
+    """The range that a current belongs to at the nominal boundaries."""
+    return 1 + sum(current >= boundary for boundary in BOUNDARIES)
+
+
+def near_boundary(current, share=0.10):
+    """The ranges that pass for a current within share of a nominal boundary."""
+    ranges = {expected_range(current)}
+    for index, boundary in enumerate(BOUNDARIES):
+        if abs(current - boundary) <= share * boundary:
+            ranges |= {index + 1, index + 2}
+    return ranges
+
+
+def nominal_out(current, range_number):
+    """Mantissa of the nominal transfer for a range."""
+    return V_RESET - WEIGHTS[range_number - 1] * (current + PEDESTAL) * FRAME / C_BANK
+
+
+@dataclasses.dataclass
+class Record:
+    """The counted samples of a stepped bench and the stretches of its input."""
+
+    samples: list        # settled samples, oldest first
+    spans: list          # (start, stop) of each stretch of constant input
+    means: list          # mean input of each stretch, A
+
+    def stretch_of(self, sample):
+        return max(index for index, (start, _) in enumerate(self.spans) if start <= sample.start)
+
+
+def record(table, settle=SETTLE):
+    """Settled samples of a bench whose input steps between constant levels."""
+    time = table["time"]
+    supply = max(table["v(vddd)"])
+    edges = steps(time, table["i(vsense)"])
+    bounds = [time[0], *edges, time[-1]]
+    spans = [(start, stop) for start, stop in zip(bounds, bounds[1:]) if stop > start]
+    means = [waveform.mean_over(time, table["i(vsense)"], start, stop) for start, stop in spans]
+    counted = [sample for sample in samples(table, supply) if settled(sample, edges, time[-1], settle)]
+    return Record(counted, spans, means)
+
+
+def by_range(samples_list, least):
+    """{range: [(current, out), ...]} with at least `least` points in each of the four ranges."""
+    groups = {number: [] for number in (1, 2, 3, 4)}
+    for sample in samples_list:
+        groups[sample.range].append((sample.current, sample.out))
+    short = [number for number, points in groups.items() if len(points) < least]
+    if short:
+        raise waveform.BadWaveform(f"range {', '.join(map(str, short))} has fewer than {least} settled samples")
+    return groups
+
+
+def line_fit(points):
+    """Least-squares slope and offset of (x, y) points."""
+    count = len(points)
+    mean_x = sum(x for x, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    if spread == 0:
+        raise waveform.BadWaveform("all points of a fit lie at one input")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+    return slope, mean_y - slope * mean_x

@@ -1,0 +1,83 @@
+# ------------------------------------------------------------------------------
+# test_channel_measure.py    channel and codes figures on made-up waveforms
+# ------------------------------------------------------------------------------
+
+import subprocess
+import sys
+
+import pytest
+
+import synthetic
+from measure import channel, codes, readout, waveform
+
+LEVELS = [(0, 30e-9), (6.0e-6, 1.036e-6), (9.0e-6, 5.772e-6), (12.0e-6, 36e-6), (15.0e-6, 30e-9), (18.0e-6, 17.29e-6)]
+STOP = 21.5e-6
+
+
+def figures(columns, module=channel, tmp_path=None):
+    return module.evaluate(waveform.read(synthetic.write(tmp_path / "bench.dat", columns), module.VECTORS))[0]
+
+
+def test_ideal_channel_has_no_error(tmp_path):
+    result = figures(synthetic.table(LEVELS, STOP), tmp_path=tmp_path)
+    assert result["errors"] == 0
+    assert result["samples"] >= 8
+    assert result["worst_mantissa_pct"] < 0.5
+
+
+def test_wrong_code_is_counted(tmp_path):
+    def pick(current):
+        return 4 if 5e-6 < current < 6e-6 else readout.expected_range(current)
+    result = figures(synthetic.table(LEVELS, STOP, pick=pick), tmp_path=tmp_path)
+    assert result["errors"] == 1
+
+
+def test_mantissa_off_by_a_fifth_is_counted_and_a_tenth_is_not(tmp_path):
+    def far(current, number):
+        return readout.nominal_out(current, number) + (0.20 if 1e-6 < current < 1.1e-6 else 0.10 if current > 30e-6 else 0) * readout.FULL_SCALE
+    result = figures(synthetic.table(LEVELS, STOP, out=far), tmp_path=tmp_path)
+    assert result["errors"] == 1
+    assert 19 < result["worst_mantissa_pct"] < 21
+
+
+def test_slow_recovery_after_full_scale_fall_is_counted(tmp_path):
+    # 2% of full scale low at 30 nA after the fall: inside 15% of nominal, outside 1% of settled
+    columns = synthetic.table(LEVELS, STOP)
+    for index, instant in enumerate(columns["time"]):
+        if instant > LEVELS[4][0] + 1.5e-6 and columns["v(out)"][index] > 2.3:
+            columns["v(out)"][index] -= 0.02 * readout.FULL_SCALE
+    result = figures(columns, tmp_path=tmp_path)
+    assert result["errors"] >= 1
+    assert result["worst_mantissa_pct"] == pytest.approx(2.0, abs=0.3)
+
+
+def test_channel_that_never_marks_valid_fails(tmp_path):
+    result = figures(synthetic.table(LEVELS, STOP, hide=99), tmp_path=tmp_path)
+    assert result["errors"] == len(LEVELS)
+    assert result["samples"] == 0
+
+
+def test_codes_pass_either_neighbour_near_a_boundary(tmp_path):
+    levels = [(0, 30e-9), (4.125e-6, 1.434e-6), (6.125e-6, 5.203e-6)]
+    def low(current):
+        return 1 if current < 2e-6 else readout.expected_range(current)
+    assert figures(synthetic.table(levels, 9.6e-6, pick=low), codes, tmp_path)["errors"] == 0
+    def high(current):
+        return 2 if current < 2e-6 else readout.expected_range(current)
+    assert figures(synthetic.table(levels, 9.6e-6, pick=high), codes, tmp_path)["errors"] == 1
+
+
+def test_garbled_and_missing_files_fail(tmp_path):
+    path = tmp_path / "channel.dat"
+    for text in ("", "time v(out)\n0 1\n1 2\n", "time v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd)\n0 1 2 3 x 5 6\n"):
+        path.write_text(text)
+        done = subprocess.run([sys.executable, "-m", "measure.channel", str(path)], capture_output=True, text=True)
+        assert done.returncode != 0
+        assert "error" in done.stderr
+    done = subprocess.run([sys.executable, "-m", "measure.channel", str(tmp_path / "none.dat")], capture_output=True, text=True)
+    assert done.returncode != 0
+
+
+def test_logic_level_between_rails_is_refused():
+    with pytest.raises(waveform.BadWaveform):
+        readout.logic(0.6, 1.2)
