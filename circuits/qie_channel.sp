@@ -37,7 +37,7 @@ xcmp4 h4a h4b vthr sa sa_b sb sb_b st cmp4 vdd vddd vss qie_cmp
 xmux h1a h1b h2a h2b h3a h3b h4a h4b
 +    m0 m0_b m1 m1_b m2 m2_b m3 m3_b m4 m4_b m5 m5_b m6 m6_b m7 m7_b
 +    pre_b vrst mbus vdd vss qie_mux
-xbuf mbus out ib_buf pdh pdh_b vdd vss qie_buf
+xbuf mbus out out ib_buf pdh pdh_b vdd vss qie_buf
 
 * ==============================================================================
 * Logic and drivers

@@ -28,7 +28,7 @@ def evaluate(table):
     segment_of = found.stretch_of
 
     recovering = {index for index in range(1, len(spans)) if means[index] <= LOW_INPUT and means[index - 1] >= HIGH_INPUT}
-    references = [sample.out for sample in counted if segment_of(sample) not in recovering and means[segment_of(sample)] <= LOW_INPUT]
+    references = [sample for sample in counted if segment_of(sample) not in recovering and means[segment_of(sample)] <= LOW_INPUT]
 
     errors, worst, lines = 0, 0.0, []
     for sample in counted:
@@ -37,7 +37,10 @@ def evaluate(table):
         if index in recovering:
             if not references:
                 raise waveform.BadWaveform("no settled sample at the bottom of the range to judge recovery by")
-            error = abs(sample.out - sum(references) / len(references)) / readout.FULL_SCALE
+            # the settled reading, moved along the nominal slope to this sample's input
+            expected = sum(reference.out - readout.nominal_out(reference.current, reference.range)
+                           for reference in references) / len(references) + readout.nominal_out(sample.current, sample.range)
+            error = abs(sample.out - expected) / readout.FULL_SCALE
             bad = wrong_code or error > RECOVERY_TOLERANCE
         else:
             error = abs(sample.out - readout.nominal_out(sample.current, sample.range)) / readout.FULL_SCALE

@@ -23,6 +23,7 @@ PEDESTAL      = 90e-9                    # A, bias sink plus 0.3 V on 10 MOhm
 GRAY_TO_RANGE = {(0, 0): 1, (0, 1): 2, (1, 1): 3, (1, 0): 4}
 EDGE_SLACK    = 20e-9                    # s, source and clock edges
 SETTLE        = 0.3e-6                   # s, input node back at vcm after a step
+SAMPLE_LEAD   = 2e-9                     # s, out is read this long before valid falls
 
 
 @dataclasses.dataclass
@@ -58,7 +59,9 @@ def samples(table, supply):
             continue
         code1 = logic(waveform.value_at(time, table["v(code1)"], edge), supply)
         code0 = logic(waveform.value_at(time, table["v(code0)"], edge), supply)
-        found.append(Sample(edge, waveform.value_at(time, table["v(out)"], edge), decode(code1, code0),
+        # the ADC's switch opens on the falling edge, so its kick is not part of the sample
+        volts = waveform.value_at(time, table["v(out)"], edge - SAMPLE_LEAD)
+        found.append(Sample(edge, volts, decode(code1, code0),
                             start, waveform.mean_over(time, table["i(vsense)"], start, start + FRAME)))
     return found
 

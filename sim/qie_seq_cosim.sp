@@ -1,14 +1,15 @@
 * ------------------------------------------------------------------------------
 * qie_seq_cosim.sp    sequencer RTL in d_cosim behind kit buffers
 * ------------------------------------------------------------------------------
-* Same ports as the synthesised netlist build/seq/qie_seq.sp. Every port passes
-* a kit buffer, so the analog side sees real cell edges and input loads.
+* Same ports as the synthesised netlist build/seq/qie_seq.sp. Every port but
+* the clock passes a kit buffer, so the analog side sees real cell edges and
+* input loads. The clock goes straight to its bridge, because cell edges on
+* it doubled the time steps of a run while driving nothing analog.
 
 .subckt qie_seq clk pd cmp1 cmp2 cmp3 cmp4 code0 code1 valid bank samp_a samp_b
 + strobe pre rst_a rst_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pda vddd vss
 
 * input buffers
-xbi0 clk_b clk  vddd vss sg13g2_buf_1
 xbi1 pd_b  pd   vddd vss sg13g2_buf_1
 xbi2 c1_b  cmp1 vddd vss sg13g2_buf_1
 xbi3 c2_b  cmp2 vddd vss sg13g2_buf_1
@@ -20,7 +21,7 @@ xbi5 c4_b  cmp4 vddd vss sg13g2_buf_1
 .model to_volts dac_bridge (out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=50p t_fall=50p)
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/qie_seq_cosim.vvp"]
 
-ain [clk_b pd_b c1_b c2_b c3_b c4_b] [dclk dpd dc1 dc2 dc3 dc4] to_logic
+ain [clk pd_b c1_b c2_b c3_b c4_b] [dclk dpd dc1 dc2 dc3 dc4] to_logic
 artl [dclk dpd dc1 dc2 dc3 dc4]
 + [dcode0 dcode1 dvalid dbank dsa dsb dst dpre dra drb ds0 ds1 ds2 ds3 ds4 ds5 ds6 ds7 dpda] sequencer_rtl
 aout [dcode0 dcode1 dvalid dbank dsa dsb dst dpre dra drb ds0 ds1 ds2 ds3 ds4 ds5 ds6 ds7 dpda]

@@ -10,8 +10,8 @@ import pytest
 import synthetic
 from measure import channel, codes, readout, waveform
 
-LEVELS = [(0, 30e-9), (6.0e-6, 1.036e-6), (9.0e-6, 5.772e-6), (12.0e-6, 36e-6), (15.0e-6, 30e-9), (18.0e-6, 17.29e-6)]
-STOP = 21.5e-6
+LEVELS = [(0, 30e-9), (4.125e-6, 1.036e-6), (7.125e-6, 5.772e-6), (10.125e-6, 36e-6), (13.125e-6, 30e-9), (16.125e-6, 17.29e-6)]
+STOP = 19.6e-6
 
 
 def figures(columns, module=channel, tmp_path=None):
@@ -21,7 +21,7 @@ def figures(columns, module=channel, tmp_path=None):
 def test_ideal_channel_has_no_error(tmp_path):
     result = figures(synthetic.table(LEVELS, STOP), tmp_path=tmp_path)
     assert result["errors"] == 0
-    assert result["samples"] >= 8
+    assert result["samples"] == len(LEVELS)
     assert result["worst_mantissa_pct"] < 0.5
 
 

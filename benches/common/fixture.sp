@@ -7,20 +7,22 @@
 * ==============================================================================
 * Supplies and references
 * ==============================================================================
+* Everything ramps up from zero between 20 ns and 120 ns, so the run starts
+* from a trivial operating point instead of one that must be trusted.
 * References come from the chip through 1 kOhm, vrst through 200 Ohm.
 
-vdd   vdd   0 {vdd}
-vddd  vddd  0 {vddd}
+vdd   vdd   0 pwl(0 0 20n 0 120n {vdd})
+vddd  vddd  0 pwl(0 0 20n 0 120n {vddd})
 
-vvcm  vcm_src  0 0.30
+vvcm  vcm_src  0 pwl(0 0 20n 0 120n 0.30)
 rvcm  vcm_src  vcm  1k
-vvthr vthr_src 0 1.85
+vvthr vthr_src 0 pwl(0 0 20n 0 120n 1.85)
 rvthr vthr_src vthr 1k
-vvrst vrst_src 0 2.45
+vvrst vrst_src 0 pwl(0 0 20n 0 120n 2.45)
 rvrst vrst_src vrst 200
 
 * master bias: 5 uA into the pin from a source of 10 MOhm
-ibias 0 ibias 5u
+ibias 0 ibias pwl(0 0 20n 0 120n 5u)
 rbias ibias 0 10Meg
 
 * ==============================================================================
@@ -36,12 +38,12 @@ cmirror iin 0 2p
 * ==============================================================================
 * Clock and power-down
 * ==============================================================================
-* Both reach the macro through kit buffers, so they arrive with cell edges.
-* The buffers have a supply of their own, kept out of the macro's power.
+* The clock comes through 100 Ohm with 1 ns edges, pd through a kit buffer
+* that has a supply of its own, kept out of the macro's power.
 
-vbench vbench  0 {vddd}
+vbench vbench  0 pwl(0 0 20n 0 120n {vddd})
 vclk   clk_src 0 pulse(0 {vddd} 0 1n 1n 30.25n 62.5n)
-xclk   clk clk_src vbench 0 sg13g2_buf_2
+rclk   clk_src clk 100
 xpd    pd  pd_src  vbench 0 sg13g2_buf_1
 
 * ==============================================================================
@@ -50,7 +52,7 @@ xpd    pd  pd_src  vbench 0 sg13g2_buf_1
 * 2 pF on out through kit switches while valid is high, discharged to vss at
 * every other time. The gate drive is the bench's own level shift of valid.
 
-vadc     vadc    0 {vdd}
+vadc     vadc    0 pwl(0 0 20n 0 120n {vdd})
 eadc_on  adc_on  0 valid 0 {vdd/vddd}
 eadc_off adc_off 0 vadc adc_on 1
 xadc_n   out adc_on  adc_top 0   sg13_hv_nmos w=4u l=0.45u as=1.92p ad=1.92p ps=8.96u pd=8.96u

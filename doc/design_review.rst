@@ -1,0 +1,131 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    findings of the design review and their cover
+.. ----------------------------------------------------------------------------
+
+=======================================
+Design review of the channel
+=======================================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who worked concrete
+cases through it by hand. The table below holds the nine serious faults that
+they showed, the fix that the design carries, and the run that covers each.
+A cover marked *later* belongs to a part that is not built yet and stands on
+the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Fast corner, zero input, first release after a long power-down: the
+       loop's slow root near the zero leaves the first clean sample near
+       6 to 8 us.
+     - breaks wake
+     - The OTA's zero capacitor is held at vpre, a replica of its zero-input
+       level, during power-down, so the loop starts settled.
+     - wake bench, first release with the zero capacitor discharged, at
+       every corner (now)
+   * - R2
+     - Wake-up measured to the end of the frame, 0.9 us early, with no wait
+       for the frame boundary or the read-out.
+     - no margin on wake
+     - wake_us runs to the falling edge of valid that carries the first clean
+       sample, and the bench releases pd at two clock phases.
+     - wake bench (now)
+   * - R3
+     - Typical corner, 36 uA to 30 nA in 5 ns: the in node rises and drains
+       only through the bias, so the samples after the step read 0 to 303 fC
+       against 81 fC.
+     - breaks channel
+     - Recovery comparators in the OTA slew the zero capacitor and pull in
+       down while it is outside a deadband around vcm.
+     - channel bench, full-scale fall and rise, and chargeloss bench (now)
+   * - R4
+     - Fast corner, 35.97 uA: comparator 4 can trip on offset and a priority
+       encoder that defaults to range 1 answers range 1.
+     - breaks range_code
+     - The sequencer chooses range 4 whenever ranges 1 to 3 crossed;
+       comparator 4 is an overload flag only.
+     - codes bench at the fast corner and the channel bench's 45 uA level
+       (now); sequencer testbench (later)
+   * - R5
+     - Fast corner, 125 C, range 1 at 95% of its span: the clamp still
+       sources 170 to 430 nA at 1.78 V and bends the top of the range.
+     - breaks residual
+     - Floor at vthr - 0.40 V, collectors at 1.15 V, transmission-gate
+       integrate switches.
+     - linearity bench at the fast corner (now)
+   * - R6
+     - Slow corner, 5.20 uA: injection of an unmatched sampling gate reads
+       range 2 as not crossed.
+     - breaks range_code
+     - Held bank and vthr are sampled through identical gates onto identical
+       nodes.
+     - codes bench at the slow corner (now); comparator offset in the
+       mismatch run (later)
+   * - R7
+     - pd rising in state 4 resets the sequencer at once and the ADC samples
+       a recovering out; mux, valid and reset switched on one edge.
+     - breaks function
+     - pd acts at the end of state 15; mux gates open half a state after
+       valid falls; the reset takes state 15.
+     - wake bench (now); sequencer testbench with pd at every state (later)
+   * - R8
+     - Fast corner, power-down with the clock running: an RTL enable becomes
+       recirculating muxes and draws about 5 uA.
+     - breaks pd_current
+     - A kit latch and AND gate are instantiated in the RTL as the clock
+       gate and kept through synthesis.
+     - pdcurrent bench at the fast corner on the synthesised netlist (now);
+       flow run (later)
+   * - R9
+     - The planned runs need 12.5 CPU seconds per simulated microsecond on
+       eight cores, against a 30-minute aim.
+     - breaks CI time
+     - Functional benches run the RTL under d_cosim; wake, power and
+       pdcurrent run the cell netlist.
+     - CPU time per bench, recorded in the README (now)
+
+2. Cases from a second reading
+==============================
+
+Three more cases came from a second reading of the plan. Each was checked
+against the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+   * - C1
+     - After a full-scale fall the in node stays high for microseconds, and a
+       15% tolerance lets the channel bench pass it.
+     - Pull-down at in, switched by the OTA's recovery comparator only while
+       in lies above vcm.
+     - channel bench: samples at 30 nA after the fall must lie within 1% of
+       full scale of the settled reading
+   * - C2
+     - valid marks three samples after every release whose banks integrated
+       before the analog settled.
+     - The sequencer keeps valid low for the first three read-outs after a
+       release.
+     - wake bench: row wake_valid_clean counts valid samples whose pedestal
+       is more than 1% from settled
+   * - C3
+     - A 6 x 8 core array cannot hold any of the odd-sized ranges in common
+       centroid, and DRC, LVS and extraction would all pass it.
+     - A 7 x 7 array with range 4 in the centre cell and nine dummies on the
+       edge; the layout script checks that each range's coordinates sum to
+       zero.
+     - drawn core (later, on the pending list)
