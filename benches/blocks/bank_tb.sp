@@ -67,6 +67,7 @@ meas tran rb_end find v(hb) at=1060n
 meas tran bus_start find v(bus) at=39n
 meas tran bus_end find v(bus) at=1060n
 meas tran reset_a find v(ha) at=1000n
+meas tran reset_late find v(ha) at=960n
 meas tran bus_min min v(bus) from=538n to=545n
 let slope = (va1 - va2)/300e-9
 let ctotal_pf = 1e12*iin/slope
@@ -77,6 +78,7 @@ let held_b_mv = 1000*(rb_start - rb_end)
 let kept = cbank*(ra_start - ra_end + rb_start - rb_end) + cbus*(bus_start - bus_end)
 let charge_loss_pct = 100*(1 - kept/(iin*1e-6))
 let reset_error_mv = 1000*(reset_a - 2.45)
-print ctotal_pf held_a_mv held_b_mv charge_loss_pct reset_error_mv
+let reset_settle_mv = 1000*(reset_late - 2.45)
+print ctotal_pf held_a_mv held_b_mv charge_loss_pct reset_error_mv reset_settle_mv
 .endc
 .end

@@ -1,0 +1,105 @@
+* ---------------------------------------------------------------
+* qie_bias.sp    bias currents and reference levels of the input
+* ---------------------------------------------------------------
+
+.subckt qie_bias ibias vcm vthr in vcas vclamp vpre ib_ota ib_buf pd pd_b vdd vss
+
+* ---------------------------------------------------------------
+* Master mirror
+* ---------------------------------------------------------------
+* The ibias diode stays on in power-down because the chip's
+* reference keeps driving it, and the vpre replica runs from it.
+xmb0   ibias  ibias  vss    vss sg13_hv_nmos w=10u  l=4u  as=3.4p   ad=3.4p   ps=20.68u pd=20.68u
+xmsw0  ibias  pd_b   ng     vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p  ps=2.68u  pd=2.68u
+xmsw1  ng     pd     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p  ps=2.68u  pd=2.68u
+
+* ---------------------------------------------------------------
+* Current sinks
+* ---------------------------------------------------------------
+* 5 uA for the OTA and the buffer
+xmota  ib_ota ng     vss    vss sg13_hv_nmos w=10u  l=4u  as=3.4p   ad=3.4p   ps=20.68u pd=20.68u
+xmbuf  ib_buf ng     vss    vss sg13_hv_nmos w=10u  l=4u  as=3.4p   ad=3.4p   ps=20.68u pd=20.68u
+* 60 nA at in, narrow and long for the 1:83 ratio
+xmin   in     ng     vss    vss sg13_hv_nmos w=0.3u l=10u as=0.10p  ad=0.10p  ps=1.28u  pd=1.28u
+
+* ---------------------------------------------------------------
+* PMOS reference
+* ---------------------------------------------------------------
+* 2 uA for the level generators
+xmpr   pb     ng     vss    vss sg13_hv_nmos w=4u   l=4u  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+xmpd   pb     pb     vdd    vdd sg13_hv_pmos w=2u   l=4u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmpu   pb     pd_b   vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p  ps=2.68u  pd=2.68u
+
+* ---------------------------------------------------------------
+* Clamp level
+* ---------------------------------------------------------------
+* vclamp = vthr - I*R + Vgs of a clamp replica at the same density.
+* The follower and the diode cancel their Vgs to within 50 mV of
+* body effect. The rppd drop is sized for clamp leakage under 1 nA
+* at the fast corner, which puts the floor near 1.38 V at tt and
+* 1.34 V at slow.
+* follower and diode matched at 2 uA
+xmk1   vdd    vthr   ks     vss sg13_hv_nmos w=2u   l=1u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xrk    ks     kt     vss    rppd w=0.5u l=410u
+xmk2   ku     ku     kt     vss sg13_hv_nmos w=2u   l=1u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+* replica of the 20u/0.5u clamp at 2 of its 24.3 uA
+xmk3   vclamp vclamp ku     vss sg13_hv_nmos w=1.65u l=0.5u as=0.56p ad=0.56p ps=4.0u   pd=4.0u
+xmkp   vclamp pb     vdd    vdd sg13_hv_pmos w=2u   l=4u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmkn   kt     ng     vss    vss sg13_hv_nmos w=8u   l=4u  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+
+* ---------------------------------------------------------------
+* Cascode level
+* ---------------------------------------------------------------
+* Same scheme with a 0.65 V drop, so the collectors sit near 1.14 V
+* when the units carry their full-scale 0.9 uA.
+xmc1   vdd    vthr   cs     vss sg13_hv_nmos w=2u   l=1u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xrc    cs     ct     vss    rppd w=0.5u l=644u
+xmc2   cu     cu     ct     vss sg13_hv_nmos w=2u   l=1u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+* replica of the 1u/1u cascode unit at 0.9 uA
+xmc3   vcas   vcas   cu     vss sg13_hv_nmos w=2.2u l=1u  as=0.75p  ad=0.75p  ps=4.88u  pd=4.88u
+xmcp   vcas   pb     vdd    vdd sg13_hv_pmos w=2u   l=4u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmcn   ct     ng     vss    vss sg13_hv_nmos w=8u   l=4u  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+
+* levels parked low in power-down
+xmkoff vclamp pd     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p  ps=2.68u  pd=2.68u
+xmcoff vcas   pd     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p  ps=2.68u  pd=2.68u
+
+* ---------------------------------------------------------------
+* Zero capacitor preset
+* ---------------------------------------------------------------
+* vpre = vcm + I*R + Vbe of a unit at the zero-input current, plus
+* the Vgs of the OTA follower. It runs in power-down from about
+* 0.2 uA of vdd current.
+xmvr   pv     ibias  vss    vss sg13_hv_nmos w=0.3u l=16.7u as=0.10p ad=0.10p ps=1.28u  pd=1.28u
+xmvd   pv     pv     vdd    vdd sg13_hv_pmos w=0.5u l=4u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+
+* vcm copy at e0 from two matched PMOS at 36 nA each
+xmva   vs     pv     vdd    vdd sg13_hv_pmos w=0.5u l=4u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xmvb   vs     pv     vdd    vdd sg13_hv_pmos w=0.5u l=4u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xmv1   vss    vcm    vs     vdd sg13_hv_pmos w=2u   l=2u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmv2   e0     e0     vs     vdd sg13_hv_pmos w=2u   l=2u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmve   e0     ibias  vss    vss sg13_hv_nmos w=0.3u l=8.3u as=0.10p ad=0.10p  ps=1.28u  pd=1.28u
+
+* four-fold units at 9 nA each, the unit density at zero input
+xqv1   vb0    vb0    ev1    vss npn13G2 Nx=4
+xqv2   vb0    vb0    ev2    vss npn13G2 Nx=4
+xqv3   vb0    vb0    ev3    vss npn13G2 Nx=4
+xqv4   vb0    vb0    ev4    vss npn13G2 Nx=4
+xrv1   ev1    e0     vss    rhigh w=4u l=169u
+xrv2   ev2    e0     vss    rhigh w=4u l=169u
+xrv3   ev3    e0     vss    rhigh w=4u l=169u
+xrv4   ev4    e0     vss    rhigh w=4u l=169u
+
+* follower replicas at the densities of the OTA follower and of
+* the vpre output follower
+xmvf   vf     vf     vb0    vss sg13_hv_nmos w=0.5u l=3.5u as=0.17p ad=0.17p  ps=1.68u  pd=1.68u
+xmvg   vg     vg     vf     vss sg13_hv_nmos w=1u   l=4u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmvp   vg     pv     vdd    vdd sg13_hv_pmos w=0.5u l=4u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+
+* The 50 nA output follower charges the zero capacitor quickly but
+* settles its last 50 mV over several microseconds, so the first
+* power-up needs about 10 us of power-down for an exact preset.
+xmvo   vdd    vg     vpre   vss sg13_hv_nmos w=1.4u l=4u  as=0.48p  ad=0.48p  ps=3.48u  pd=3.48u
+xmvs   vpre   ibias  vss    vss sg13_hv_nmos w=0.3u l=12u as=0.10p  ad=0.10p  ps=1.28u  pd=1.28u
+
+.ends qie_bias
