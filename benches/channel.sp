@@ -31,7 +31,7 @@ isrc isense 0 pwl(
 set wr_singlescale
 set wr_vecnames
 save v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd)
-tran 10n 34.6u
+tran 10n 34.8u
 wrdata channel.dat v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd)
 rusage totiter cputime
 .endc

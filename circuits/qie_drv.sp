@@ -136,6 +136,9 @@ xrb_a2_p        rb_b     rb_y     vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96
 * ---------------------------------------------------------------
 * mux gates
 * ---------------------------------------------------------------
+* Each gate drives one small transmission gate, so a single inverter on
+* each side of the shifter is enough. m_k comes from the shifter's low
+* side, m_k_b from its high side.
 * m0 shifter
 xm0_il          sel0_l   sel0     vddd     vss  sg13g2_inv_1
 xm0_n1          m0_xb    sel0     vss      vss  sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
@@ -143,14 +146,10 @@ xm0_n2          m0_x     sel0_l   vss      vss  sg13_hv_nmos w=2u l=0.45u as=0.9
 xm0_p1          m0_xb    m0_x     vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xm0_p2          m0_x     m0_xb    vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 * m0 drivers
-xm0_a1_n        m0_y     m0_x     vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm0_a1_p        m0_y     m0_x     vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm0_a2_n        m0       m0_y     vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm0_a2_p        m0       m0_y     vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm0_b1_n        m0_yb    m0_xb    vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm0_b1_p        m0_yb    m0_xb    vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm0_b2_n        m0_b     m0_yb    vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm0_b2_p        m0_b     m0_yb    vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm0_a_n        m0       m0_xb    vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xm0_a_p        m0       m0_xb    vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm0_b_n        m0_b     m0_x     vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xm0_b_p        m0_b     m0_x     vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 * m1 shifter
 xm1_il          sel1_l   sel1     vddd     vss  sg13g2_inv_1
 xm1_n1          m1_xb    sel1     vss      vss  sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
@@ -158,14 +157,10 @@ xm1_n2          m1_x     sel1_l   vss      vss  sg13_hv_nmos w=2u l=0.45u as=0.9
 xm1_p1          m1_xb    m1_x     vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xm1_p2          m1_x     m1_xb    vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 * m1 drivers
-xm1_a1_n        m1_y     m1_x     vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm1_a1_p        m1_y     m1_x     vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm1_a2_n        m1       m1_y     vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm1_a2_p        m1       m1_y     vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm1_b1_n        m1_yb    m1_xb    vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm1_b1_p        m1_yb    m1_xb    vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm1_b2_n        m1_b     m1_yb    vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm1_b2_p        m1_b     m1_yb    vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm1_a_n        m1       m1_xb    vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xm1_a_p        m1       m1_xb    vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm1_b_n        m1_b     m1_x     vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xm1_b_p        m1_b     m1_x     vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 * m2 shifter
 xm2_il          sel2_l   sel2     vddd     vss  sg13g2_inv_1
 xm2_n1          m2_xb    sel2     vss      vss  sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
@@ -173,14 +168,10 @@ xm2_n2          m2_x     sel2_l   vss      vss  sg13_hv_nmos w=2u l=0.45u as=0.9
 xm2_p1          m2_xb    m2_x     vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xm2_p2          m2_x     m2_xb    vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 * m2 drivers
-xm2_a1_n        m2_y     m2_x     vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm2_a1_p        m2_y     m2_x     vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm2_a2_n        m2       m2_y     vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm2_a2_p        m2       m2_y     vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm2_b1_n        m2_yb    m2_xb    vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm2_b1_p        m2_yb    m2_xb    vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm2_b2_n        m2_b     m2_yb    vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm2_b2_p        m2_b     m2_yb    vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm2_a_n        m2       m2_xb    vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xm2_a_p        m2       m2_xb    vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm2_b_n        m2_b     m2_x     vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xm2_b_p        m2_b     m2_x     vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 * m3 shifter
 xm3_il          sel3_l   sel3     vddd     vss  sg13g2_inv_1
 xm3_n1          m3_xb    sel3     vss      vss  sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
@@ -188,14 +179,10 @@ xm3_n2          m3_x     sel3_l   vss      vss  sg13_hv_nmos w=2u l=0.45u as=0.9
 xm3_p1          m3_xb    m3_x     vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xm3_p2          m3_x     m3_xb    vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 * m3 drivers
-xm3_a1_n        m3_y     m3_x     vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm3_a1_p        m3_y     m3_x     vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm3_a2_n        m3       m3_y     vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm3_a2_p        m3       m3_y     vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm3_b1_n        m3_yb    m3_xb    vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm3_b1_p        m3_yb    m3_xb    vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm3_b2_n        m3_b     m3_yb    vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm3_b2_p        m3_b     m3_yb    vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm3_a_n        m3       m3_xb    vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xm3_a_p        m3       m3_xb    vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm3_b_n        m3_b     m3_x     vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xm3_b_p        m3_b     m3_x     vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 * m4 shifter
 xm4_il          sel4_l   sel4     vddd     vss  sg13g2_inv_1
 xm4_n1          m4_xb    sel4     vss      vss  sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
@@ -203,14 +190,10 @@ xm4_n2          m4_x     sel4_l   vss      vss  sg13_hv_nmos w=2u l=0.45u as=0.9
 xm4_p1          m4_xb    m4_x     vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xm4_p2          m4_x     m4_xb    vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 * m4 drivers
-xm4_a1_n        m4_y     m4_x     vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm4_a1_p        m4_y     m4_x     vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm4_a2_n        m4       m4_y     vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm4_a2_p        m4       m4_y     vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm4_b1_n        m4_yb    m4_xb    vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm4_b1_p        m4_yb    m4_xb    vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm4_b2_n        m4_b     m4_yb    vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm4_b2_p        m4_b     m4_yb    vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm4_a_n        m4       m4_xb    vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xm4_a_p        m4       m4_xb    vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm4_b_n        m4_b     m4_x     vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xm4_b_p        m4_b     m4_x     vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 * m5 shifter
 xm5_il          sel5_l   sel5     vddd     vss  sg13g2_inv_1
 xm5_n1          m5_xb    sel5     vss      vss  sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
@@ -218,14 +201,10 @@ xm5_n2          m5_x     sel5_l   vss      vss  sg13_hv_nmos w=2u l=0.45u as=0.9
 xm5_p1          m5_xb    m5_x     vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xm5_p2          m5_x     m5_xb    vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 * m5 drivers
-xm5_a1_n        m5_y     m5_x     vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm5_a1_p        m5_y     m5_x     vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm5_a2_n        m5       m5_y     vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm5_a2_p        m5       m5_y     vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm5_b1_n        m5_yb    m5_xb    vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm5_b1_p        m5_yb    m5_xb    vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm5_b2_n        m5_b     m5_yb    vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm5_b2_p        m5_b     m5_yb    vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm5_a_n        m5       m5_xb    vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xm5_a_p        m5       m5_xb    vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm5_b_n        m5_b     m5_x     vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xm5_b_p        m5_b     m5_x     vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 * m6 shifter
 xm6_il          sel6_l   sel6     vddd     vss  sg13g2_inv_1
 xm6_n1          m6_xb    sel6     vss      vss  sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
@@ -233,14 +212,10 @@ xm6_n2          m6_x     sel6_l   vss      vss  sg13_hv_nmos w=2u l=0.45u as=0.9
 xm6_p1          m6_xb    m6_x     vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xm6_p2          m6_x     m6_xb    vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 * m6 drivers
-xm6_a1_n        m6_y     m6_x     vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm6_a1_p        m6_y     m6_x     vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm6_a2_n        m6       m6_y     vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm6_a2_p        m6       m6_y     vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm6_b1_n        m6_yb    m6_xb    vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm6_b1_p        m6_yb    m6_xb    vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm6_b2_n        m6_b     m6_yb    vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm6_b2_p        m6_b     m6_yb    vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm6_a_n        m6       m6_xb    vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xm6_a_p        m6       m6_xb    vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm6_b_n        m6_b     m6_x     vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xm6_b_p        m6_b     m6_x     vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 * m7 shifter
 xm7_il          sel7_l   sel7     vddd     vss  sg13g2_inv_1
 xm7_n1          m7_xb    sel7     vss      vss  sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
@@ -248,15 +223,10 @@ xm7_n2          m7_x     sel7_l   vss      vss  sg13_hv_nmos w=2u l=0.45u as=0.9
 xm7_p1          m7_xb    m7_x     vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xm7_p2          m7_x     m7_xb    vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 * m7 drivers
-xm7_a1_n        m7_y     m7_x     vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm7_a1_p        m7_y     m7_x     vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm7_a2_n        m7       m7_y     vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm7_a2_p        m7       m7_y     vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm7_b1_n        m7_yb    m7_xb    vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm7_b1_p        m7_yb    m7_xb    vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm7_b2_n        m7_b     m7_yb    vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xm7_b2_p        m7_b     m7_yb    vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-
+xm7_a_n        m7       m7_xb    vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xm7_a_p        m7       m7_xb    vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm7_b_n        m7_b     m7_x     vss      vss  sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xm7_b_p        m7_b     m7_x     vdd      vdd  sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 * ---------------------------------------------------------------
 * power-down
 * ---------------------------------------------------------------

@@ -39,9 +39,10 @@ cmirror iin 0 2p
 * Clock and power-down
 * ==============================================================================
 * The clock comes through 100 Ohm with 1 ns edges, pd through a kit buffer
-* that has a supply of its own, kept out of the macro's power.
+* that has a supply of its own, kept out of the macro's power. That supply
+* does not ramp, so pd is high from the start, as the chip holds it.
 
-vbench vbench  0 pwl(0 0 20n 0 120n {vddd})
+vbench vbench  0 {vddd}
 vclk   clk_src 0 pulse(0 {vddd} 0 1n 1n 30.25n 62.5n)
 rclk   clk_src clk 100
 xpd    pd  pd_src  vbench 0 sg13g2_buf_1

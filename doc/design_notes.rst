@@ -1,0 +1,101 @@
+.. ----------------------------------------------------------------------------
+.. design_notes.rst    design failures met and how they were fixed
+.. ----------------------------------------------------------------------------
+
+======================================
+Design notes of the channel
+======================================
+
+Each note gives a failure seen in simulation, its cause and its fix. All come
+from schematic runs.
+
+1. Input side
+=============
+
+1.1 Loop crossover far too low
+------------------------------
+The first input pair (2u/4u) had a gm near 9 uS, so gm times Rz was about 0.9
+and the loop crossed at 0.28 MHz with 36 uA. The pair was widened to 8u/2u
+(about 30 uS) and Rz raised to 130 kOhm, which gives 9.4 to 12 MHz at 10 uA.
+
+1.2 Slow tail after a full-scale rise
+-------------------------------------
+300 ns after the 30 nA to 36 uA step the in node was still 88 mV off, because
+the zero capacitor follows the 0.38 V base swing with a time constant of
+Cz (Rz + 1/gm), about 0.85 us. Cz was halved to 2.5 pF, and two recovery
+comparators now slew the zero capacitor at 5 uA outside a deadband of a few
+millivolts around vcm.
+
+1.3 Recovery comparators oscillated
+-----------------------------------
+Driving a 10u pull-down straight from a comparator with a 1.02x mirror made
+the loop ring, and the phase margin at 30 nA fell to 31 degrees at the fast
+corner. Current-limited switches of 5 uA and 10 uA and a 1.05x mirror
+fixed it. Buffering the comparators through inverters switched them off too
+late and overshot the zero capacitor by 80 mV, so they drive the switches
+directly.
+
+1.4 Zero capacitor preset at the wrong level
+--------------------------------------------
+The zero capacitor sits ahead of the output follower, so its zero-input level
+is the base voltage plus the follower's Vgs. The vpre replica carries a copy of
+the follower. Its 9 nA source would have needed milliseconds to charge the
+capacitor, so a 50 nA follower drives vpre.
+
+1.5 Clamp floor against leakage
+-------------------------------
+With a 0.40 V drop from vthr the clamps leaked 5.1 nA at the fast corner and
+125 C, against 1 nA. The rppd drop was resized, which brings the leakage to
+0.38 nA but leaves the floor at 1.38 V (typical) and 1.34 V (slow), below the
+planned 1.45 V. A floor reference that does not depend on the rppd sheet
+value is still to be found.
+
+1.6 Base-collector voltage at the slow corner
+---------------------------------------------
+With a 0.70 V cascode drop, Vbc reached 0.327 V at the slow corner. A 0.65 V
+drop gives 0.292 V there and a Vce of 1.134 V at the fast corner.
+
+2. Read-out
+===========
+
+2.1 Held levels drifted in the buffer bench
+-------------------------------------------
+Held caps behind open gates have no DC path, so the operating point failed
+and the transient started from 0 V. The bench sets each level through 10 GOhm
+from a source and starts with the precharge asserted.
+
+2.2 Loop of the follower could not be opened
+--------------------------------------------
+With the feedback inside the buffer, a loop bench could only open it through
+a parameter of the block. The inverting input is now a port, which the top
+level ties to out, so the loop bench opens the follower outside the block.
+
+3. Channel
+==========
+
+3.1 Operating point of the whole channel failed
+-----------------------------------------------
+With pd high and every source at its final value, gmin and source stepping
+failed. The bench fixture now ramps supplies, references and bias from zero
+between 20 ns and 120 ns, so the run starts from a trivial operating point
+and powers up through pd as the chip does.
+
+3.2 Clock edges doubled the cost of a run
+-----------------------------------------
+Cell edges on the clock, in the bench's buffer and the sequencer wrapper's,
+took half of all Newton iterations of a channel run while driving nothing
+analog. The clock now enters the d_cosim bridge from a 100 Ohm source with
+1 ns edges. Every other sequencer port keeps its kit buffer.
+
+3.3 The ADC's own kick was read as the sample
+---------------------------------------------
+Sampling out at the instant valid crosses half the supply caught the kick of
+the ADC switches, 150 mV high. The measurement reads out 2 ns before that
+edge, which is the voltage the 2 pF holds when its switch opens.
+
+3.4 The next level leaked into a counted frame
+----------------------------------------------
+With steps 10 ns before a frame boundary, the counted frame of a 30 nA level
+took in 10 ns of the following 36 uA, which is a quarter of range 1. Steps
+now fall in the middle of a frame, and a counted frame ends at least 0.5 us
+before the next step.
