@@ -13,9 +13,10 @@
 * power-down released once, at 0.51 us; frames then start at 0.625 us + k us
 vpd pd_src 0 pwl(0 {vddd} 0.51u {vddd} 0.512u 0)
 
-* input levels, 5 ns edges
+* input levels, up with the supplies by 120 ns, then 5 ns edges
 isrc isense 0 pwl(
-+ 0        30n
++ 0        0
++ 120n     30n
 + 4.125u 30n      4.130u 1.036u
 + 7.125u 1.036u   7.130u 1.924u
 + 10.125u 1.924u   10.130u 3.108u

@@ -10,9 +10,11 @@
 * power-down released once, at 0.51 us; frames then start at 0.625 us + k us
 vpd pd_src 0 pwl(0 {vddd} 0.51u {vddd} 0.512u 0)
 
-* input levels, stepped in the middle of a frame with 5 ns edges
+* input levels, up with the supplies by 120 ns, then stepped in the middle
+* of a frame with 5 ns edges
 isrc isense 0 pwl(
-+ 0        30n
++ 0        0
++ 120n     30n
 + 4.125u 30n      4.130u 57.15n
 + 6.125u 57.15n   6.130u 108.9n
 + 8.125u 108.9n   8.130u 207.4n

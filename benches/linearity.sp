@@ -10,9 +10,11 @@
 * power-down released once, at 0.51 us; frames then start at 0.625 us + k us
 vpd pd_src 0 pwl(0 {vddd} 0.51u {vddd} 0.512u 0)
 
-* input levels, stepped in the middle of a frame with 5 ns edges
+* input levels, up with the supplies by 120 ns, then stepped in the middle
+* of a frame with 5 ns edges
 isrc isense 0 pwl(
-+ 0        0.1394u
++ 0        0
++ 120n     0.1394u
 + 4.125u 0.1394u  4.130u 0.3765u
 + 6.125u 0.3765u  6.130u 0.6136u
 + 8.125u 0.6136u  8.130u 0.8506u

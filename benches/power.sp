@@ -9,7 +9,7 @@
 .include sg13g2_stdcell.spice
 
 vpd  pd_src 0 pwl(0 {vddd} 0.51u {vddd} 0.512u 0)
-isrc isense 0 36u
+isrc isense 0 pwl(0 0 120n 36u)
 
 .control
 save i(vdd) i(vddd) v(vdd) v(vddd)

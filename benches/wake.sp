@@ -2,11 +2,13 @@
 * ------------------------------------------------------------------------------
 * Zero input. The first release follows power-down from the start with the
 * zero capacitor discharged; the second comes at another clock phase. The
-* sequencer is its synthesised netlist on the kit's transistors.
+* sequencer runs as RTL under d_cosim: its cell netlist alone costs 85 CPU
+* seconds a simulated microsecond, and the power and pdcurrent benches carry
+* it instead.
 
 .include $ROOT/benches/common/fixture.sp
 .include $ROOT/circuits/qie_channel.sp
-.include $ROOT/build/seq/qie_seq.sp
+.include $ROOT/sim/qie_seq_cosim.sp
 .include sg13g2_stdcell.spice
 
 * releases at 1.010 us and 16.541 us, power-down requested again at 14 us

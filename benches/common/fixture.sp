@@ -7,12 +7,14 @@
 * ==============================================================================
 * Supplies and references
 * ==============================================================================
-* Everything ramps up from zero between 20 ns and 120 ns, so the run starts
-* from a trivial operating point instead of one that must be trusted.
-* References come from the chip through 1 kOhm, vrst through 200 Ohm.
+* The analog supply, references and bias ramp up from zero between 20 ns and
+* 120 ns, so the run starts from a simple operating point instead of one that
+* must be trusted. The logic supply is up from the start, so that pd holds
+* the sequencer idle until its release. References come from the chip
+* through 1 kOhm, vrst through 200 Ohm.
 
 vdd   vdd   0 pwl(0 0 20n 0 120n {vdd})
-vddd  vddd  0 pwl(0 0 20n 0 120n {vddd})
+vddd  vddd  0 {vddd}
 
 vvcm  vcm_src  0 pwl(0 0 20n 0 120n 0.30)
 rvcm  vcm_src  vcm  1k
@@ -39,11 +41,13 @@ cmirror iin 0 2p
 * Clock and power-down
 * ==============================================================================
 * The clock comes through 100 Ohm with 1 ns edges, pd through a kit buffer
-* that has a supply of its own, kept out of the macro's power. That supply
-* does not ramp, so pd is high from the start, as the chip holds it.
+* that has a supply of its own, kept out of the macro's power. The clock
+* starts 0.3 ns late: with no delay, ngspice met two of its breakpoints a
+* rounding error apart at 1.9375 us and stopped the cell netlist there with a
+* time step too small.
 
 vbench vbench  0 {vddd}
-vclk   clk_src 0 pulse(0 {vddd} 0 1n 1n 30.25n 62.5n)
+vclk   clk_src 0 pulse(0 {vddd} 0.3n 1n 1n 30.25n 62.5n)
 rclk   clk_src clk 100
 xpd    pd  pd_src  vbench 0 sg13g2_buf_1
 
