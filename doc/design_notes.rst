@@ -99,3 +99,48 @@ With steps 10 ns before a frame boundary, the counted frame of a 30 nA level
 took in 10 ns of the following 36 uA, which is a quarter of range 1. Steps
 now fall in the middle of a frame, and a counted frame ends at least 0.5 us
 before the next step.
+
+3.5 The sequencer started during the supply ramp
+------------------------------------------------
+With the logic supply ramping too, the sequencer's input buffer read pd low
+for the first 100 ns and the sequencer started a frame before the release.
+Frames then began 0.56 us earlier than the benches assumed. The logic supply
+is now up from the start, so pd holds the sequencer idle until it is
+released.
+
+3.6 The operating point failed with the logic supply up
+-------------------------------------------------------
+With the logic supply up and the analog supply at zero, a bench whose input
+current started at its first level pulled the in node far below ground and
+gmin and source stepping failed. The sense-mirror current now ramps up with
+the analog supply over 120 ns.
+
+3.7 The cell netlist stopped at a clock edge
+--------------------------------------------
+Every bench with the synthesised sequencer stopped at 1.9375 us with a time
+step of 1e-20 s, at the 31st period of the clock, also with the sequencer
+alone. Two breakpoints of the pulse source fell a rounding error apart there.
+The clock source now starts 0.3 ns late, and the same deck runs through.
+
+3.8 Self-heating of the npn13G2 gave NaN
+----------------------------------------
+The model's temperature limiter received NaN from the thermal node at zero
+current and the operating point of the channel needed source stepping.
+Self-heating is switched off on every unit, where it is worth well under a
+millikelvin.
+
+3.9 The recovery pull-down counted a pulse twice
+------------------------------------------------
+A 10 uA pulse of 100 ns (1.05 pC) drew 2.14 pC through the splitter, and in
+the channel it read as range 2. The pull-down at in sinks its current while
+the emitters still conduct, so the emitters supply that charge and the banks
+count it. Charge that the emitters dump on the in node during a fall is
+already counted, so a pull-down may only act while they are cut off. This is
+still open.
+
+3.10 The cell netlist is slow
+-----------------------------
+The synthesised sequencer alone costs 85 CPU seconds per simulated
+microsecond, because all of its flip-flops switch on every clock edge. The
+wake bench therefore runs the RTL under d_cosim, and only the power and
+pdcurrent benches carry the cell netlist.
