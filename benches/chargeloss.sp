@@ -1,7 +1,7 @@
 * chargeloss: 100 ns pulse inside a frame and across a bank swap
 * ------------------------------------------------------------------------------
 * 10 uA for 100 ns in the middle of a frame, then centred on the frame boundary
-* at 12.625 us, with zero input otherwise.
+* at 10.625 us, with zero input otherwise.
 
 .include $ROOT/benches/common/fixture.sp
 .include $ROOT/circuits/qie_channel.sp
@@ -12,14 +12,14 @@
 vpd pd_src 0 pwl(0 {vddd} 0.51u {vddd} 0.512u 0)
 
 * two pulses, 5 ns edges
-isrc isense 0 pwl(0 0 6.075u 0 6.080u 10u 6.175u 10u 6.180u 0
-+ 12.575u 0 12.580u 10u 12.675u 10u 12.680u 0)
+isrc isense 0 pwl(0 0 4.075u 0 4.080u 10u 4.175u 10u 4.180u 0
++ 10.575u 0 10.580u 10u 10.675u 10u 10.680u 0)
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd)
-tran 10n 18.6u
+tran 10n 16.6u
 wrdata chargeloss.dat v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd)
 rusage totiter cputime
 .endc

@@ -1,6 +1,8 @@
 * gain: slope of each range against its weight
 * ------------------------------------------------------------------------------
-* Two levels in each range, at 30% and 80% of its span, two frames each.
+* Five levels, two frames each: 30% of range 1's full scale, then 80% of each
+* range's. Every level below a range's full scale is also read on that range's
+* held bank, so each range gets its 30% and 80% points from four steps.
 
 .include $ROOT/benches/common/fixture.sp
 .include $ROOT/circuits/qie_channel.sp
@@ -16,19 +18,18 @@ isrc isense 0 pwl(
 + 0        0
 + 120n     0.4183u
 + 4.125u 0.4183u  4.130u 1.116u
-+ 6.125u 1.116u   6.130u 2.285u
-+ 8.125u 2.285u   8.130u 3.77u
-+ 10.125u 3.77u    10.130u 7.035u
-+ 12.125u 7.035u   12.130u 11.49u
-+ 14.125u 11.49u   14.130u 21.29u
-+ 16.125u 21.29u   16.130u 34.65u )
++ 6.125u 1.116u   6.130u 3.49u
++ 8.125u 3.49u    8.130u 10.62u
++ 10.125u 10.62u   10.130u 32u )
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd)
-tran 10n 18.6u
-wrdata gain.dat v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd)
+save v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd) v(xchan.bank)
++ v(xchan.h1a) v(xchan.h1b) v(xchan.h2a) v(xchan.h2b) v(xchan.h3a) v(xchan.h3b) v(xchan.h4a) v(xchan.h4b)
+tran 10n 12.6u
+wrdata gain.dat v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd) v(xchan.bank)
++ v(xchan.h1a) v(xchan.h1b) v(xchan.h2a) v(xchan.h2b) v(xchan.h3a) v(xchan.h3b) v(xchan.h4a) v(xchan.h4b)
 rusage totiter cputime
 .endc
 .end

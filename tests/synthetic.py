@@ -33,6 +33,8 @@ def table(levels, stop, out=ideal_out, pick=ideal_range, hide=2, extra=None):
     amps = [current(instant) for instant in time]
     frames = int((stop - FIRST) / readout.FRAME) + 1
     valid, code0, code1, volts = [0.0] * count, [0.0] * count, [0.0] * count, [readout.V_RESET] * count
+    bank = [0.0] * count
+    banks = {f"v(xchan.h{number}{side})": [readout.V_RESET] * count for number in (1, 2, 3, 4) for side in "ab"}
     for frame in range(1, frames):
         start = FIRST + frame * readout.FRAME
         window = [a for t, a in zip(time, amps) if start - readout.FRAME <= t < start]
@@ -43,14 +45,19 @@ def table(levels, stop, out=ideal_out, pick=ideal_range, hide=2, extra=None):
         level = out(mean, number)
         high, low = start + 4 * readout.STATE, start + 14 * readout.STATE
         code_from, code_to = start + 3 * readout.STATE, start + 19 * readout.STATE
+        held = "a" if frame % 2 else "b"
         for index, instant in enumerate(time):
+            if start <= instant < start + readout.FRAME:
+                bank[index] = SUPPLY * (frame % 2)
+                for other in (1, 2, 3, 4):
+                    banks[f"v(xchan.h{other}{held})"][index] = max(1.45, out(mean, other))
             if code_from <= instant < code_to:
                 code1[index], code0[index] = (SUPPLY * bit for bit in GRAY[number])
                 volts[index] = level
             if high <= instant < low and frame > hide:
                 valid[index] = SUPPLY
     columns = {"time": time, "v(out)": volts, "v(valid)": valid, "v(code0)": code0, "v(code1)": code1,
-               "i(vsense)": amps, "v(vddd)": [SUPPLY] * count}
+               "i(vsense)": amps, "v(vddd)": [SUPPLY] * count, "v(xchan.bank)": bank} | banks
     if extra:
         columns |= extra(time)
     return columns

@@ -7,7 +7,7 @@ import pytest
 import synthetic
 from measure import chargeloss, readout, waveform, wake
 
-PULSES = [(0, 0.0), (6.075e-6, 10e-6), (6.175e-6, 0.0), (12.575e-6, 10e-6), (12.675e-6, 0.0)]
+PULSES = [(0, 0.0), (4.075e-6, 10e-6), (4.175e-6, 0.0), (10.575e-6, 10e-6), (10.675e-6, 0.0)]
 
 
 def evaluate(module, columns, tmp_path):
@@ -15,18 +15,18 @@ def evaluate(module, columns, tmp_path):
 
 
 def test_ideal_bank_swap_loses_nothing(tmp_path):
-    result = evaluate(chargeloss, synthetic.table(PULSES, 18.6e-6), tmp_path)
+    result = evaluate(chargeloss, synthetic.table(PULSES, 16.6e-6), tmp_path)
     assert result["loss_pct"] < 0.1
     # 10 uA for 100 ns is 1 pC of input
     assert result["inside_fc"] == pytest.approx(1000, rel=0.02)
 
 
 def test_charge_dropped_at_the_swap_is_found(tmp_path):
-    columns = synthetic.table(PULSES, 18.6e-6)
+    columns = synthetic.table(PULSES, 16.6e-6)
     # the frame that ends at the straddled swap reads 5% of its pulse charge short
     share = 0.05 * 0.5e-12 * readout.WEIGHTS[0] / readout.C_BANK
     for index, instant in enumerate(columns["time"]):
-        if 13.625e-6 + 3 * readout.STATE <= instant < 14.625e-6 + 3 * readout.STATE:
+        if 11.625e-6 + 3 * readout.STATE <= instant < 12.625e-6 + 3 * readout.STATE:
             columns["v(out)"][index] += share
     result = evaluate(chargeloss, columns, tmp_path)
     assert result["loss_pct"] == pytest.approx(2.5, abs=0.2)
@@ -34,7 +34,7 @@ def test_charge_dropped_at_the_swap_is_found(tmp_path):
 
 def test_missing_pulse_fails(tmp_path):
     with pytest.raises(waveform.BadWaveform):
-        evaluate(chargeloss, synthetic.table(PULSES[:3], 18.6e-6), tmp_path)
+        evaluate(chargeloss, synthetic.table(PULSES[:3], 16.6e-6), tmp_path)
 
 
 def wake_table(lag, bump):

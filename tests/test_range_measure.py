@@ -7,7 +7,7 @@ import pytest
 import synthetic
 from measure import gain, linearity, readout, waveform
 
-GAIN_LEVELS = [0.4183e-6, 1.116e-6, 2.285e-6, 3.77e-6, 7.035e-6, 11.49e-6, 21.29e-6, 34.65e-6]
+GAIN_LEVELS = [0.4183e-6, 1.116e-6, 3.49e-6, 10.62e-6, 32e-6]
 LIN_LEVELS = [0.1394e-6, 0.6136e-6, 1.088e-6, 1.691e-6, 2.701e-6, 3.71e-6,
               5.254e-6, 8.282e-6, 11.31e-6, 15.54e-6, 23.27e-6, 31e-6]
 
@@ -66,4 +66,9 @@ def test_bow_in_range_three_is_found(tmp_path):
 
 def test_range_with_too_few_points_fails(tmp_path):
     with pytest.raises(waveform.BadWaveform):
-        run(gain, GAIN_LEVELS[:6], synthetic.ideal_out, tmp_path)
+        run(gain, GAIN_LEVELS[:4], synthetic.ideal_out, tmp_path)
+
+
+def test_range_with_too_few_points_fails_for_linearity(tmp_path):
+    with pytest.raises(waveform.BadWaveform):
+        run(linearity, LIN_LEVELS[:8], synthetic.ideal_out, tmp_path)
