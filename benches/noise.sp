@@ -56,8 +56,6 @@ xcadc out 0 cap_cmim w=36.5u l=36.5u
 * temperature for the reset noise
 btemp tkelvin 0 v = temper + 273.15
 
-* KLU breaks .noise, so this deck goes back to the Sparse solver
-.option sparse
 .control
 set num_threads=1
 op
