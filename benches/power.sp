@@ -1,11 +1,13 @@
 * power: active power from both supplies at 36 uA
 * ------------------------------------------------------------------------------
-* Mean over three frames once the channel has settled, with the synthesised
-* sequencer on the kit's transistors.
+* Mean over three frames once the channel has settled. The sequencer runs as
+* RTL under d_cosim behind kit buffers, because its cell netlist stops ngspice
+* with a time step too small at a clock edge. Its flip-flops are budgeted at
+* 0.01 mW and are not in this figure.
 
 .include $ROOT/benches/common/fixture.sp
 .include $ROOT/circuits/qie_channel.sp
-.include $ROOT/build/seq/qie_seq.sp
+.include $ROOT/sim/qie_seq_cosim.sp
 .include sg13g2_stdcell.spice
 
 vpd  pd_src 0 pwl(0 {vddd} 0.51u {vddd} 0.512u 0)

@@ -135,12 +135,43 @@ A 10 uA pulse of 100 ns (1.05 pC) drew 2.14 pC through the splitter, and in
 the channel it read as range 2. The pull-down at in sinks its current while
 the emitters still conduct, so the emitters supply that charge and the banks
 count it. Charge that the emitters dump on the in node during a fall is
-already counted, so a pull-down may only act while they are cut off. This is
-still open.
+already counted, so a pull-down may only act while they are cut off. A
+version that enabled the pull-down only with the emitters cut off, made its
+current proportional to the error and held the zero capacitor at vpre
+meanwhile, kept the pulse within 0.14% at the typical corner. It left the in
+node 10 to 19 mV off after steps and 9.5 mV off 1.9 us after a release, and
+the frame after a full-scale fall missed by 25 fC at the slow corner, so it is
+not in the design. This is still open.
 
-3.10 The cell netlist is slow
------------------------------
+3.10 The cell netlist is slow and fragile
+-----------------------------------------
 The synthesised sequencer alone costs 85 CPU seconds per simulated
-microsecond, because all of its flip-flops switch on every clock edge. The
-wake bench therefore runs the RTL under d_cosim, and only the power and
-pdcurrent benches carry the cell netlist.
+microsecond, because all of its flip-flops switch on every clock edge. With
+the 0.3 ns clock delay the power bench still stopped with a time step too
+small, at 2.4378 us, again on a clock edge. The wake and power benches run the
+RTL under d_cosim, and only the pdcurrent bench, whose clock is gated, carries
+the cell netlist. Its active power is therefore not in the power figure.
+
+3.11 KLU lost the operating point at the slow corner
+----------------------------------------------------
+KLU cut the matrix time of a channel run by half, 15% of the whole, but at the
+slow corner every bench stopped at its first time point with the npn13G2 of
+the bias replica in trouble. The benches are back on the Sparse solver, with
+trapezoidal integration, which takes 18% fewer iterations than Gear.
+
+3.12 A recovery comparator stuck on under mismatch
+--------------------------------------------------
+In 2 of the 20 mismatch samples of the gain bench, range 1 sat at its floor
+with 0.42 uA of input, and range 2 read about 3 uA. The offset of a recovery
+comparator in the OTA exceeds its deadband of a few millivolts, so its
+pull-down sinks current from in all the time and the emitters supply it.
+Together with note 3.9 this calls for a recovery that draws no current from
+in while the emitters conduct and that has a margin against offset.
+
+3.13 The pedestal settles too late at the typical corner
+--------------------------------------------------------
+At the typical corner the first valid sample after the first release, 3.99 us
+after it, has a range-1 pedestal 4.7% low, and the next one lies within 1%
+at 4.99 us. After the second release the sample at 4.96 us is still 1.1% off.
+The zero capacitor's preset and the in node's tail after release both need
+work. The fast corner wakes in 3.99 us.
