@@ -30,9 +30,77 @@ The signal path runs from the sense mirror at iin to the ADC at out.
 
 ## 2. Results
 
-RESULTS_TABLE
+All figures are from the schematic, since no block is drawn yet. They come
+from `signoff run signoff/channel.toml` and `signoff sim` runs of its benches
+at the corners of the lock: tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V,
+-40 C, passives and npn13G2 wcs) and fast (ff, 3.6 V, 1.32 V, 125 C, bcs).
+"Not measured" means that the bench ran but the circuit never did what it
+measures. Every row that is not met stands in `signoff/pending` with its
+reason.
 
-## 3. Set-up
+| Row                 | Limit            | tt          | slow        | fast        | Status      |
+|---------------------|------------------|-------------|-------------|-------------|-------------|
+| channel_typ         | 0 samples        | 0           |             |             | met         |
+| channel             | 0 samples        | 0           | 1           | 0           | pending     |
+| range_code          | 0 currents       | 0           | 0           | 0           | met         |
+| gain_ratio          | 2 %              | 0.11        | 0.84        | 0.30        | met         |
+| gain_ratio_mismatch | 8 %, 20 samples  | 2 samples not measured, 18 others up to 3.2 |  |  | pending |
+| residual            | 0.5 % FS         | 0.077       | RES_SLOW    | 0.43        | RES_STATUS  |
+| charge_loss         | 2 %              | not measured | not measured | not measured | pending |
+| wake                | 5 us             | not measured | 4.99        | 3.99        | pending     |
+| wake_valid_clean    | 0 samples        | not measured | 2           | 0           | pending     |
+| active_power        | 1.6 mW           | 0.55        |             |             | met         |
+| pd_current          | 2 uA             |             |             | 3.54        | pending     |
+| noise (stretch)     | 0.5 fC           | 0.53        | 0.46        | 0.62        | printed     |
+| input_loop_pm       | 45 deg           | 72.5        | 68.7        | 62.8        | met         |
+| buffer_pm           | 45 deg           | 74.1        | 76.0        | 72.2        | met         |
+| model_agreement     | 1 %              | no bench    |             |             | pending     |
+| logic_bench, logic_reset, flow_* |     | no bench    |             |             | pending     |
+
+The sequencer runs as RTL under d_cosim behind kit buffers in every bench but
+pdcurrent, which runs its synthesised cell netlist. The noise figure is an
+estimate from `.noise`: the range-1 collector current noise weighted by the
+1 us frame, the bank's reset noise and the buffer's output noise, referred to
+the input.
+
+The plot shows code and mantissa of every sample against input current, from
+the channel bench at typical in the sign-off run (schematic).
+
+![channel at typical](doc/channel_tt.png)
+
+## 3. CPU time
+
+Each bench is a plain ngspice deck with one thread. The table gives the wall
+time of each run at the typical corner in a whole sign-off run, with eight
+runs sharing the eight cores of the machine, so it is close to the CPU time
+of the run. The channel run at typical cost 32 seconds of one core per
+simulated microsecond, against the plan's aim of 9. The cost is the device
+evaluation of about 550 PSP transistors, about 1,100 time points per frame
+and four Newton iterations per point.
+
+The table lists each bench at typical.
+
+| Bench      | Simulated | Wall time at tt | Per simulated us |
+|------------|-----------|-----------------|------------------|
+| channel    | 34.8 us   | 1124 s          | 32 s             |
+| codes      | 26.6 us   | 845 s           | 32 s             |
+| gain       | 12.6 us   | 393 s           | 31 s             |
+| linearity  | 50.6 us   | about 1600 s    | 32 s             |
+| chargeloss | 16.6 us   | 487 s           | 29 s             |
+| wake       | 22.0 us   | 587 s           | 27 s             |
+| power      | 7.7 us    | 271 s           | 35 s             |
+| pdcurrent  | 4.0 us    | 121 s (fast)    | 30 s             |
+| loop       | .ac       | 30 s            |                  |
+| bufloop    | .ac       | 1 s             |                  |
+| noise      | .noise    | 7 s             |                  |
+
+These times come from a sign-off run that used the KLU solver, which was
+dropped afterwards because it lost the operating point at the slow corner.
+With the Sparse solver a run costs about 15% more, and a slow-corner run about
+twice as much as a typical one. The power figure is from `signoff sim` alone
+on the machine.
+
+## 4. Set-up
 
 The project needs `signoff`, the sign-off command installed on this machine,
 together with ngspice 45, Icarus Verilog, Yosys and the ihp-sg13g2 kit under
@@ -52,7 +120,7 @@ make test
 `.ci/run` installs the Python packages (`requirements.txt`) into a local
 environment and calls `make test`.
 
-## 4. Layout of the repository
+## 5. Layout of the repository
 
 The table lists where each part lives.
 
