@@ -129,3 +129,13 @@ against the design as built.
        edge; the layout script checks that each range's coordinates sum to
        zero.
      - drawn core (later, on the pending list)
+
+In the runs recorded in the README, the 30 nA samples after the full-scale
+fall lie within 0.10% of full scale of the settled reading at every corner,
+so C1's own check passes. Its pull-down, however, sinks current while the
+emitters conduct, which counts a short pulse twice and, under mismatch, can
+stay on (design notes 3.9 and 3.12). The charge-loss and mismatch rows stay
+on the pending list until the recovery is redesigned. For C2 the sequencer
+marks the fourth read-out after a release as the first valid one, and the
+wake bench still finds valid samples with a pedestal more than 1% off at the
+typical and slow corners, so wake_valid_clean is pending too.

@@ -45,7 +45,7 @@ reason.
 | range_code          | 0 currents       | 0           | 0           | 0           | met         |
 | gain_ratio          | 2 %              | 0.11        | 0.84        | 0.30        | met         |
 | gain_ratio_mismatch | 8 %, 20 samples  | 2 samples not measured, 18 others up to 3.2 |  |  | pending |
-| residual            | 0.5 % FS         | 0.077       | RES_SLOW    | 0.43        | RES_STATUS  |
+| residual            | 0.5 % FS         | 0.077       | 0.036       | 0.43        | met         |
 | charge_loss         | 2 %              | not measured | not measured | not measured | pending |
 | wake                | 5 us             | not measured | 4.99        | 3.99        | pending     |
 | wake_valid_clean    | 0 samples        | not measured | 2           | 0           | pending     |
