@@ -118,7 +118,9 @@ make test
 ```
 
 `.ci/run` installs the Python packages (`requirements.txt`) into a local
-environment and calls `make test`.
+environment and calls `make test`. A whole `make test` is expected to take
+75 to 95 minutes on eight cores, most of it in the slow-corner runs and the
+20 mismatch samples of the gain bench.
 
 ## 5. Layout of the repository
 
