@@ -29,17 +29,19 @@ def evaluate(table):
 
     recovering = {index for index in range(1, len(spans)) if means[index] <= LOW_INPUT and means[index - 1] >= HIGH_INPUT}
     references = [sample for sample in counted if segment_of(sample) not in recovering and means[segment_of(sample)] <= LOW_INPUT]
+    # offset of the settled bottom-of-range reading from the nominal transfer
+    settled_offset = (sum(reference.out - readout.nominal_out(reference.current, reference.range) for reference in references)
+                      / len(references)) if references else None
 
     errors, worst, lines = 0, 0.0, []
     for sample in counted:
         index = segment_of(sample)
         wrong_code = sample.range != readout.expected_range(sample.current)
         if index in recovering:
-            if not references:
+            if settled_offset is None:
                 raise waveform.BadWaveform("no settled sample at the bottom of the range to judge recovery by")
             # the settled reading, moved along the nominal slope to this sample's input
-            expected = sum(reference.out - readout.nominal_out(reference.current, reference.range)
-                           for reference in references) / len(references) + readout.nominal_out(sample.current, sample.range)
+            expected = settled_offset + readout.nominal_out(sample.current, sample.range)
             error = abs(sample.out - expected) / readout.FULL_SCALE
             bad = wrong_code or error > RECOVERY_TOLERANCE
         else:
