@@ -70,6 +70,25 @@ With the feedback inside the buffer, a loop bench could only open it through
 a parameter of the block. The inverting input is now a port, which the top
 level ties to out, so the loop bench opens the follower outside the block.
 
+2.3 Strobe raced the sampling gates
+-----------------------------------
+The strobe rose on the same clock edge as the comparator's sampling gates
+opened. The bank side, still on 1.67 pF, and the vthr side, behind 1 kOhm,
+were kicked unequally and decisions at +-30 mV came out wrong. Two long-L
+stages in the driver hold the strobe back about 3 ns.
+
+2.4 Kickback reversed small decisions
+-------------------------------------
+On bare 8 fF sampling nodes, the drain of the input device that fell first
+pulled its own gate down through Cgd and reversed a +30 mV input. Gate-oxide
+capacitors of about 35 fF on both sampled nodes fixed it.
+
+2.5 The comparator repeated its last answer
+-------------------------------------------
+A NAND set-reset latch loaded the StrongARM outputs differently depending on
+the last decision, so small inputs repeated the previous answer. Inverters now
+isolate the outputs, and a NOR latch follows them.
+
 3. Channel
 ==========
 
