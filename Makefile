@@ -5,13 +5,20 @@
 PDK_ROOT ?= /opt/pdk
 CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY  := $(CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-PYTHON   ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+VENV     := .venv
+PYTHON   := $(VENV)/bin/python
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 SEQ := build/seq
 
-.PHONY: all seq sim test pytest signoff clean
+SHELL       := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+# pip wants a writable home, and CI gives an empty one
+PIP_HOME := $(if $(and $(HOME),$(shell test -w "$(HOME)" && echo yes)),$(HOME),$(CURDIR)/build/home)
+
+.PHONY: all seq sim test pytest signoff crossed clean
 
 all: seq
 
@@ -39,10 +46,22 @@ $(SEQ)/qie_seq_cosim.vvp: sim/qie_seq_cosim.sv rtl/qie_seq.sv
 	    2> $(SEQ)/iverilog.log || { cat $(SEQ)/iverilog.log; exit 1; }
 
 # ==============================================================================
+# Python environment
+# ==============================================================================
+
+$(SEQ)/qie_seq.sp: | $(PYTHON)
+
+$(PYTHON): requirements.txt
+	mkdir -p $(PIP_HOME)
+	python3 -m venv $(VENV)
+	HOME=$(PIP_HOME) $(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ==============================================================================
 # Main bench at typical
 # ==============================================================================
 
-sim: seq
+sim: seq $(PYTHON)
 	signoff sim signoff/channel.toml channel --corner tt | tee build/channel_tt.log
 	$(PYTHON) scripts/plot_channel.py build/signoff build/channel_tt.png
 
@@ -52,7 +71,7 @@ sim: seq
 
 test: seq pytest signoff
 
-pytest:
+pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 signoff: seq

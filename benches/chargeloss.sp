@@ -1,12 +1,14 @@
 * chargeloss: 100 ns pulse inside a frame and across a bank swap
 * ------------------------------------------------------------------------------
 * 10 uA for 100 ns in the middle of a frame, then centred on the frame boundary
-* at 10.625 us, with zero input otherwise.
+* at 10.625 us, with zero input otherwise. The first valid read-out carries
+* the frame before the first pulse, whose pedestal the sums subtract.
 
 .include $ROOT/benches/common/fixture.sp
 .include $ROOT/circuits/qie_channel.sp
 .include $ROOT/sim/qie_seq_cosim.sp
 .include sg13g2_stdcell.spice
+.include $ROOT/benches/common/calcap.sp
 
 * power-down released once, at 0.51 us; frames then start at 0.625 us + k us
 vpd pd_src 0 pwl(0 {vddd} 0.51u {vddd} 0.512u 0)
@@ -19,8 +21,10 @@ isrc isense 0 pwl(0 0 4.075u 0 4.080u 10u 4.175u 10u 4.180u 0
 set wr_singlescale
 set wr_vecnames
 save v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd)
++ v(xchan.bank) v(xchan.h1a) v(xchan.h1b) v(cal)
 tran 10n 16.6u
 wrdata chargeloss.dat v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd)
++ v(xchan.bank) v(xchan.h1a) v(xchan.h1b) v(cal)
 rusage totiter cputime
 .endc
 .end

@@ -1,6 +1,7 @@
 * codes: range code of 12 log-spaced DC currents
 * ------------------------------------------------------------------------------
-* 30 nA times 1.905^k for k = 0 to 11, two frames each.
+* 30 nA times 1.905^k for k = 0 to 11, one frame each, in rising steps at the
+* frame boundaries.
 
 .include $ROOT/benches/common/fixture.sp
 .include $ROOT/circuits/qie_channel.sp
@@ -10,28 +11,28 @@
 * power-down released once, at 0.51 us; frames then start at 0.625 us + k us
 vpd pd_src 0 pwl(0 {vddd} 0.51u {vddd} 0.512u 0)
 
-* input levels, up with the supplies by 120 ns, then stepped in the middle
-* of a frame with 5 ns edges
+* input levels, up with the supplies by 120 ns, then stepped 12.5 ns after
+* the frame boundaries, once the banks have swapped, with 5 ns edges
 isrc isense 0 pwl(
 + 0        0
 + 120n     30n
-+ 4.125u 30n      4.130u 57.15n
-+ 6.125u 57.15n   6.130u 108.9n
-+ 8.125u 108.9n   8.130u 207.4n
-+ 10.125u 207.4n   10.130u 395.1n
-+ 12.125u 395.1n   12.130u 752.6n
-+ 14.125u 752.6n   14.130u 1.434u
-+ 16.125u 1.434u   16.130u 2.731u
-+ 18.125u 2.731u   18.130u 5.203u
-+ 20.125u 5.203u   20.130u 9.912u
-+ 22.125u 9.912u   22.130u 18.88u
-+ 24.125u 18.88u   24.130u 35.97u )
++ 3.6375u 30n      3.6425u 57.15n
++ 4.6375u 57.15n   4.6425u 108.9n
++ 5.6375u 108.9n   5.6425u 207.4n
++ 6.6375u 207.4n   6.6425u 395.1n
++ 7.6375u 395.1n   7.6425u 752.7n
++ 8.6375u 752.7n   8.6425u 1.4338u
++ 9.6375u 1.4338u  9.6425u 2.7314u
++ 10.6375u 2.7314u 10.6425u 5.2033u
++ 11.6375u 5.2033u 11.6425u 9.9123u
++ 12.6375u 9.9123u 12.6425u 18.883u
++ 13.6375u 18.883u 13.6425u 35.972u )
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd)
-tran 10n 26.6u
+tran 10n 15.6u
 wrdata codes.dat v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd)
 rusage totiter cputime
 .endc

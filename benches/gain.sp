@@ -1,8 +1,8 @@
 * gain: slope of each range against its weight
 * ------------------------------------------------------------------------------
-* Five levels, two frames each: 30% of range 1's full scale, then 80% of each
-* range's. Every level below a range's full scale is also read on that range's
-* held bank, so each range gets its 30% and 80% points from four steps.
+* Three levels a range near 30%, 55% and 80% of its full scale, one frame
+* each, in equal rising steps at the frame boundaries. The 30% level of range 1
+* fills the frames before the first valid read-out.
 
 .include $ROOT/benches/common/fixture.sp
 .include $ROOT/circuits/qie_channel.sp
@@ -12,22 +12,29 @@
 * power-down released once, at 0.51 us; frames then start at 0.625 us + k us
 vpd pd_src 0 pwl(0 {vddd} 0.51u {vddd} 0.512u 0)
 
-* input levels, up with the supplies by 120 ns, then stepped in the middle
-* of a frame with 5 ns edges
+* input levels, up with the supplies by 120 ns, then stepped 12.5 ns after
+* the frame boundaries, once the banks have swapped, with 5 ns edges
 isrc isense 0 pwl(
 + 0        0
-+ 120n     0.4183u
-+ 4.125u 0.4183u  4.130u 1.116u
-+ 6.125u 1.116u   6.130u 3.49u
-+ 8.125u 3.49u    8.130u 10.62u
-+ 10.125u 10.62u   10.130u 32u )
++ 120n     444n
++ 2.6375u 444n    2.6425u 814n
++ 3.6375u 814n    3.6425u 1.184u
++ 4.6375u 1.184u  4.6425u 1.332u
++ 5.6375u 1.332u  5.6425u 2.442u
++ 6.6375u 2.442u  6.6425u 3.552u
++ 7.6375u 3.552u  7.6425u 3.99u
++ 8.6375u 3.99u   8.6425u 7.315u
++ 9.6375u 7.315u  9.6425u 10.64u
++ 10.6375u 10.64u 10.6425u 12u
++ 11.6375u 12u    11.6425u 22u
++ 12.6375u 22u    12.6425u 32u )
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd) v(xchan.bank)
 + v(xchan.h1a) v(xchan.h1b) v(xchan.h2a) v(xchan.h2b) v(xchan.h3a) v(xchan.h3b) v(xchan.h4a) v(xchan.h4b)
-tran 10n 12.6u
+tran 10n 14.6u
 wrdata gain.dat v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd) v(xchan.bank)
 + v(xchan.h1a) v(xchan.h1b) v(xchan.h2a) v(xchan.h2b) v(xchan.h3a) v(xchan.h3b) v(xchan.h4a) v(xchan.h4b)
 rusage totiter cputime

@@ -1,19 +1,18 @@
 * wake: power-down release to the first clean sample
 * ------------------------------------------------------------------------------
-* Zero input. The first release follows power-down from the start with the
-* zero capacitor discharged; the second comes at another clock phase. The
-* sequencer runs as RTL under d_cosim: its cell netlist alone costs 85 CPU
-* seconds a simulated microsecond, and the power and pdcurrent benches carry
-* it instead.
+* Zero input. The first release follows power-down from power-up and gives the
+* settled pedestal. The second follows 3.4 us of power-down, the third comes
+* a few clocks after the sleep latch set, a third of a clock later in phase.
 
 .include $ROOT/benches/common/fixture.sp
 .include $ROOT/circuits/qie_channel.sp
 .include $ROOT/sim/qie_seq_cosim.sp
 .include sg13g2_stdcell.spice
 
-* releases at 1.010 us and 16.541 us, power-down requested again at 14 us
-vpd pd_src 0 pwl(0 {vddd} 1.010u {vddd} 1.012u 0 14u 0 14.002u {vddd}
-+ 16.541u {vddd} 16.543u 0)
+* releases at 0.51, 10.01 and 14.33 us; requests at 6.1 and 13.9 us, each
+* acted on at the end of its frame
+vpd pd_src 0 pwl(0 {vddd} 0.510u {vddd} 0.512u 0 6.100u 0 6.102u {vddd}
++ 10.010u {vddd} 10.012u 0 13.900u 0 13.902u {vddd} 14.330u {vddd} 14.332u 0)
 
 isrc isense 0 0
 
@@ -21,7 +20,7 @@ isrc isense 0 0
 set wr_singlescale
 set wr_vecnames
 save v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd) v(vrst) v(pd)
-tran 10n 22u
+tran 10n 18.6u
 wrdata wake.dat v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd) v(vrst) v(pd)
 rusage totiter cputime
 .endc

@@ -1,7 +1,12 @@
 # ------------------------------------------------------------------------------
 # readout.py    samples of the channel and their nominal transfer
 # ------------------------------------------------------------------------------
-"""One sample per falling edge of valid, with the input that it integrated."""
+"""One sample per falling edge of valid, with the input level of its frame.
+
+Stepped benches change the input just after the frame boundaries, so each
+counted frame holds one level. The share of the previous level that a frame
+takes in before its bank swaps is the same for every level after an equal step.
+"""
 
 import dataclasses
 
@@ -22,8 +27,11 @@ BOUNDARIES    = (1.48e-6, 4.44e-6, 13.3e-6)
 PEDESTAL      = 90e-9                    # A, bias sink plus 0.3 V on 10 MOhm
 GRAY_TO_RANGE = {(0, 0): 1, (0, 1): 2, (1, 1): 3, (1, 0): 4}
 EDGE_SLACK    = 20e-9                    # s, source and clock edges
-SETTLE        = 0.3e-6                   # s, input node back at vcm after a step
 SAMPLE_LEAD   = 2e-9                     # s, out is read this long before valid falls
+LEAD          = 0.1e-6                   # s, a step this close to a frame boundary belongs to that frame
+CAL_CHARGE    = 0.5e-12                  # C, 1 uA for 0.5 us into the bench's bank-size cap_cmim
+CAL_AT        = 0.7e-6                   # s, when the bench's cap_cmim holds that charge
+C_CAL_TT      = 1.6208e-12               # F, that cap_cmim at the typical corner
 
 
 @dataclasses.dataclass
@@ -32,7 +40,7 @@ class Sample:
     out: float           # V at that edge
     range: int           # 1 to 4, from the Gray code
     start: float         # integration window
-    current: float       # mean input over the window, A
+    current: float       # input level in the middle of the window, A
 
 
 def decode(code1, code0):
@@ -62,7 +70,7 @@ def samples(table, supply):
         # the ADC's switch opens on the falling edge, so its kick is not part of the sample
         volts = waveform.value_at(time, table["v(out)"], edge - SAMPLE_LEAD)
         found.append(Sample(edge, volts, decode(code1, code0),
-                            start, waveform.mean_over(time, table["i(vsense)"], start, start + FRAME)))
+                            start, waveform.value_at(time, table["i(vsense)"], start + FRAME / 2)))
     return found
 
 
@@ -80,11 +88,37 @@ def steps(time, current, grid=1e-9):
     return found
 
 
-def settled(sample, edges, end, settle):
-    """Whether the sample's frame starts settle or more after the last step and ends before the next."""
-    before = [edge for edge in edges if edge <= sample.start + settle]
-    after = [edge for edge in edges if edge > sample.start] + [end]
-    return (not before or sample.start >= before[-1] + settle) and sample.start + FRAME <= after[0] + EDGE_SLACK
+def directions(time, current, edges):
+    """+1 for each step that rises and -1 for each that falls."""
+    found = []
+    for edge in edges:
+        before = waveform.value_at(time, current, edge)
+        after = waveform.value_at(time, current, min(time[-1], edge + 3 * EDGE_SLACK))
+        found.append(1 if after > before else -1)
+    return found
+
+
+def counted(sample, rises, falls, end):
+    """Whether a sample's frame held one level, after a full frame of recovery from any fall.
+
+    A step within LEAD of the frame's start belongs to the frame. A rise needs
+    no settling frame, because the input node returns the charge that it
+    borrowed within the frame; a fall is followed by one frame that is not counted.
+    """
+    start, stop = sample.start, sample.start + FRAME
+    if stop > end:
+        return False
+    if any(start + LEAD < edge < stop - EDGE_SLACK for edge in rises + falls):
+        return False
+    return not any(start - FRAME + LEAD < edge <= start + LEAD for edge in falls)
+
+
+def previous_level(table, sample):
+    """Input level in the middle of the frame before the sample's own."""
+    time = table["time"]
+    if sample.start - FRAME / 2 < time[0]:
+        raise waveform.BadWaveform(f"the frame before the sample at {sample.time:.4g} s lies outside the record")
+    return waveform.value_at(time, table["i(vsense)"], sample.start - FRAME / 2)
 
 
 def expected_range(current):
@@ -101,9 +135,21 @@ def near_boundary(current, share=0.10):
     return ranges
 
 
-def nominal_out(current, range_number):
-    """Mantissa of the nominal transfer for a range."""
-    return V_RESET - WEIGHTS[range_number - 1] * (current + PEDESTAL) * FRAME / C_BANK
+def nominal_out(current, range_number, capacitance=C_BANK):
+    """Mantissa of the nominal transfer for a range, with the bank's whole capacitance."""
+    return V_RESET - WEIGHTS[range_number - 1] * (current + PEDESTAL) * FRAME / capacitance
+
+
+def capacitance(table):
+    """Whole bank capacitance at the bench's corner.
+
+    The bench charges a lone cap_cmim of the bank's size with CAL_CHARGE; the
+    bus and switch share of the capacitance is taken as at the typical corner.
+    """
+    volts = waveform.value_at(table["time"], table["v(cal)"], CAL_AT)
+    if not 0.05 < volts < 1.0:
+        raise waveform.BadWaveform(f"the calibration cap_cmim holds {volts:.4f} V, not a bank's 0.3 V")
+    return CAL_CHARGE / volts + (C_BANK - C_CAL_TT)
 
 
 @dataclasses.dataclass
@@ -115,19 +161,22 @@ class Record:
     means: list          # mean input of each stretch, A
 
     def stretch_of(self, sample):
-        return max(index for index, (start, _) in enumerate(self.spans) if start <= sample.start)
+        return max(index for index, (start, _) in enumerate(self.spans) if start <= sample.start + LEAD)
 
 
-def record(table, settle=SETTLE):
-    """Settled samples of a bench whose input steps between constant levels."""
+def record(table):
+    """Counted samples of a bench whose input steps between constant levels, one frame or more a level."""
     time = table["time"]
     supply = max(table["v(vddd)"])
     edges = steps(time, table["i(vsense)"])
+    signs = directions(time, table["i(vsense)"], edges)
+    rises = [edge for edge, sign in zip(edges, signs) if sign > 0]
+    falls = [edge for edge, sign in zip(edges, signs) if sign < 0]
     bounds = [time[0], *edges, time[-1]]
     spans = [(start, stop) for start, stop in zip(bounds, bounds[1:]) if stop > start]
     means = [waveform.mean_over(time, table["i(vsense)"], start, stop) for start, stop in spans]
-    counted = [sample for sample in samples(table, supply) if settled(sample, edges, time[-1], settle)]
-    return Record(counted, spans, means)
+    kept = [sample for sample in samples(table, supply) if counted(sample, rises, falls, time[-1])]
+    return Record(kept, spans, means)
 
 
 def by_range(samples_list, least):

@@ -5,7 +5,7 @@
 """Usage: plot_channel.py RUN_FOLDER_OR_DAT OUT.png
 
 Takes channel.dat (the newest one below a folder) from a channel bench run and
-plots every sample that the ADC took, marked valid, against the mean input of
+plots every sample that the ADC took, marked valid, against the input level of
 the frame that it integrated.
 """
 

@@ -10,8 +10,10 @@ import pytest
 import synthetic
 from measure import channel, codes, readout, waveform
 
-LEVELS = [(0, 30e-9), (4.125e-6, 1.036e-6), (7.125e-6, 5.772e-6), (10.125e-6, 36e-6), (13.125e-6, 30e-9), (16.125e-6, 17.29e-6)]
-STOP = 19.6e-6
+LATE = synthetic.LATE
+LEVELS = [(0, 30e-9), (3.625e-6 + LATE, 1.036e-6), (4.625e-6 + LATE, 5.772e-6), (5.625e-6 + LATE, 36e-6),
+          (6.625e-6 + LATE, 30e-9), (8.625e-6 + LATE, 17.29e-6)]
+STOP = 10.6e-6
 
 
 def figures(columns, module=channel, tmp_path=None):
@@ -22,7 +24,9 @@ def test_ideal_channel_has_no_error(tmp_path):
     result = figures(synthetic.table(LEVELS, STOP), tmp_path=tmp_path)
     assert result["errors"] == 0
     assert result["samples"] == len(LEVELS)
-    assert result["worst_mantissa_pct"] < 0.5
+    # each frame takes in 12.5 ns of the level before: 1.25% of the 30 uA step
+    # into 36 uA is about 1.1% of range 4's full scale
+    assert result["worst_mantissa_pct"] < 1.5
 
 
 def test_wrong_code_is_counted(tmp_path):
@@ -37,7 +41,7 @@ def test_mantissa_off_by_a_fifth_is_counted_and_a_tenth_is_not(tmp_path):
         return readout.nominal_out(current, number) + (0.20 if 1e-6 < current < 1.1e-6 else 0.10 if current > 30e-6 else 0) * readout.FULL_SCALE
     result = figures(synthetic.table(LEVELS, STOP, out=far), tmp_path=tmp_path)
     assert result["errors"] == 1
-    assert 19 < result["worst_mantissa_pct"] < 21
+    assert 19 < result["worst_mantissa_pct"] < 22
 
 
 def test_slow_recovery_after_full_scale_fall_is_counted(tmp_path):
@@ -55,6 +59,39 @@ def test_channel_that_never_marks_valid_fails(tmp_path):
     result = figures(synthetic.table(LEVELS, STOP, hide=99), tmp_path=tmp_path)
     assert result["errors"] == len(LEVELS)
     assert result["samples"] == 0
+
+
+def test_overload_must_read_range_four_beyond_the_top_sample(tmp_path):
+    levels = LEVELS + [(9.625e-6 + LATE, 36e-6), (10.625e-6 + LATE, 45e-6)]
+    assert figures(synthetic.table(levels, 12.6e-6), tmp_path=tmp_path)["errors"] == 0
+    def third(current):
+        return 3 if current > 40e-6 else readout.expected_range(current)
+    assert figures(synthetic.table(levels, 12.6e-6, pick=third), tmp_path=tmp_path)["errors"] == 1
+    def short(current, number):
+        # an overload that reads less swing than 36 uA, though inside 15% of nominal
+        return readout.nominal_out(min(current, 30e-6), number)
+    assert figures(synthetic.table(levels, 12.6e-6, out=short), tmp_path=tmp_path)["errors"] == 1
+
+
+def test_transfer_follows_the_corner_capacitance(tmp_path):
+    small = readout.C_BANK - 0.1 * readout.C_CAL_TT
+    def corner(current, number):
+        return readout.nominal_out(current, number, small)
+    columns = synthetic.table(LEVELS, STOP, out=corner)
+    columns["v(cal)"] = [readout.CAL_CHARGE / (0.9 * readout.C_CAL_TT)] * len(columns["time"])
+    result = figures(columns, tmp_path=tmp_path)
+    assert result["bank_pf"] == pytest.approx(small * 1e12, rel=1e-4)
+    assert result["worst_mantissa_pct"] < 1.5
+    # judged at the typical capacitance instead, the 36 uA sample is off by about 10% of its drop
+    columns["v(cal)"] = [readout.CAL_CHARGE / readout.C_CAL_TT] * len(columns["time"])
+    assert 5 < figures(columns, tmp_path=tmp_path)["worst_mantissa_pct"] < 12
+
+
+def test_missing_calibration_column_fails(tmp_path):
+    columns = synthetic.table(LEVELS, STOP)
+    del columns["v(cal)"]
+    with pytest.raises(waveform.BadWaveform):
+        figures(columns, tmp_path=tmp_path)
 
 
 def test_codes_pass_either_neighbour_near_a_boundary(tmp_path):

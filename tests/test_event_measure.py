@@ -14,22 +14,39 @@ def evaluate(module, columns, tmp_path):
     return module.evaluate(waveform.read(synthetic.write(tmp_path / "bench.dat", columns), module.VECTORS))[0]
 
 
+def shift_held(columns, start, volts):
+    """Move range 1's held bank for the read-out frame that starts at start."""
+    held = "a" if round((start - synthetic.FIRST) / readout.FRAME) % 2 else "b"
+    for index, instant in enumerate(columns["time"]):
+        if start <= instant < start + readout.FRAME:
+            columns[f"v(xchan.h1{held})"][index] += volts
+
+
 def test_ideal_bank_swap_loses_nothing(tmp_path):
     result = evaluate(chargeloss, synthetic.table(PULSES, 16.6e-6), tmp_path)
     assert result["loss_pct"] < 0.1
-    # 10 uA for 100 ns is 1 pC of input
+    # 10 uA for 100 ns is 1 pC of input, and the reading agrees with the source
     assert result["inside_fc"] == pytest.approx(1000, rel=0.02)
+    assert result["applied_fc"] == pytest.approx(1000, rel=0.02)
+    assert result["pulse_charge_pct"] < 0.5
 
 
 def test_charge_dropped_at_the_swap_is_found(tmp_path):
     columns = synthetic.table(PULSES, 16.6e-6)
-    # the frame that ends at the straddled swap reads 5% of its pulse charge short
-    share = 0.05 * 0.5e-12 * readout.WEIGHTS[0] / readout.C_BANK
-    for index, instant in enumerate(columns["time"]):
-        if 11.625e-6 + 3 * readout.STATE <= instant < 12.625e-6 + 3 * readout.STATE:
-            columns["v(out)"][index] += share
+    # the frame that ends at the straddled swap reads 5% of its half of the pulse short
+    shift_held(columns, 10.625e-6, 0.05 * 0.5e-12 * readout.WEIGHTS[0] / readout.C_BANK)
     result = evaluate(chargeloss, columns, tmp_path)
     assert result["loss_pct"] == pytest.approx(2.5, abs=0.2)
+    assert result["pulse_charge_pct"] < 0.5
+
+
+@pytest.mark.parametrize("share", [1.0, -0.5])
+def test_pulse_read_twice_or_half_is_found(share, tmp_path):
+    columns = synthetic.table(PULSES, 16.6e-6)
+    # charge added to, or taken back from, range 1 in the frame after the pulse
+    shift_held(columns, 5.625e-6, -share * 1e-12 * readout.WEIGHTS[0] / readout.C_BANK)
+    result = evaluate(chargeloss, columns, tmp_path)
+    assert result["pulse_charge_pct"] == pytest.approx(100 * abs(share), abs=3)
 
 
 def test_missing_pulse_fails(tmp_path):
@@ -37,15 +54,19 @@ def test_missing_pulse_fails(tmp_path):
         evaluate(chargeloss, synthetic.table(PULSES[:3], 16.6e-6), tmp_path)
 
 
-def wake_table(lag, bump):
-    """Zero input, releases at 1.01 us and 16.54 us; the pedestal is bump volts high for lag seconds."""
-    releases = (1.01e-6, 16.541e-6)
+RELEASES = (0.51e-6, 10.01e-6, 14.33e-6)
+REQUESTS = (6.1e-6, 13.9e-6)
 
+
+def wake_table(lag, bump, releases=RELEASES):
+    """Zero input; the pedestal is bump volts high for lag seconds after each release."""
     def extra(time):
-        pd = [0.0 if releases[0] < t < 14e-6 or t > releases[1] else synthetic.SUPPLY for t in time]
-        return {"v(vrst)": [readout.V_RESET] * len(time), "v(pd)": pd}
+        def low(instant):
+            return any(release < instant and not any(release < request < instant for request in REQUESTS)
+                       for release in releases)
+        return {"v(vrst)": [readout.V_RESET] * len(time), "v(pd)": [0.0 if low(t) else synthetic.SUPPLY for t in time]}
 
-    columns = synthetic.table([(0, 0.0)], 22e-6, hide=2, extra=extra)
+    columns = synthetic.table([(0, 0.0)], 18.6e-6, hide=2, extra=extra)
     for index, instant in enumerate(columns["time"]):
         if any(release < instant < release + lag for release in releases):
             columns["v(out)"][index] -= bump
@@ -55,19 +76,22 @@ def wake_table(lag, bump):
 def test_wake_finds_the_first_settled_sample(tmp_path):
     result = evaluate(wake, wake_table(0, 0), tmp_path)
     assert result["bad_samples"] == 0
-    # the synthetic channel marks its fourth read-out valid, 3.5 us after 1.01 us, so below 4 us
-    assert 2.5 < result["wake_us"] < 4.0
+    # the synthetic channel's read-outs end at 0.5 us past each whole microsecond:
+    # 0.49 us after the second release and 0.17 us after the third
+    assert result["wake_us"] == pytest.approx(0.49, abs=0.01)
+    assert result["wake3_us"] == pytest.approx(0.17, abs=0.01)
+    # the pedestal is 27/40 of 90 nA for 1 us on 1.67 pF, 36.4 mV or 6.06% of 0.6 V
+    assert result["pedestal_pct"] == pytest.approx(6.06, abs=0.02)
 
 
 def test_wake_counts_unsettled_valid_samples_and_waits_for_a_good_one(tmp_path):
-    quiet = evaluate(wake, wake_table(0, 0), tmp_path)
-    late = evaluate(wake, wake_table(4.8e-6, 0.002), tmp_path)
-    assert late["bad_samples"] >= 2
-    assert late["wake_us"] == pytest.approx(quiet["wake_us"] + 2.0, abs=0.05)
+    late = evaluate(wake, wake_table(2.5e-6, 0.002), tmp_path)
+    # three samples after each of the second and third releases are 2 mV off
+    assert late["bad_samples"] == 6
+    assert late["wake_us"] == pytest.approx(3.49, abs=0.01)
+    assert late["wake3_us"] == pytest.approx(3.17, abs=0.01)
 
 
-def test_wake_without_release_fails(tmp_path):
-    columns = wake_table(0, 0)
-    columns["v(pd)"] = [synthetic.SUPPLY] * len(columns["time"])
+def test_wake_without_a_second_release_fails(tmp_path):
     with pytest.raises(waveform.BadWaveform):
-        evaluate(wake, columns, tmp_path)
+        evaluate(wake, wake_table(0, 0, releases=RELEASES[:1]), tmp_path)

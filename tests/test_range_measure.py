@@ -7,17 +7,21 @@ import pytest
 import synthetic
 from measure import gain, linearity, readout, waveform
 
-GAIN_LEVELS = [0.4183e-6, 1.116e-6, 3.49e-6, 10.62e-6, 32e-6]
-LIN_LEVELS = [0.1394e-6, 0.6136e-6, 1.088e-6, 1.691e-6, 2.701e-6, 3.71e-6,
-              5.254e-6, 8.282e-6, 11.31e-6, 15.54e-6, 23.27e-6, 31e-6]
+GAIN_LEVELS = [0.444e-6, 0.814e-6, 1.184e-6, 1.332e-6, 2.442e-6, 3.552e-6,
+               3.99e-6, 7.315e-6, 10.64e-6, 12e-6, 22e-6, 32e-6]
+LIN_LEVELS = [30e-9, 0.2815e-6, 0.533e-6, 0.7846e-6, 1.0361e-6, 1.2876e-6,
+              1.2543e-6, 1.776e-6, 2.2977e-6, 2.8194e-6, 3.3411e-6, 3.8628e-6,
+              3.7672e-6, 5.328e-6, 6.8887e-6, 8.4495e-6, 10.01e-6, 11.571e-6,
+              10.95e-6, 15.96e-6, 20.97e-6, 25.98e-6, 30.99e-6, 36e-6]
 
 
-def stepped(levels):
-    return [(0, levels[0])] + [(4.125e-6 + 2e-6 * (index - 1), amps) for index, amps in enumerate(levels) if index]
+def stepped(levels, first=2):
+    """One frame a level from frame `first` on, stepped at the frame boundaries."""
+    return [(0, levels[0])] + [(synthetic.FIRST + synthetic.LATE + (first + index - 1) * 1e-6, amps) for index, amps in enumerate(levels) if index]
 
 
-def run(module, levels, out, tmp_path):
-    columns = synthetic.table(stepped(levels), 4.125e-6 + 2e-6 * (len(levels) - 1) + 3e-6, out=out)
+def run(module, levels, out, tmp_path, memory=0.0):
+    columns = synthetic.table(stepped(levels), synthetic.FIRST + (len(levels) + 2) * 1e-6, out=out, memory=memory)
     return module.evaluate(waveform.read(synthetic.write(tmp_path / "bench.dat", columns), module.VECTORS))[0]
 
 
@@ -56,19 +60,39 @@ def test_straight_ranges_have_no_residual(tmp_path):
 def test_bow_in_range_three_is_found(tmp_path):
     def bowed(current, number):
         level = readout.nominal_out(current, number)
-        return level + (0.006 if number == 3 and 7e-6 < current < 9e-6 else 0.0)
+        return level + (0.006 if number == 3 and 8e-6 < current < 9e-6 else 0.0)
     result = run(linearity, LIN_LEVELS, bowed, tmp_path)
-    # one point of three 6 mV off: the fit leaves two thirds of it, 4 mV or 0.67% of 0.6 V
-    assert result["residual3_pct"] == pytest.approx(0.667, abs=0.05)
+    # the middle point of five 6 mV off: the fit leaves four fifths of it, 4.8 mV or 0.8% of 0.6 V
+    assert result["residual3_pct"] == pytest.approx(0.8, abs=0.05)
     assert result["residual_pct"] == result["residual3_pct"]
     assert result["residual1_pct"] < 0.01
 
 
+def test_equal_bus_memory_moves_no_gain_ratio_and_no_residual(tmp_path):
+    assert run(gain, GAIN_LEVELS, synthetic.ideal_out, tmp_path, memory=0.02)["error_pct"] < 0.05
+    assert run(linearity, LIN_LEVELS, synthetic.ideal_out, tmp_path, memory=0.02)["residual_pct"] < 0.01
+
+
+def test_full_scale_current_of_each_range(tmp_path):
+    result = run(gain, GAIN_LEVELS, synthetic.ideal_out, tmp_path)
+    # C (vrst - vthr) / (weight x 1 us) less the 90 nA pedestal; each frame also takes
+    # in 12.5 ns of the level before, which moves the line by about 0.4%
+    for number, top in ((1, 1.3944), (2, 4.3633), (3, 13.270), (4, 39.99)):
+        assert result[f"full_scale{number}_ua"] == pytest.approx(top, rel=0.01)
+
+
 def test_range_with_too_few_points_fails(tmp_path):
     with pytest.raises(waveform.BadWaveform):
-        run(gain, GAIN_LEVELS[:4], synthetic.ideal_out, tmp_path)
+        run(gain, GAIN_LEVELS[:10], synthetic.ideal_out, tmp_path)
+
+
+def test_unequal_steps_are_refused_for_gain(tmp_path):
+    levels = list(GAIN_LEVELS)
+    levels[1] = 0.70e-6
+    with pytest.raises(waveform.BadWaveform):
+        run(gain, levels, synthetic.ideal_out, tmp_path)
 
 
 def test_range_with_too_few_points_fails_for_linearity(tmp_path):
     with pytest.raises(waveform.BadWaveform):
-        run(linearity, LIN_LEVELS[:8], synthetic.ideal_out, tmp_path)
+        run(linearity, LIN_LEVELS[:11], synthetic.ideal_out, tmp_path)
