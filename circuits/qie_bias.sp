@@ -2,7 +2,7 @@
 * qie_bias.sp    bias currents and reference levels of the input
 * ---------------------------------------------------------------
 
-.subckt qie_bias ibias vcm vthr in vcas vclamp vpre ib_ota ib_buf pd pd_b vdd vss
+.subckt qie_bias ibias vcm vthr in vcas vclamp vlo ib_ota ib_buf pd pd_b vdd vss
 
 * ---------------------------------------------------------------
 * Master mirror
@@ -65,20 +65,22 @@ xmkoff vclamp pd     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p  ps
 xmcoff vcas   pd     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p  ps=2.68u  pd=2.68u
 
 * ---------------------------------------------------------------
-* Zero capacitor preset
+* Clamp reference
 * ---------------------------------------------------------------
-* vpre = vcm + I*R + Vbe of a unit at the zero-input current, plus
-* the Vgs of the OTA follower. It runs in power-down from about
-* 0.2 uA of vdd current.
-xmvr   pv     ibias  vss    vss sg13_hv_nmos w=0.3u l=16.7u as=0.10p ad=0.10p ps=1.28u  pd=1.28u
+* vf copies the zero-input level of the OTA output x, which is the
+* base voltage of a unit plus the follower's Vgs. vlo adds one Vgs
+* of a 1u/4u diode for the lower clamp in the OTA. The replica is
+* off in power-down.
+xmvr   pv     ng     vss    vss sg13_hv_nmos w=0.3u l=16.7u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xmvd   pv     pv     vdd    vdd sg13_hv_pmos w=0.5u l=4u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xmvu   pv     pd_b   vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p  ps=2.68u  pd=2.68u
 
 * vcm copy at e0 from two matched PMOS at 36 nA each
 xmva   vs     pv     vdd    vdd sg13_hv_pmos w=0.5u l=4u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xmvb   vs     pv     vdd    vdd sg13_hv_pmos w=0.5u l=4u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xmv1   vss    vcm    vs     vdd sg13_hv_pmos w=2u   l=2u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 xmv2   e0     e0     vs     vdd sg13_hv_pmos w=2u   l=2u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-xmve   e0     ibias  vss    vss sg13_hv_nmos w=0.3u l=8.3u as=0.10p ad=0.10p  ps=1.28u  pd=1.28u
+xmve   e0     ng     vss    vss sg13_hv_nmos w=0.3u l=8.3u as=0.10p ad=0.10p  ps=1.28u  pd=1.28u
 
 * four-fold units at 9 nA each, the unit density at zero input
 * self-heating off, as in the splitter units
@@ -91,16 +93,11 @@ xrv2   ev2    e0     vss    rhigh w=4u l=169u
 xrv3   ev3    e0     vss    rhigh w=4u l=169u
 xrv4   ev4    e0     vss    rhigh w=4u l=169u
 
-* follower replicas at the densities of the OTA follower and of
-* the vpre output follower
+* follower replica at the density of the OTA follower, then the
+* clamp diode
 xmvf   vf     vf     vb0    vss sg13_hv_nmos w=0.5u l=3.5u as=0.17p ad=0.17p  ps=1.68u  pd=1.68u
-xmvg   vg     vg     vf     vss sg13_hv_nmos w=1u   l=4u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-xmvp   vg     pv     vdd    vdd sg13_hv_pmos w=0.5u l=4u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-
-* The 50 nA output follower charges the zero capacitor quickly but
-* settles its last 50 mV over several microseconds, so the first
-* power-up needs about 10 us of power-down for an exact preset.
-xmvo   vdd    vg     vpre   vss sg13_hv_nmos w=1.4u l=4u  as=0.48p  ad=0.48p  ps=3.48u  pd=3.48u
-xmvs   vpre   ibias  vss    vss sg13_hv_nmos w=0.3u l=12u as=0.10p  ad=0.10p  ps=1.28u  pd=1.28u
+xmvg   vlo    vlo    vf     vss sg13_hv_nmos w=1u   l=4u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmvp   vlo    pv     vdd    vdd sg13_hv_pmos w=0.5u l=4u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xmvo   vlo    pd     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p  ps=2.68u  pd=2.68u
 
 .ends qie_bias

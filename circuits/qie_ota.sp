@@ -2,7 +2,7 @@
 * qie_ota.sp    input OTA driving the splitter common base
 * ---------------------------------------------------------------
 
-.subckt qie_ota in vcm base vpre ib_ota pd pd_b vdd vss
+.subckt qie_ota in vcm base vlo ib_ota pd pd_b vdd vss
 
 * ---------------------------------------------------------------
 * Bias
@@ -19,6 +19,10 @@ xmncn  vcn    vcn    vss    vss sg13_hv_nmos w=1u   l=6u   as=0.34p ad=0.34p ps=
 xmncp  vcp    nb     vss    vss sg13_hv_nmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xmpcp  vcp    vcp    vdd    vdd sg13_hv_pmos w=1u   l=6u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
+* output switches close once nb has come up after a release
+xmonp  on_b   pd_b   vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmonn  on_b   nb     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+
 * ---------------------------------------------------------------
 * Input pair and folded cascode
 * ---------------------------------------------------------------
@@ -29,12 +33,21 @@ xmi1   fa     in     tail   vdd sg13_hv_pmos w=8u   l=2u   as=2.72p ad=2.72p ps=
 xmi2   fb     vcm    tail   vdd sg13_hv_pmos w=8u   l=2u   as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmfa   fa     nb     vss    vss sg13_hv_nmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 xmfb   fb     nb     vss    vss sg13_hv_nmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xmca   x      vcn    fa     vss sg13_hv_nmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+xmca   xn     vcn    fa     vss sg13_hv_nmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 xmcb   y      vcn    fb     vss sg13_hv_nmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 xmla   la     y      vdd    vdd sg13_hv_pmos w=4u   l=4u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 xmlb   lb     y      vdd    vdd sg13_hv_pmos w=4u   l=4u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xmqa   x      vcp    la     vdd sg13_hv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+xmqa   xp     vcp    la     vdd sg13_hv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 xmqb   y      vcp    lb     vdd sg13_hv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+
+* Both output branches reach x through PMOS switches, so that in
+* power-down x and the zero capacitor float together and keep the
+* loop's own level. The inner nodes are grounded meanwhile, which
+* leaves every switch with its gate more than 1 V above x.
+xmsn   xn     on_b   x      x   sg13_hv_pmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+xmsp   xp     on_b   x      x   sg13_hv_pmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+xmgn   xn     pd     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmgp   xp     pd     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * ---------------------------------------------------------------
 * Series R-C zero
@@ -43,8 +56,6 @@ xmqb   y      vcp    lb     vdd sg13_hv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=
 * crossover at every corner
 xrz    x      z      vss    rppd w=0.5u l=255u
 xcz    z      vss    cap_cmim w=40.8u l=40.8u
-* the zero capacitor waits at its zero-input level in power-down
-xmzp   z      pd     vpre   vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * ---------------------------------------------------------------
 * Output stage
@@ -54,36 +65,20 @@ xmf    vdd    x      base   vss sg13_hv_nmos w=10u  l=0.5u as=3.4p  ad=3.4p  ps=
 xmfs   base   nb     vss    vss sg13_hv_nmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 
 * ---------------------------------------------------------------
-* Recovery from large steps
+* Lower clamp and recovery pull-down
 * ---------------------------------------------------------------
-* Two comparators with a 1.05x mirror open a deadband of a few mV
-* around vcm. Outside it they slew the zero capacitor at 5 uA,
-* because the linear loop alone leaves a microsecond tail there
-* after a full-scale step, and above vcm they also pull in down at
-* up to 10 uA. Their offset must stay inside the deadband, or a
-* comparator sinks current in steady state.
-* in above vcm
-xmdt   dt     ib_ota vdd    vdd sg13_hv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xmd1   da     in     dt     vdd sg13_hv_pmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xmd2   dg     vcm    dt     vdd sg13_hv_pmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xmd3   da     da     vss    vss sg13_hv_nmos w=2u   l=4u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xmd4   dg     da     vss    vss sg13_hv_nmos w=2.1u l=4u   as=0.71p ad=0.71p ps=4.88u  pd=4.88u
-xmdoff dg     pd     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmds1  in     dg     ds1    vss sg13_hv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xmdc1  ds1    nb     vss    vss sg13_hv_nmos w=8u   l=2u   as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmds2  z      dg     ds2    vss sg13_hv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xmdc2  ds2    nb     vss    vss sg13_hv_nmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-
-* in below vcm
-xmut   ut     ib_ota vdd    vdd sg13_hv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xmu1   ug     in     ut     vdd sg13_hv_pmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xmu2   ua     vcm    ut     vdd sg13_hv_pmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xmu3   ua     ua     vss    vss sg13_hv_nmos w=2u   l=4u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xmu4   ug     ua     vss    vss sg13_hv_nmos w=2.1u l=4u   as=0.71p ad=0.71p ps=4.88u  pd=4.88u
-xmuoff ug     pd     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmus   um     ug     uc     vss sg13_hv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xmuc   uc     nb     vss    vss sg13_hv_nmos w=8u   l=2u   as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmum   um     um     vdd    vdd sg13_hv_pmos w=2u   l=1u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xmuz   z      um     vdd    vdd sg13_hv_pmos w=2u   l=1u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+* vlo sits one Vgs of the 1u/4u replica diode above the zero-input
+* level of x. At 1/10 of that density the clamp carries about 4 nA
+* at the zero-input level and reaches the 200 nA threshold about
+* 150 mV lower, where the emitters are cut off.
+xmcl   kd     vlo    x      vss sg13_hv_nmos w=1u   l=4u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmkd   kd     kd     vdd    vdd sg13_hv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmkm   ks     kd     vdd    vdd sg13_hv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+* Clamp current beyond the threshold reaches the pull-down at in,
+* twice over. Below it ks stays grounded by the sink.
+xmkt   ks     nb     vss    vss sg13_hv_nmos w=1u   l=16u  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmkn   ks     ks     vss    vss sg13_hv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmkoff ks     pd     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmkp   in     ks     vss    vss sg13_hv_nmos w=5u   l=2u   as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
 
 .ends qie_ota

@@ -27,97 +27,93 @@ vb4    bus4   0      2.1
 * ---------------------------------------------------------------
 * Sense mirror model
 * ---------------------------------------------------------------
-* 1.05 pC pulse at 5 us on zero input, 30 nA from 8 us, full-scale
-* step up at 11 us and down at 15 us
-iin    in     0      pwl(0 0 5u 0 5.005u 10u 5.105u 10u 5.110u 0
-+                        8u 0 8.005u 30n 11u 30n 11.005u 36u 15u 36u 15.005u 30n)
+* 1.0 pC pulse at 6.5 us on zero input, 30 nA from 13 us,
+* full-scale rise at 17.5 us and fall at 20.5 us
+iin    in     0      pwl(0 0 6.5u 0 6.505u 10u 6.6u 10u 6.605u 0
++                        13u 0 13.005u 30n 17.5u 30n 17.505u 36u
++                        20.5u 36u 20.505u 30n)
 rin    in     0      10meg
 cin    in     0      2p
 
 * ---------------------------------------------------------------
 * Blocks
 * ---------------------------------------------------------------
-xbias  ibias vcm vthr in vcas vclamp vpre ib_ota ibb pd pd_b vdd 0 qie_bias
-xota   in vcm base vpre ib_ota pd pd_b vdd 0 qie_ota
+xbias  ibias vcm vthr in vcas vclamp vlo ib_ota ibb pd pd_b vdd 0 qie_bias
+xota   in vcm base vlo ib_ota pd pd_b vdd 0 qie_ota
 xsplit in base vcas vclamp bus1 bus2 bus3 bus4 vdd 0 qie_split
 
 .control
 set num_threads=1
-save v(in) i(vb1) i(vb2) i(vb3) i(vb4)
-+    @n.xota.xmds1.nsg13_hv_nmos[ids] @n.xota.xmds2.nsg13_hv_nmos[ids]
-+    @n.xota.xmus.nsg13_hv_nmos[ids]
-tran 1n 20u 0 2n
+save v(in) i(vb1) i(vb2) i(vb3) i(vb4) @n.xota.xmkp.nsg13_hv_nmos[ids]
+tran 1n 26u 0 2n
 
 * ---------------------------------------------------------------
 * Frame charges
 * ---------------------------------------------------------------
 let itot = -(i(vb1) + i(vb2) + i(vb3) + i(vb4))
-meas tran q_base1  integ itot from=2.9u  to=3.9u
-meas tran q_base2  integ itot from=3.9u  to=4.9u
-meas tran q_pulse1 integ itot from=4.9u  to=5.9u
-meas tran q_pulse2 integ itot from=5.9u  to=6.9u
-meas tran q_pulse3 integ itot from=6.9u  to=7.9u
-meas tran q_low    integ itot from=10u   to=11u
-meas tran q_rise   integ itot from=12u   to=13u
-meas tran q_high   integ itot from=14u   to=15u
-meas tran q_fall1  integ itot from=16u   to=17u
-meas tran q_fall2  integ itot from=17u   to=18u
-meas tran q_late   integ itot from=19u   to=20u
-meas tran vin_pulse_max max v(in) from=5u  to=6u
-meas tran vin_fall_max  max v(in) from=15u to=17u
+meas tran q_ped1   integ itot from=4u    to=5u
+meas tran q_ped2   integ itot from=5u    to=6u
+meas tran q_pulse  integ itot from=6u    to=12u
+meas tran q_low1   integ itot from=15u   to=16u
+meas tran q_low2   integ itot from=16u   to=17u
+meas tran q_high   integ itot from=19u   to=20u
+meas tran q_fall1  integ itot from=21u   to=22u
+meas tran q_fall2  integ itot from=22u   to=23u
+meas tran q_fall3  integ itot from=23u   to=24u
+meas tran q_fall4  integ itot from=24u   to=25u
+meas tran vin_pulse_max max v(in) from=6.5u to=7.5u
+meas tran vin_fall_max  max v(in) from=20.5u to=21.5u
+meas tran vin_rise_300  find v(in) at=17.805u
+meas tran vin_rise_min  min v(in) from=17.5u to=17.8u
 
 * ---------------------------------------------------------------
-* Recovery currents in steady state
+* Recovery pull-down
 * ---------------------------------------------------------------
-let ipd  = @n.xota.xmds1.nsg13_hv_nmos[ids]
-let izdn = @n.xota.xmds2.nsg13_hv_nmos[ids]
-let izup = @n.xota.xmus.nsg13_hv_nmos[ids]
-meas tran ipd_zero   avg ipd  from=3.9u to=4.9u
-meas tran izdn_zero  avg izdn from=3.9u to=4.9u
-meas tran izup_zero  avg izup from=3.9u to=4.9u
-meas tran ipd_high   avg ipd  from=14u  to=15u
-meas tran izdn_high  avg izdn from=14u  to=15u
-meas tran izup_high  avg izup from=14u  to=15u
-meas tran ipd_pulse  integ ipd from=4.9u to=6.9u
+let ipd = @n.xota.xmkp.nsg13_hv_nmos[ids]
+meas tran ipd_zero   avg ipd  from=4u    to=6u
+meas tran ipd_low    avg ipd  from=15u   to=17u
+meas tran ipd_high   avg ipd  from=19u   to=20u
+meas tran ipd_pulse  integ ipd from=6u   to=12u
+meas tran ipd_fall   integ ipd from=20.5u to=22u
 
 * ---------------------------------------------------------------
 * Figures
 * ---------------------------------------------------------------
-let pulse_fc      = 1e15*(q_pulse1 + q_pulse2 - q_base1 - q_base2)
-let pulse_err_pct = 100*(pulse_fc/1050 - 1)
-let tail_fc       = 1e15*(q_pulse3 - q_base2)
-let fall1_err_fc  = 1e15*(q_fall1 - q_low)
-let fall2_err_fc  = 1e15*(q_fall2 - q_low)
-let late_err_fc   = 1e15*(q_late - q_low)
-let rise_err_pct  = 100*(q_rise/q_high - 1)
-let low_fc        = 1e15*q_low
+let ped_fc        = 1e15*(q_ped1 + q_ped2)/2
+let pulse_fc      = 1e15*q_pulse - 6*ped_fc
+let pulse_err_pct = 100*(pulse_fc/1000 - 1)
+let low_fc        = 1e15*(q_low1 + q_low2)/2
+let fall2_err_pct = 100*(1e15*q_fall2/low_fc - 1)
+let fall3_err_pct = 100*(1e15*q_fall3/low_fc - 1)
+let fall4_err_pct = 100*(1e15*q_fall4/low_fc - 1)
+let fall1_err_pct = 100*(1e15*q_fall1/low_fc - 1)
 let high_fc       = 1e15*q_high
+let rise_err_mv   = 1000*(vin_rise_300 - 0.3)
+let rise_dip_mv   = 1000*(vin_rise_min - 0.3)
 let vin_pulse_mv  = 1000*(vin_pulse_max - 0.3)
 let vin_fall_mv   = 1000*(vin_fall_max - 0.3)
-let ipd_zero_na   = 1e9*ipd_zero
-let izdn_zero_na  = 1e9*izdn_zero
-let izup_zero_na  = 1e9*izup_zero
-let ipd_high_na   = 1e9*ipd_high
-let izdn_high_na  = 1e9*izdn_high
-let izup_high_na  = 1e9*izup_high
+let ipd_zero_pa   = 1e12*ipd_zero
+let ipd_low_pa    = 1e12*ipd_low
+let ipd_high_pa   = 1e12*ipd_high
 let ipd_pulse_fc  = 1e15*ipd_pulse
+let ipd_fall_fc   = 1e15*ipd_fall
+echo "pedestal_fc = $&ped_fc"
 echo "pulse_fc = $&pulse_fc"
 echo "pulse_err_pct = $&pulse_err_pct"
-echo "pulse_tail_fc = $&tail_fc"
 echo "low_frame_fc = $&low_fc"
 echo "high_frame_fc = $&high_fc"
-echo "fall1_err_fc = $&fall1_err_fc"
-echo "fall2_err_fc = $&fall2_err_fc"
-echo "fall_late_err_fc = $&late_err_fc"
-echo "rise_err_pct = $&rise_err_pct"
+echo "fall1_err_pct = $&fall1_err_pct"
+echo "fall2_err_pct = $&fall2_err_pct"
+echo "fall3_err_pct = $&fall3_err_pct"
+echo "fall4_err_pct = $&fall4_err_pct"
+echo "rise_err_mv = $&rise_err_mv"
+echo "rise_dip_mv = $&rise_dip_mv"
 echo "vin_pulse_peak_mv = $&vin_pulse_mv"
 echo "vin_fall_peak_mv = $&vin_fall_mv"
-echo "ipd_zero_na = $&ipd_zero_na"
-echo "izdn_zero_na = $&izdn_zero_na"
-echo "izup_zero_na = $&izup_zero_na"
-echo "ipd_high_na = $&ipd_high_na"
-echo "izdn_high_na = $&izdn_high_na"
-echo "izup_high_na = $&izup_high_na"
+echo "ipd_zero_pa = $&ipd_zero_pa"
+echo "ipd_low_pa = $&ipd_low_pa"
+echo "ipd_high_pa = $&ipd_high_pa"
 echo "ipd_pulse_fc = $&ipd_pulse_fc"
+echo "ipd_fall_fc = $&ipd_fall_fc"
 .endc
 .end
