@@ -2,26 +2,43 @@
 * qie_ota.sp    input OTA driving the splitter common base
 * ---------------------------------------------------------------
 
-.subckt qie_ota in vcm base vlo ib_ota pd pd_b vdd vss
+.subckt qie_ota in vcm base vlo vcas ib_ota pd pd_b vdd vss
 
 * ---------------------------------------------------------------
 * Bias
 * ---------------------------------------------------------------
 * 4u/2u PMOS and NMOS units give 5 uA copies of ib_ota
 xmpb   ib_ota ib_ota vdd    vdd sg13_hv_pmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xmpoff ib_ota pd_b   vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmpoff ib_ota pd_b   vdd    vdd sg13_hv_pmos w=1u   l=8u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmpn   nb     ib_ota vdd    vdd sg13_hv_pmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 xmnb   nb     nb     vss    vss sg13_hv_nmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xmnoff nb     pd     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmnoff nb     pd     vss    vss sg13_hv_nmos w=1u   l=8u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 * cascode gates from weak diodes at 2.5 uA
 xmpcn  vcn    ib_ota vdd    vdd sg13_hv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xmncn  vcn    vcn    vss    vss sg13_hv_nmos w=1u   l=6u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmncp  vcp    nb     vss    vss sg13_hv_nmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xmpcp  vcp    vcp    vdd    vdd sg13_hv_pmos w=1u   l=6u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
-* output switches close once nb has come up after a release
-xmonp  on_b   pd_b   vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmonn  on_b   nb     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+* ---------------------------------------------------------------
+* Ready after a release
+* ---------------------------------------------------------------
+* on_b rises with pd at once. After a release it falls on 54 fF at
+* about 0.3 uA once the OTA bias and the cascode level are up, so
+* the OTA reaches x only when it has settled, about 0.4 us later.
+xmonp  on_b   pd_b   vdd    vdd sg13_hv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmonn  on_b   nb     onc    vss sg13_hv_nmos w=2u   l=16u  as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmonc  onc    vcas   vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xcon   on_b   vss    cap_cmim w=6u l=6u
+xmrp   rdy    on_b   vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmrn   rdy    on_b   vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmwp   sw_b   rdy    vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmwn   sw_b   rdy    vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+* in is let go about 0.15 us after the OTA reaches x, from a
+* skewed inverter that trips near 0.8 V
+xmtp   hr     on_b   vdd    vdd sg13_hv_pmos w=1u   l=4u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmtn   hr     on_b   vss    vss sg13_hv_nmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+xmgp2  hold   hr     vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmgn2  hold   hr     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * ---------------------------------------------------------------
 * Input pair and folded cascode
@@ -42,12 +59,10 @@ xmqb   y      vcp    lb     vdd sg13_hv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=
 
 * Both output branches reach x through PMOS switches, so that in
 * power-down x and the zero capacitor float together and keep the
-* loop's own level. The inner nodes are grounded meanwhile, which
-* leaves every switch with its gate more than 1 V above x.
-xmsn   xn     on_b   x      x   sg13_hv_pmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xmsp   xp     on_b   x      x   sg13_hv_pmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xmgn   xn     pd     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmgp   xp     pd     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+* loop's own level. The switches are small to keep their gate
+* charge on x low.
+xmsn   xn     sw_b   x      vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmsp   xp     sw_b   x      vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * ---------------------------------------------------------------
 * Series R-C zero
@@ -61,8 +76,19 @@ xcz    z      vss    cap_cmim w=40.8u l=40.8u
 * Output stage
 * ---------------------------------------------------------------
 * follower at 5 uA isolates the 0.25 pF base from the zero node
-xmf    vdd    x      base   vss sg13_hv_nmos w=10u  l=0.5u as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+xmf    fd     x      base   vss sg13_hv_nmos w=10u  l=0.5u as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+xmfd   fd     pd     vdd    vdd sg13_hv_pmos w=10u  l=0.5u as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
 xmfs   base   nb     vss    vss sg13_hv_nmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+
+* ---------------------------------------------------------------
+* Power-down state of the input
+* ---------------------------------------------------------------
+* The follower's drain opens and the base is grounded in
+* power-down, so no emitter current flows. Until the bias is ready in is held at vcm,
+* so the loop restarts from its own level and x from the zero
+* capacitor.
+xmbo   base   pd     vss    vss sg13_hv_nmos w=1u   l=8u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmho   in     hold   vcm    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * ---------------------------------------------------------------
 * Lower clamp and recovery pull-down
