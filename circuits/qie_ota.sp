@@ -60,9 +60,10 @@ xmqb   y      vcp    lb     vdd sg13_hv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=
 * Both output branches reach x through PMOS switches, so that in
 * power-down x and the zero capacitor float together and keep the
 * loop's own level. The switches are small to keep their gate
-* charge on x low.
-xmsn   xn     sw_b   x      vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmsp   xp     sw_b   x      vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+* charge on x low, and their well is x, since with the well at vdd
+* the body effect opened the NMOS branch at the fast corner.
+xmsn   xn     sw_b   x      x   sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmsp   xp     sw_b   x      x   sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmgp   xp     sw_b   vss    vss sg13_hv_nmos w=1u   l=8u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * ---------------------------------------------------------------
