@@ -8,8 +8,8 @@
 * Supplies and references
 * ---------------------------------------------------------------
 vvdd   vdd    0      pwl(0 0 0.5u {vdd})
-vpd    pd     0      pwl(0 0 0.5u {vdd} 4u {vdd} 4.005u 0)
-vpdb   pd_b   0      pwl(0 0 4u 0 4.005u {vdd})
+vpd    pd     0      pwl(0 0 0.5u {vdd} 1u {vdd} 1.005u 0)
+vpdb   pd_b   0      pwl(0 0 1u 0 1.005u {vdd})
 vcmx   vcmx   0      0.30
 rcm    vcmx   vcm    1k
 vthx   vthx   0      1.85
@@ -27,8 +27,8 @@ vb4    bus4   0      2.1
 * ---------------------------------------------------------------
 * Sense mirror model
 * ---------------------------------------------------------------
-* 30 nA, up to 36 uA at 6 us, back to 30 nA at 8 us
-iin    in     0      pwl(0 30n 6u 30n 6.005u 36u 8u 36u 8.005u 30n)
+* 30 nA, up to 36 uA at 10 us, back to 30 nA at 12 us
+iin    in     0      pwl(0 30n 10u 30n 10.005u 36u 12u 36u 12.005u 30n)
 rin    in     0      10meg
 cin    in     0      2p
 
@@ -42,24 +42,24 @@ xsplit in base vcas vclamp bus1 bus2 bus3 bus4 vdd 0 qie_split
 .control
 set num_threads=1
 save v(in) v(vcm) v(base) i(vvdd)
-tran 1n 10u 0 2n
+tran 1n 14u 0 2n
 
 * ---------------------------------------------------------------
 * Figures
 * ---------------------------------------------------------------
 let err = v(in) - v(vcm)
-meas tran m_wake        find err at=5.9u
-meas tran m_rise_hi     max err from=6.305u to=7.5u
-meas tran m_rise_lo     min err from=6.305u to=7.5u
-meas tran m_fall_hi     max err from=8.305u to=9.5u
-meas tran m_fall_lo     min err from=8.305u to=9.5u
-meas tran err_rise_pk   min err from=6u to=6.3u
-meas tran err_fall_pk   max err from=8u to=8.3u
-meas tran base_lo       avg v(base) from=5.8u to=5.95u
-meas tran base_hi       avg v(base) from=7.8u to=7.95u
-meas tran idd_off       avg i(vvdd) from=3.5u to=3.95u
-meas tran idd_lo        avg i(vvdd) from=5.5u to=5.95u
-meas tran idd_hi        avg i(vvdd) from=7.5u to=7.95u
+meas tran m_wake        find err at=9.9u
+meas tran m_rise_hi     max err from=10.305u to=11.5u
+meas tran m_rise_lo     min err from=10.305u to=11.5u
+meas tran m_fall_hi     max err from=12.305u to=13.5u
+meas tran m_fall_lo     min err from=12.305u to=13.5u
+meas tran err_rise_pk   min err from=10u to=10.3u
+meas tran err_fall_pk   max err from=12u to=12.3u
+meas tran base_lo       avg v(base) from=9.8u to=9.95u
+meas tran base_hi       avg v(base) from=11.8u to=11.95u
+meas tran idd_off       avg i(vvdd) from=0.6u to=0.95u
+meas tran idd_lo        avg i(vvdd) from=9.5u to=9.95u
+meas tran idd_hi        avg i(vvdd) from=11.5u to=11.95u
 let err_wake_mv = 1000*m_wake
 let err_rise_mv = 1000*max(abs(m_rise_hi), abs(m_rise_lo))
 let err_fall_mv = 1000*max(abs(m_fall_hi), abs(m_fall_lo))

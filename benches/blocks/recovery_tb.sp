@@ -27,11 +27,12 @@ vb4    bus4   0      2.1
 * ---------------------------------------------------------------
 * Sense mirror model
 * ---------------------------------------------------------------
-* 1.0 pC pulse at 6.5 us on zero input, 30 nA from 13 us,
-* full-scale rise at 17.5 us and fall at 20.5 us
-iin    in     0      pwl(0 0 6.5u 0 6.505u 10u 6.6u 10u 6.605u 0
-+                        13u 0 13.005u 30n 17.5u 30n 17.505u 36u
-+                        20.5u 36u 20.505u 30n)
+* 1.0 pC pulse at 12.5 us on zero input, 30 nA from 19 us,
+* full-scale rise at 23.5 us and fall at 26.5 us. The first power-up
+* starts the zero capacitor from 0 V and needs about 7 us.
+iin    in     0      pwl(0 0 12.5u 0 12.505u 10u 12.6u 10u 12.605u 0
++                        19u 0 19.005u 30n 23.5u 30n 23.505u 36u
++                        26.5u 36u 26.505u 30n)
 rin    in     0      10meg
 cin    in     0      2p
 
@@ -45,36 +46,36 @@ xsplit in base vcas vclamp bus1 bus2 bus3 bus4 vdd 0 qie_split
 .control
 set num_threads=1
 save v(in) i(vb1) i(vb2) i(vb3) i(vb4) @n.xota.xmkp.nsg13_hv_nmos[ids]
-tran 1n 26u 0 2n
+tran 1n 32u 0 2n
 
 * ---------------------------------------------------------------
 * Frame charges
 * ---------------------------------------------------------------
 let itot = -(i(vb1) + i(vb2) + i(vb3) + i(vb4))
-meas tran q_ped1   integ itot from=4u    to=5u
-meas tran q_ped2   integ itot from=5u    to=6u
-meas tran q_pulse  integ itot from=6u    to=12u
-meas tran q_low1   integ itot from=15u   to=16u
-meas tran q_low2   integ itot from=16u   to=17u
-meas tran q_high   integ itot from=19u   to=20u
-meas tran q_fall1  integ itot from=21u   to=22u
-meas tran q_fall2  integ itot from=22u   to=23u
-meas tran q_fall3  integ itot from=23u   to=24u
-meas tran q_fall4  integ itot from=24u   to=25u
-meas tran vin_pulse_max max v(in) from=6.5u to=7.5u
-meas tran vin_fall_max  max v(in) from=20.5u to=21.5u
-meas tran vin_rise_300  find v(in) at=17.805u
-meas tran vin_rise_min  min v(in) from=17.5u to=17.8u
+meas tran q_ped1   integ itot from=10u   to=11u
+meas tran q_ped2   integ itot from=11u   to=12u
+meas tran q_pulse  integ itot from=12u   to=18u
+meas tran q_low1   integ itot from=21u   to=22u
+meas tran q_low2   integ itot from=22u   to=23u
+meas tran q_high   integ itot from=25u   to=26u
+meas tran q_fall1  integ itot from=27u   to=28u
+meas tran q_fall2  integ itot from=28u   to=29u
+meas tran q_fall3  integ itot from=29u   to=30u
+meas tran q_fall4  integ itot from=30u   to=31u
+meas tran vin_pulse_max max v(in) from=12.5u to=13.5u
+meas tran vin_fall_max  max v(in) from=26.5u to=27.5u
+meas tran vin_rise_300  find v(in) at=23.805u
+meas tran vin_rise_min  min v(in) from=23.5u to=23.8u
 
 * ---------------------------------------------------------------
 * Recovery pull-down
 * ---------------------------------------------------------------
 let ipd = @n.xota.xmkp.nsg13_hv_nmos[ids]
-meas tran ipd_zero   avg ipd  from=4u    to=6u
-meas tran ipd_low    avg ipd  from=15u   to=17u
-meas tran ipd_high   avg ipd  from=19u   to=20u
-meas tran ipd_pulse  integ ipd from=6u   to=12u
-meas tran ipd_fall   integ ipd from=20.5u to=22u
+meas tran ipd_zero   avg ipd  from=10u   to=12u
+meas tran ipd_low    avg ipd  from=21u   to=23u
+meas tran ipd_high   avg ipd  from=25u   to=26u
+meas tran ipd_pulse  integ ipd from=12u  to=18u
+meas tran ipd_fall   integ ipd from=26.5u to=28u
 
 * ---------------------------------------------------------------
 * Figures
