@@ -102,11 +102,12 @@ xmho   in     hold   vcm    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=
 xmcl   kd     vlo    x      vss sg13_hv_nmos w=1u   l=4u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmkd   kd     kd     vdd    vdd sg13_hv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xmkm   ks     kd     vdd    vdd sg13_hv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-* Clamp current beyond the threshold reaches the pull-down at in,
-* twice over. Below it ks stays grounded by the sink.
+* A copy of the clamp current is compared with a 150 nA sink at ks.
+* Beyond it ks rises and switches a 5 uA sink onto in, so the pull-down
+* keeps its full strength while z is still far above x.
 xmkt   ks     nb     vss    vss sg13_hv_nmos w=1u   l=16u  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmkn   ks     ks     vss    vss sg13_hv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmkoff ks     pd     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmkp   in     ks     vss    vss sg13_hv_nmos w=5u   l=2u   as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
+xmks   in     ks     kc     vss sg13_hv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmkc   kc     nb     vss    vss sg13_hv_nmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 
 .ends qie_ota

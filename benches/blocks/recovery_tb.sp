@@ -45,7 +45,7 @@ xsplit in base vcas vclamp bus1 bus2 bus3 bus4 vdd 0 qie_split
 
 .control
 set num_threads=1
-save v(in) i(vb1) i(vb2) i(vb3) i(vb4) @n.xota.xmkp.nsg13_hv_nmos[ids]
+save v(in) i(vb1) i(vb2) i(vb3) i(vb4) @n.xota.xmks.nsg13_hv_nmos[ids]
 tran 1n 32u 0 2n
 
 * ---------------------------------------------------------------
@@ -70,7 +70,7 @@ meas tran vin_rise_min  min v(in) from=23.5u to=23.8u
 * ---------------------------------------------------------------
 * Recovery pull-down
 * ---------------------------------------------------------------
-let ipd = @n.xota.xmkp.nsg13_hv_nmos[ids]
+let ipd = @n.xota.xmks.nsg13_hv_nmos[ids]
 meas tran ipd_zero   avg ipd  from=10u   to=12u
 meas tran ipd_low    avg ipd  from=21u   to=23u
 meas tran ipd_high   avg ipd  from=25u   to=26u
