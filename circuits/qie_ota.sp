@@ -107,7 +107,7 @@ xmkm   ks     kd     vdd    vdd sg13_hv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=
 * keeps its full strength while z is still far above x.
 xmkt   ks     nb     vss    vss sg13_hv_nmos w=1u   l=16u  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmkoff ks     pd     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmks   in     ks     kc     vss sg13_hv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmks   in     ks     kc     vss sg13_hv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmkc   kc     nb     vss    vss sg13_hv_nmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 
 .ends qie_ota
