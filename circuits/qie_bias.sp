@@ -8,7 +8,8 @@
 * Master mirror
 * ---------------------------------------------------------------
 * The ibias diode stays on in power-down because the chip's
-* reference keeps driving it, and the vpre replica runs from it.
+* reference keeps driving it. The 8u-long device grounds ng slowly
+* enough for the OTA output switches to open first.
 xmb0   ibias  ibias  vss    vss sg13_hv_nmos w=10u  l=4u  as=3.4p   ad=3.4p   ps=20.68u pd=20.68u
 xmsw0  ibias  pd_b   ng     vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p  ps=2.68u  pd=2.68u
 xmsw1  ng     pd     vss    vss sg13_hv_nmos w=1u   l=8u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u

@@ -7,7 +7,9 @@
 * ---------------------------------------------------------------
 * Bias
 * ---------------------------------------------------------------
-* 4u/2u PMOS and NMOS units give 5 uA copies of ib_ota
+* 4u/2u PMOS and NMOS units give 5 uA copies of ib_ota. The 8u-long
+* power-down devices let the bias collapse over tens of ns, after the
+* output switches have opened.
 xmpb   ib_ota ib_ota vdd    vdd sg13_hv_pmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 xmpoff ib_ota pd_b   vdd    vdd sg13_hv_pmos w=1u   l=8u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmpn   nb     ib_ota vdd    vdd sg13_hv_pmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
@@ -95,10 +97,10 @@ xmho   in     hold   vcm    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=
 * ---------------------------------------------------------------
 * Lower clamp and recovery pull-down
 * ---------------------------------------------------------------
-* vlo sits one Vgs of the 1u/4u replica diode above the zero-input
-* level of x. At 1/10 of that density the clamp carries about 4 nA
-* at the zero-input level and reaches the 200 nA threshold about
-* 150 mV lower, where the emitters are cut off.
+* vlo sits one Vgs of a matched 1u/4u diode at 36 nA above the
+* zero-input level of x, so the clamp carries some tens of nA there.
+* It passes the 150 nA threshold below only some 50 mV lower (tt),
+* where the emitters are cut off.
 xmcl   kd     vlo    x      vss sg13_hv_nmos w=1u   l=4u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmkd   kd     kd     vdd    vdd sg13_hv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xmkm   ks     kd     vdd    vdd sg13_hv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
