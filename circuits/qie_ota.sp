@@ -2,22 +2,45 @@
 * qie_ota.sp    input OTA driving the splitter common base
 * ---------------------------------------------------------------
 
-.subckt qie_ota in vcm base vpre ib_ota pd pd_b vdd vss
+.subckt qie_ota in vcm base vlo vcas ib_ota pd pd_b vdd vss
 
 * ---------------------------------------------------------------
 * Bias
 * ---------------------------------------------------------------
-* 4u/2u PMOS and NMOS units give 5 uA copies of ib_ota
+* 4u/2u PMOS and NMOS units give 5 uA copies of ib_ota. The 8u-long
+* power-down devices let the bias collapse over tens of ns, after the
+* output switches have opened.
 xmpb   ib_ota ib_ota vdd    vdd sg13_hv_pmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xmpoff ib_ota pd_b   vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmpoff ib_ota pd_b   vdd    vdd sg13_hv_pmos w=1u   l=8u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmpn   nb     ib_ota vdd    vdd sg13_hv_pmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 xmnb   nb     nb     vss    vss sg13_hv_nmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xmnoff nb     pd     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmnoff nb     pd     vss    vss sg13_hv_nmos w=1u   l=8u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 * cascode gates from weak diodes at 2.5 uA
 xmpcn  vcn    ib_ota vdd    vdd sg13_hv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xmncn  vcn    vcn    vss    vss sg13_hv_nmos w=1u   l=6u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmncp  vcp    nb     vss    vss sg13_hv_nmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xmpcp  vcp    vcp    vdd    vdd sg13_hv_pmos w=1u   l=6u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+
+* ---------------------------------------------------------------
+* Ready after a release
+* ---------------------------------------------------------------
+* on_b rises with pd at once. After a release it falls on 54 fF at
+* about 0.3 uA once the OTA bias and the cascode level are up, so
+* the OTA reaches x only when it has settled, about 0.4 us later.
+xmonp  on_b   pd_b   vdd    vdd sg13_hv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmonn  on_b   nb     onc    vss sg13_hv_nmos w=2u   l=16u  as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmonc  onc    vcas   vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xcon   on_b   vss    cap_cmim w=6u l=6u
+xmrp   rdy    on_b   vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmrn   rdy    on_b   vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmwp   sw_b   rdy    vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmwn   sw_b   rdy    vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+* in is let go about 0.15 us after the OTA reaches x, from a
+* skewed inverter that trips near 0.8 V
+xmtp   hr     on_b   vdd    vdd sg13_hv_pmos w=1u   l=4u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmtn   hr     on_b   vss    vss sg13_hv_nmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+xmgp2  hold   hr     vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmgn2  hold   hr     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * ---------------------------------------------------------------
 * Input pair and folded cascode
@@ -29,12 +52,21 @@ xmi1   fa     in     tail   vdd sg13_hv_pmos w=8u   l=2u   as=2.72p ad=2.72p ps=
 xmi2   fb     vcm    tail   vdd sg13_hv_pmos w=8u   l=2u   as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmfa   fa     nb     vss    vss sg13_hv_nmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 xmfb   fb     nb     vss    vss sg13_hv_nmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xmca   x      vcn    fa     vss sg13_hv_nmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+xmca   xn     vcn    fa     vss sg13_hv_nmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 xmcb   y      vcn    fb     vss sg13_hv_nmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 xmla   la     y      vdd    vdd sg13_hv_pmos w=4u   l=4u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 xmlb   lb     y      vdd    vdd sg13_hv_pmos w=4u   l=4u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xmqa   x      vcp    la     vdd sg13_hv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+xmqa   xp     vcp    la     vdd sg13_hv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 xmqb   y      vcp    lb     vdd sg13_hv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+
+* Both output branches reach x through PMOS switches, so that in
+* power-down x and the zero capacitor float together and keep the
+* loop's own level. The switches are small to keep their gate
+* charge on x low, and their well is x, since with the well at vdd
+* the body effect opened the NMOS branch at the fast corner.
+xmsn   xn     sw_b   x      x   sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmsp   xp     sw_b   x      x   sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmgp   xp     sw_b   vss    vss sg13_hv_nmos w=1u   l=8u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * ---------------------------------------------------------------
 * Series R-C zero
@@ -43,47 +75,41 @@ xmqb   y      vcp    lb     vdd sg13_hv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=
 * crossover at every corner
 xrz    x      z      vss    rppd w=0.5u l=255u
 xcz    z      vss    cap_cmim w=40.8u l=40.8u
-* the zero capacitor waits at its zero-input level in power-down
-xmzp   z      pd     vpre   vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * ---------------------------------------------------------------
 * Output stage
 * ---------------------------------------------------------------
 * follower at 5 uA isolates the 0.25 pF base from the zero node
-xmf    vdd    x      base   vss sg13_hv_nmos w=10u  l=0.5u as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+xmf    fd     x      base   vss sg13_hv_nmos w=10u  l=0.5u as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+xmfd   fd     pd     vdd    vdd sg13_hv_pmos w=10u  l=0.5u as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
 xmfs   base   nb     vss    vss sg13_hv_nmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 
 * ---------------------------------------------------------------
-* Recovery from large steps
+* Power-down state of the input
 * ---------------------------------------------------------------
-* Two comparators with a 1.05x mirror open a deadband of a few mV
-* around vcm. Outside it they slew the zero capacitor at 5 uA,
-* because the linear loop alone leaves a microsecond tail there
-* after a full-scale step, and above vcm they also pull in down at
-* up to 10 uA. Their offset must stay inside the deadband, or a
-* comparator sinks current in steady state.
-* in above vcm
-xmdt   dt     ib_ota vdd    vdd sg13_hv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xmd1   da     in     dt     vdd sg13_hv_pmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xmd2   dg     vcm    dt     vdd sg13_hv_pmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xmd3   da     da     vss    vss sg13_hv_nmos w=2u   l=4u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xmd4   dg     da     vss    vss sg13_hv_nmos w=2.1u l=4u   as=0.71p ad=0.71p ps=4.88u  pd=4.88u
-xmdoff dg     pd     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmds1  in     dg     ds1    vss sg13_hv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xmdc1  ds1    nb     vss    vss sg13_hv_nmos w=8u   l=2u   as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmds2  z      dg     ds2    vss sg13_hv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xmdc2  ds2    nb     vss    vss sg13_hv_nmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+* The follower's drain opens and the base is grounded in
+* power-down, so no emitter current flows. Until the bias is ready in is held at vcm,
+* so the loop restarts from its own level and x from the zero
+* capacitor.
+xmbo   base   pd     vss    vss sg13_hv_nmos w=1u   l=8u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmho   in     hold   vcm    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
-* in below vcm
-xmut   ut     ib_ota vdd    vdd sg13_hv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xmu1   ug     in     ut     vdd sg13_hv_pmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xmu2   ua     vcm    ut     vdd sg13_hv_pmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xmu3   ua     ua     vss    vss sg13_hv_nmos w=2u   l=4u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xmu4   ug     ua     vss    vss sg13_hv_nmos w=2.1u l=4u   as=0.71p ad=0.71p ps=4.88u  pd=4.88u
-xmuoff ug     pd     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmus   um     ug     uc     vss sg13_hv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xmuc   uc     nb     vss    vss sg13_hv_nmos w=8u   l=2u   as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmum   um     um     vdd    vdd sg13_hv_pmos w=2u   l=1u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xmuz   z      um     vdd    vdd sg13_hv_pmos w=2u   l=1u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+* ---------------------------------------------------------------
+* Lower clamp and recovery pull-down
+* ---------------------------------------------------------------
+* vlo sits one Vgs of a matched 1u/4u diode at 36 nA above the
+* zero-input level of x, so the clamp carries some tens of nA there.
+* It passes the 150 nA threshold below only some 50 mV lower (tt),
+* where the emitters are cut off.
+xmcl   kd     vlo    x      vss sg13_hv_nmos w=1u   l=4u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmkd   kd     kd     vdd    vdd sg13_hv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmkm   ks     kd     vdd    vdd sg13_hv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+* A copy of the clamp current is compared with a 150 nA sink at ks.
+* Beyond it ks rises and switches a 5 uA sink onto in, so the pull-down
+* keeps its full strength while z is still far above x.
+xmkt   ks     nb     vss    vss sg13_hv_nmos w=1u   l=16u  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmkoff ks     pd     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmks   in     ks     kc     vss sg13_hv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmkc   kc     nb     vss    vss sg13_hv_nmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 
 .ends qie_ota
