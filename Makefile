@@ -7,6 +7,7 @@ CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY  := $(CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python
+VENV_OK  := $(VENV)/installed
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -49,9 +50,9 @@ $(SEQ)/qie_seq_cosim.vvp: sim/qie_seq_cosim.sv rtl/qie_seq.sv
 # Python environment
 # ==============================================================================
 
-$(SEQ)/qie_seq.sp: | $(PYTHON)
+$(SEQ)/qie_seq.sp: | $(VENV_OK)
 
-$(PYTHON): requirements.txt
+$(VENV_OK): requirements.txt
 	mkdir -p $(PIP_HOME)
 	python3 -m venv $(VENV)
 	HOME=$(PIP_HOME) $(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -61,7 +62,7 @@ $(PYTHON): requirements.txt
 # Main bench at typical
 # ==============================================================================
 
-sim: seq $(PYTHON)
+sim: seq $(VENV_OK)
 	signoff sim signoff/channel.toml channel --corner tt | tee build/channel_tt.log
 	$(PYTHON) scripts/plot_channel.py build/signoff build/channel_tt.png
 
@@ -71,7 +72,7 @@ sim: seq $(PYTHON)
 
 test: seq pytest signoff
 
-pytest: $(PYTHON)
+pytest: $(VENV_OK)
 	$(PYTHON) -m pytest -q tests
 
 signoff: seq
@@ -81,6 +82,27 @@ signoff: seq
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
+
+# ==============================================================================
+# Crossed corners, outside CI
+# ==============================================================================
+# Each block bench runs once at every corner of benches/crossed.toml; the
+# benches run side by side, the corners of one bench one after another.
+# scripts/crossed_table.py collects the figures into doc/crossed_corners.rst.
+
+CROSSED_BENCHES := input recovery split bank cmp drv sleep mux_buf headroom loop bufloop
+CROSSED_CORNERS := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' benches/crossed.toml)
+
+crossed: $(CROSSED_BENCHES:%=build/crossed/%.done)
+	$(PYTHON) scripts/crossed_table.py build/crossed $(CROSSED_CORNERS) > doc/crossed_corners.rst
+
+build/crossed/%.done: seq $(VENV_OK)
+	mkdir -p build/crossed
+	for corner in $(CROSSED_CORNERS); do \
+	    signoff sim benches/crossed.toml $* --corner $$corner --samples 0 \
+	        > build/crossed/$*.$$corner.log 2>&1 || echo "$* $$corner: bench failed" >> build/crossed/$*.$$corner.log; \
+	done
+	touch $@
 
 clean:
 	rm -rf build
