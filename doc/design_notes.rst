@@ -23,8 +23,8 @@ and the loop crossed at 0.28 MHz with 36 uA. The pair was widened to 8u/2u
 300 ns after the 30 nA to 36 uA step the in node was still 88 mV off, because
 the zero capacitor follows the 0.38 V base swing with a time constant of
 Cz (Rz + 1/gm), about 0.85 us. Cz was halved to 2.5 pF, and two recovery
-comparators now slew the zero capacitor at 5 uA outside a deadband of a few
-millivolts around vcm.
+comparators were added to slew the zero capacitor at 5 uA outside a deadband
+of a few millivolts around vcm. They were removed again (notes 1.7 and 1.13).
 
 1.3 Recovery comparators oscillated
 -----------------------------------
@@ -54,6 +54,55 @@ value is still to be found.
 ---------------------------------------------
 With a 0.70 V cascode drop, Vbc reached 0.327 V at the slow corner. A 0.65 V
 drop gives 0.292 V there and a Vce of 1.134 V at the fast corner.
+
+1.7 Deadband comparators made a limit cycle at zero input
+--------------------------------------------------------
+Without the zero-capacitor preset, a first power-up settled into a limit
+cycle in which the zero node swung from 1.33 V to 1.67 V about once a
+microsecond. The bang-bang pumps met the emitter pole of about 0.9 us at zero
+input. The pumps were removed, and the linear loop settles from a discharged
+zero capacitor in about 3 us at the typical corner.
+
+1.8 Narrow devices did not track their references
+-------------------------------------------------
+A 0.3 um clamp and a 0.4 um threshold sink conducted far more than their wide
+reference diodes set, so the output clamp ran at rest and the pull-down
+threshold sat too high. The clamp now copies the 1u/4u geometry of its
+replica diode, and the sink is 1u/16u.
+
+1.9 Body effect closed an output switch at the fast corner
+----------------------------------------------------------
+With its n-well at vdd, the PMOS switch in the NMOS output branch was nearly
+off at 1.39 V, so the OTA could not sink and in sat at 0.44 V. The output
+switches now have a well of their own on the output node.
+
+1.10 The zero capacitor lost 12 mV at power-down entry
+------------------------------------------------------
+The output fell to 1.09 V within nanoseconds because the OTA bias collapsed
+before its output switches opened. The switch gates now follow pd_b directly,
+and the bias power-down devices are 8 um long, so the island is isolated
+first.
+
+1.11 Power-down drew 160 to 240 uA
+----------------------------------
+The base was grounded while the follower still conducted from vdd. A PMOS
+switch now opens the follower's drain in power-down.
+
+1.12 Reconnecting the OTA wound the zero capacitor down
+-------------------------------------------------------
+The PMOS output branch, parked at vdd, raised the output by 0.17 V when the
+switches closed, in rose 60 mV and the zero capacitor lost 100 mV. The branch
+is parked at ground, and in is held at vcm until about 0.15 us after the
+output is connected.
+
+1.13 A proportional pull-down was too weak
+------------------------------------------
+While the zero capacitor was still far above the output, its resistor carried
+most of the OTA current and the clamp only 0.45 uA, so in fell at 0.1 to
+0.2 V/us. A current comparator on the clamp current now switches a fixed
+5 uA sink onto in, only while the clamp carries more than 150 nA, which
+happens only with the emitters cut off. The deadband comparators and their
+pull-down are gone.
 
 2. Read-out
 ===========
@@ -159,8 +208,10 @@ version that enabled the pull-down only with the emitters cut off, made its
 current proportional to the error and held the zero capacitor at vpre
 meanwhile, kept the pulse within 0.14% at the typical corner. It left the in
 node 10 to 19 mV off after steps and 9.5 mV off 1.9 us after a release, and
-the frame after a full-scale fall missed by 25 fC at the slow corner, so it is
-not in the design. This is still open.
+the frame after a full-scale fall missed by 25 fC at the slow corner, so it was
+not kept. The pull-down keyed to the OTA's lower clamp (note 1.13) replaced
+it: on the recovery block bench a 1 pC pulse reads within 0.06% at the
+typical, slow and fast corners.
 
 3.10 The cell netlist is slow and fragile
 -----------------------------------------
