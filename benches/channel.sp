@@ -2,7 +2,9 @@
 * ------------------------------------------------------------------------------
 * One frame a level at 0.7 and 1.3 times each boundary and at 36 uA, in rising
 * steps at the frame boundaries, then a full-scale fall with a frame to
-* recover, a full-scale rise and a 45 uA overload.
+* recover, a full-scale rise and a 45 uA overload. The first level fills
+* the eight frames after the release from power-up, while the input loop
+* settles.
 
 .include $ROOT/benches/common/fixture.sp
 .include $ROOT/circuits/qie_channel.sp
@@ -18,22 +20,22 @@ vpd pd_src 0 pwl(0 {vddd} 0.51u {vddd} 0.512u 0)
 isrc isense 0 pwl(
 + 0        0
 + 120n     30n
-+ 3.6375u 30n      3.6425u 1.036u
-+ 4.6375u 1.036u   4.6425u 1.924u
-+ 5.6375u 1.924u   5.6425u 3.108u
-+ 6.6375u 3.108u   6.6425u 5.772u
-+ 7.6375u 5.772u   7.6425u 9.31u
-+ 8.6375u 9.31u    8.6425u 17.29u
-+ 9.6375u 17.29u   9.6425u 36u
-+ 10.6375u 36u     10.6425u 30n
-+ 12.6375u 30n     12.6425u 36u
-+ 13.6375u 36u     13.6425u 45u )
++ 9.6375u 30n      9.6425u 1.036u
++ 10.6375u 1.036u   10.6425u 1.924u
++ 11.6375u 1.924u   11.6425u 3.108u
++ 12.6375u 3.108u   12.6425u 5.772u
++ 13.6375u 5.772u   13.6425u 9.31u
++ 14.6375u 9.31u    14.6425u 17.29u
++ 15.6375u 17.29u   15.6425u 36u
++ 16.6375u 36u     16.6425u 30n
++ 18.6375u 30n     18.6425u 36u
++ 19.6375u 36u     19.6425u 45u )
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd) v(cal)
-tran 10n 15.6u
+tran 10n 21.6u
 wrdata channel.dat v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd) v(cal)
 rusage totiter cputime
 .endc

@@ -1,8 +1,9 @@
 * chargeloss: 100 ns pulse inside a frame and across a bank swap
 * ------------------------------------------------------------------------------
 * 10 uA for 100 ns in the middle of a frame, then centred on the frame boundary
-* at 10.625 us, with zero input otherwise. The first valid read-out carries
-* the frame before the first pulse, whose pedestal the sums subtract.
+* at 16.625 us, with zero input otherwise. The first pulse comes nine frames
+* after the release from power-up, once the input loop has settled; the
+* valid samples before it give the pedestal that the sums subtract.
 
 .include $ROOT/benches/common/fixture.sp
 .include $ROOT/circuits/qie_channel.sp
@@ -14,15 +15,15 @@
 vpd pd_src 0 pwl(0 {vddd} 0.51u {vddd} 0.512u 0)
 
 * two pulses, 5 ns edges
-isrc isense 0 pwl(0 0 4.075u 0 4.080u 10u 4.175u 10u 4.180u 0
-+ 10.575u 0 10.580u 10u 10.675u 10u 10.680u 0)
+isrc isense 0 pwl(0 0 10.075u 0 10.080u 10u 10.175u 10u 10.180u 0
++ 16.575u 0 16.580u 10u 16.675u 10u 16.680u 0)
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd)
 + v(xchan.bank) v(xchan.h1a) v(xchan.h1b) v(cal)
-tran 10n 16.6u
+tran 10n 22.6u
 wrdata chargeloss.dat v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd)
 + v(xchan.bank) v(xchan.h1a) v(xchan.h1b) v(cal)
 rusage totiter cputime

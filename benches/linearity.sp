@@ -3,7 +3,8 @@
 * For each range a lead-in level and five levels in equal rising steps, one
 * frame each, from 1.2 times its lower boundary to 0.87 times its upper one
 * (range 1 from 30 nA, range 4 to 36 uA). The ends keep clear of the
-* boundaries as the corners move them.
+* boundaries as the corners move them. The 30 nA lead-in fills the eight
+* frames after the release from power-up, while the input loop settles.
 
 .include $ROOT/benches/common/fixture.sp
 .include $ROOT/circuits/qie_channel.sp
@@ -18,35 +19,35 @@ vpd pd_src 0 pwl(0 {vddd} 0.51u {vddd} 0.512u 0)
 isrc isense 0 pwl(
 + 0        0
 + 120n     30n
-+ 2.6375u 30n       2.6425u 281.5n
-+ 3.6375u 281.5n    3.6425u 533n
-+ 4.6375u 533n      4.6425u 784.6n
-+ 5.6375u 784.6n    5.6425u 1.0361u
-+ 6.6375u 1.0361u   6.6425u 1.2876u
-+ 7.6375u 1.2876u   7.6425u 1.2543u
-+ 8.6375u 1.2543u   8.6425u 1.776u
-+ 9.6375u 1.776u    9.6425u 2.2977u
-+ 10.6375u 2.2977u  10.6425u 2.8194u
-+ 11.6375u 2.8194u  11.6425u 3.3411u
-+ 12.6375u 3.3411u  12.6425u 3.8628u
-+ 13.6375u 3.8628u  13.6425u 3.7672u
-+ 14.6375u 3.7672u  14.6425u 5.328u
-+ 15.6375u 5.328u   15.6425u 6.8887u
-+ 16.6375u 6.8887u  16.6425u 8.4495u
-+ 17.6375u 8.4495u  17.6425u 10.01u
-+ 18.6375u 10.01u   18.6425u 11.571u
-+ 19.6375u 11.571u  19.6425u 10.95u
-+ 20.6375u 10.95u   20.6425u 15.96u
-+ 21.6375u 15.96u   21.6425u 20.97u
-+ 22.6375u 20.97u   22.6425u 25.98u
-+ 23.6375u 25.98u   23.6425u 30.99u
-+ 24.6375u 30.99u   24.6425u 36u )
++ 8.6375u 30n       8.6425u 281.5n
++ 9.6375u 281.5n    9.6425u 533n
++ 10.6375u 533n      10.6425u 784.6n
++ 11.6375u 784.6n    11.6425u 1.0361u
++ 12.6375u 1.0361u   12.6425u 1.2876u
++ 13.6375u 1.2876u   13.6425u 1.2543u
++ 14.6375u 1.2543u   14.6425u 1.776u
++ 15.6375u 1.776u    15.6425u 2.2977u
++ 16.6375u 2.2977u  16.6425u 2.8194u
++ 17.6375u 2.8194u  17.6425u 3.3411u
++ 18.6375u 3.3411u  18.6425u 3.8628u
++ 19.6375u 3.8628u  19.6425u 3.7672u
++ 20.6375u 3.7672u  20.6425u 5.328u
++ 21.6375u 5.328u   21.6425u 6.8887u
++ 22.6375u 6.8887u  22.6425u 8.4495u
++ 23.6375u 8.4495u  23.6425u 10.01u
++ 24.6375u 10.01u   24.6425u 11.571u
++ 25.6375u 11.571u  25.6425u 10.95u
++ 26.6375u 10.95u   26.6425u 15.96u
++ 27.6375u 15.96u   27.6425u 20.97u
++ 28.6375u 20.97u   28.6425u 25.98u
++ 29.6375u 25.98u   29.6425u 30.99u
++ 30.6375u 30.99u   30.6425u 36u )
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd)
-tran 10n 26.6u
+tran 10n 32.6u
 wrdata linearity.dat v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd)
 rusage totiter cputime
 .endc

@@ -1,7 +1,8 @@
 * wake: power-down release to the first clean sample
 * ------------------------------------------------------------------------------
-* Zero input. The first release follows power-down from power-up and gives the
-* settled pedestal. The second follows 3.4 us of power-down, the third comes
+* Zero input. The first release follows power-down from power-up, with the
+* zero capacitor discharged, and gives the settled pedestal once the input
+* loop has settled. The second follows 3.4 us of power-down, the third comes
 * a few clocks after the sleep latch set, a third of a clock later in phase.
 
 .include $ROOT/benches/common/fixture.sp
@@ -9,10 +10,10 @@
 .include $ROOT/sim/qie_seq_cosim.sp
 .include sg13g2_stdcell.spice
 
-* releases at 0.51, 10.01 and 14.33 us; requests at 6.1 and 13.9 us, each
+* releases at 0.51, 14.01 and 18.33 us; requests at 10.1 and 17.9 us, each
 * acted on at the end of its frame
-vpd pd_src 0 pwl(0 {vddd} 0.510u {vddd} 0.512u 0 6.100u 0 6.102u {vddd}
-+ 10.010u {vddd} 10.012u 0 13.900u 0 13.902u {vddd} 14.330u {vddd} 14.332u 0)
+vpd pd_src 0 pwl(0 {vddd} 0.510u {vddd} 0.512u 0 10.100u 0 10.102u {vddd}
++ 14.010u {vddd} 14.012u 0 17.900u 0 17.902u {vddd} 18.330u {vddd} 18.332u 0)
 
 isrc isense 0 0
 
@@ -20,7 +21,7 @@ isrc isense 0 0
 set wr_singlescale
 set wr_vecnames
 save v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd) v(vrst) v(pd)
-tran 10n 18.6u
+tran 10n 22.6u
 wrdata wake.dat v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd) v(vrst) v(pd)
 rusage totiter cputime
 .endc

@@ -4,7 +4,7 @@
 """Time from each release of pd to the first sample with a settled pedestal.
 
 The pedestal is vrst less out. The settled pedestal is the mean of the
-samples taken 4.9 us or more after the first release, which follows the
+samples taken 7.9 us or more after the first release, which follows the
 power-down from power-up, and before the next request. A sample is clean when
 its pedestal lies within 1% of the settled one. The wake figure is the later
 of the other releases, at the falling edge of valid that carries their first
@@ -18,7 +18,7 @@ from . import readout, waveform
 
 VECTORS = ["v(out)", "v(valid)", "v(code0)", "v(code1)", "i(vsense)", "v(vddd)", "v(vrst)", "v(pd)"]
 SHARE         = 0.01
-SETTLED_AFTER = 4.9e-6
+SETTLED_AFTER = 7.9e-6
 
 
 def evaluate(table):
@@ -39,7 +39,7 @@ def evaluate(table):
 
     reference = [pedestal(sample) for sample in own(releases[0]) if sample.time >= releases[0] + SETTLED_AFTER]
     if not reference:
-        raise waveform.BadWaveform("no sample 4.9 us after the first release to take the settled pedestal from")
+        raise waveform.BadWaveform("no sample 7.9 us after the first release to take the settled pedestal from")
     settled = sum(reference) / len(reference)
     if settled <= 0:
         raise waveform.BadWaveform(f"settled pedestal {settled:.4f} V is not positive")

@@ -7,7 +7,7 @@ import pytest
 import synthetic
 from measure import chargeloss, readout, waveform, wake
 
-PULSES = [(0, 0.0), (4.075e-6, 10e-6), (4.175e-6, 0.0), (10.575e-6, 10e-6), (10.675e-6, 0.0)]
+PULSES = [(0, 0.0), (10.075e-6, 10e-6), (10.175e-6, 0.0), (16.575e-6, 10e-6), (16.675e-6, 0.0)]
 
 
 def evaluate(module, columns, tmp_path):
@@ -23,7 +23,7 @@ def shift_held(columns, start, volts):
 
 
 def test_ideal_bank_swap_loses_nothing(tmp_path):
-    result = evaluate(chargeloss, synthetic.table(PULSES, 16.6e-6), tmp_path)
+    result = evaluate(chargeloss, synthetic.table(PULSES, 22.6e-6), tmp_path)
     assert result["loss_pct"] < 0.1
     # 10 uA for 100 ns is 1 pC of input, and the reading agrees with the source
     assert result["inside_fc"] == pytest.approx(1000, rel=0.02)
@@ -32,9 +32,9 @@ def test_ideal_bank_swap_loses_nothing(tmp_path):
 
 
 def test_charge_dropped_at_the_swap_is_found(tmp_path):
-    columns = synthetic.table(PULSES, 16.6e-6)
+    columns = synthetic.table(PULSES, 22.6e-6)
     # the frame that ends at the straddled swap reads 5% of its half of the pulse short
-    shift_held(columns, 10.625e-6, 0.05 * 0.5e-12 * readout.WEIGHTS[0] / readout.C_BANK)
+    shift_held(columns, 16.625e-6, 0.05 * 0.5e-12 * readout.WEIGHTS[0] / readout.C_BANK)
     result = evaluate(chargeloss, columns, tmp_path)
     assert result["loss_pct"] == pytest.approx(2.5, abs=0.2)
     assert result["pulse_charge_pct"] < 0.5
@@ -42,20 +42,20 @@ def test_charge_dropped_at_the_swap_is_found(tmp_path):
 
 @pytest.mark.parametrize("share", [1.0, -0.5])
 def test_pulse_read_twice_or_half_is_found(share, tmp_path):
-    columns = synthetic.table(PULSES, 16.6e-6)
+    columns = synthetic.table(PULSES, 22.6e-6)
     # charge added to, or taken back from, range 1 in the frame after the pulse
-    shift_held(columns, 5.625e-6, -share * 1e-12 * readout.WEIGHTS[0] / readout.C_BANK)
+    shift_held(columns, 11.625e-6, -share * 1e-12 * readout.WEIGHTS[0] / readout.C_BANK)
     result = evaluate(chargeloss, columns, tmp_path)
     assert result["pulse_charge_pct"] == pytest.approx(100 * abs(share), abs=3)
 
 
 def test_missing_pulse_fails(tmp_path):
     with pytest.raises(waveform.BadWaveform):
-        evaluate(chargeloss, synthetic.table(PULSES[:3], 16.6e-6), tmp_path)
+        evaluate(chargeloss, synthetic.table(PULSES[:3], 22.6e-6), tmp_path)
 
 
-RELEASES = (0.51e-6, 10.01e-6, 14.33e-6)
-REQUESTS = (6.1e-6, 13.9e-6)
+RELEASES = (0.51e-6, 14.01e-6, 18.33e-6)
+REQUESTS = (10.1e-6, 17.9e-6)
 
 
 def wake_table(lag, bump, releases=RELEASES):
@@ -66,7 +66,7 @@ def wake_table(lag, bump, releases=RELEASES):
                        for release in releases)
         return {"v(vrst)": [readout.V_RESET] * len(time), "v(pd)": [0.0 if low(t) else synthetic.SUPPLY for t in time]}
 
-    columns = synthetic.table([(0, 0.0)], 18.6e-6, hide=2, extra=extra)
+    columns = synthetic.table([(0, 0.0)], 22.6e-6, hide=2, extra=extra)
     for index, instant in enumerate(columns["time"]):
         if any(release < instant < release + lag for release in releases):
             columns["v(out)"][index] -= bump
