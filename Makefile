@@ -34,8 +34,7 @@ $(SEQ)/qie_seq.sp: $(SEQ)/qie_seq.json scripts/netlist_spice.py
 
 $(SEQ)/qie_seq_cosim.vvp: sim/qie_seq_cosim.sv rtl/qie_seq.sv
 	mkdir -p $(SEQ)
-	iverilog -g2012 -gno-specify -o $@ -s qie_seq_cosim $^ \
-	    $(CELLS)/verilog/sg13g2_stdcell.v $(CELLS)/verilog/sg13g2_udp.v \
+	iverilog -g2012 -o $@ -s qie_seq_cosim $^ \
 	    2> $(SEQ)/iverilog.log || { cat $(SEQ)/iverilog.log; exit 1; }
 
 # ==============================================================================

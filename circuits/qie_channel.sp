@@ -2,7 +2,8 @@
 * qie_channel.sp    top level of the current digitizer channel
 * ------------------------------------------------------------------------------
 * Connects the blocks only. The sequencer view (RTL under d_cosim, or the
-* synthesised cell netlist) is included by each bench.
+* synthesised cell netlist) is included by each bench. Every lv cell of
+* the macro runs from vddl, the rail that qie_sleep gates.
 
 .subckt qie_channel iin ibias vcm vthr vrst out code0 code1 valid clk pd
 + vdd vddd vss
@@ -25,10 +26,10 @@ xbank2 bus2 h2a h2b ia ia_b ib ib_b ra_b rb_b vrst vdd vss qie_bank
 xbank3 bus3 h3a h3b ia ia_b ib ib_b ra_b rb_b vrst vdd vss qie_bank
 xbank4 bus4 h4a h4b ia ia_b ib ib_b ra_b rb_b vrst vdd vss qie_bank
 
-xcmp1 h1a h1b vthr sa sa_b sb sb_b st cmp1 vdd vddd vss qie_cmp
-xcmp2 h2a h2b vthr sa sa_b sb sb_b st cmp2 vdd vddd vss qie_cmp
-xcmp3 h3a h3b vthr sa sa_b sb sb_b st cmp3 vdd vddd vss qie_cmp
-xcmp4 h4a h4b vthr sa sa_b sb sb_b st cmp4 vdd vddd vss qie_cmp
+xcmp1 h1a h1b vthr sa sa_b sb sb_b st cmp1 vdd vddl vss qie_cmp
+xcmp2 h2a h2b vthr sa sa_b sb sb_b st cmp2 vdd vddl vss qie_cmp
+xcmp3 h3a h3b vthr sa sa_b sb sb_b st cmp3 vdd vddl vss qie_cmp
+xcmp4 h4a h4b vthr sa sa_b sb sb_b st cmp4 vdd vddl vss qie_cmp
 
 * ==============================================================================
 * Read-out
@@ -43,13 +44,16 @@ xbuf mbus out out ib_buf pdh pdh_b vdd vss qie_buf
 * Logic and drivers
 * ==============================================================================
 
-xseq clk pd cmp1 cmp2 cmp3 cmp4 code0 code1 valid bank samp_a samp_b strobe pre
-+    rst_a rst_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pda vddd vss qie_seq
+xseq clk pd rst_n cmp1 cmp2 cmp3 cmp4 code0 code1 valid bank samp_a samp_b
++    strobe pre rst_a rst_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pda vddl vss
++    qie_seq
+
+xsleep pd pda rst_n pdh pdh_b lvref vddl vdd vddd vss qie_sleep
 
 xdrv bank samp_a samp_b strobe pre rst_a rst_b sel0 sel1 sel2 sel3 sel4 sel5
-+    sel6 sel7 pda ia ia_b ib ib_b ra_b rb_b sa sa_b sb sb_b st pre_b
++    sel6 sel7 ia ia_b ib ib_b ra_b rb_b sa sa_b sb sb_b st pre_b
 +    m0 m0_b m1 m1_b m2 m2_b m3 m3_b m4 m4_b m5 m5_b m6 m6_b m7 m7_b
-+    pdh pdh_b vdd vddd vss qie_drv
++    lvref pdh vdd vddl vss qie_drv
 
 * ==============================================================================
 * Reference decoupling and wire loads

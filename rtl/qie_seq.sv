@@ -6,6 +6,7 @@
 module qie_seq (
     input  logic clk,
     input  logic pd,
+    input  logic rst_n,
     input  logic cmp1,
     input  logic cmp2,
     input  logic cmp3,
@@ -32,49 +33,21 @@ module qie_seq (
 );
 
     // ==========================================================================
-    // Clock gate
-    // ==========================================================================
-    // Kit latch and AND gate by hand, because the flow marks the integrated
-    // gating cells dont_use and would turn an enable into recirculating muxes.
-    // Raw pd only opens the gate; closing waits for the end of the frame.
-
-    logic run;
-    logic gate_enable;
-    logic gate_latched;
-    logic gclk;
-    logic gate_reset_n;
-
-    assign gate_enable  = ~pd | run;
-    assign gate_reset_n = 1'b1;
-
-    (* keep *) sg13g2_dllrq_1 u_gate_latch (
-        .Q       (gate_latched),
-        .D       (gate_enable),
-        .GATE_N  (clk),
-        .RESET_B (gate_reset_n)
-    );
-
-    (* keep *) sg13g2_and2_1 u_gate_and (
-        .X (gclk),
-        .A (clk),
-        .B (gate_latched)
-    );
-
-    // ==========================================================================
     // Power-down synchroniser
     // ==========================================================================
-    // Cleared at once by pd, released over one gated clock. The frame logic
-    // only acts on it at the end of state 15.
+    // release1 starts the first frame. pd is long settled when rst_n rises,
+    // so only the stop decision at the end of state 15 needs both flops.
 
+    logic run;
     logic release1;
     logic release2;
 
-    always @(posedge gclk or posedge pd)
-        if (pd) begin
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
             release1 <= 1'b0;
             release2 <= 1'b0;
         end else begin
-            release1 <= 1'b1;
+            release1 <= ~pd;
             release2 <= release1;
         end
 
@@ -106,9 +79,16 @@ module qie_seq (
     assign next_count = count + 4'd1;
     assign frame_end  = (state == S15);
 
-    always @(posedge gclk) begin
-        if (!run) begin
-            // idle until the synchroniser releases, then the first frame starts
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            run         <= 1'b0;
+            state       <= S0;
+            bank_q      <= 1'b0;
+            code_q      <= 2'b00;
+            wake_frames <= 2'd0;
+            valid_q     <= 1'b0;
+            reset_q     <= 1'b0;
+        end else if (!run) begin
             if (release1) begin
                 run         <= 1'b1;
                 state       <= S0;
@@ -151,8 +131,11 @@ module qie_seq (
 
     // Mux enable on the falling edge, half a state after precharge ends in
     // state 3, and open again half a state into state 14.
-    always @(negedge gclk)
-        mux_enable <= run && (count >= 4'd3) && (count <= 4'd13);
+    always @(negedge clk or negedge rst_n)
+        if (!rst_n)
+            mux_enable <= 1'b0;
+        else
+            mux_enable <= run && (count >= 4'd3) && (count <= 4'd13);
 
     // ==========================================================================
     // Outputs

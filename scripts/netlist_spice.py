@@ -7,7 +7,7 @@
 Usage: netlist_spice.py NETLIST.json KIT_CELLS.spice OUT.sp [TOP]
 
 Cell pins are connected in the order of the kit's own .subckt lines, and every
-cell's VDD and VSS go to the ports vddd and vss, which follow the logic ports.
+cell's VDD and VSS go to the ports vddl and vss, which follow the logic ports.
 """
 
 import json
@@ -60,7 +60,7 @@ def convert(netlist, kit, top=None):
             raise ValueError(f"port {name} is a bus; split the ports first")
         ports.append(node(port["bits"][0]))
 
-    lines = [f".subckt {top} {' '.join(ports)} vddd vss"]
+    lines = [f".subckt {top} {' '.join(ports)} vddl vss"]
     for count, (name, cell) in enumerate(sorted(module["cells"].items())):
         kind = cell["type"]
         if kind not in kit:
@@ -68,7 +68,7 @@ def convert(netlist, kit, top=None):
         pins = []
         for pin in kit[kind]:
             if pin == "VDD":
-                pins.append("vddd")
+                pins.append("vddl")
             elif pin == "VSS":
                 pins.append("vss")
             elif pin in cell["connections"]:

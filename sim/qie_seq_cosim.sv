@@ -6,6 +6,7 @@
 module qie_seq_cosim (
     input  wire clk,
     input  wire pd,
+    input  wire rst_n,
     input  wire cmp1,
     input  wire cmp2,
     input  wire cmp3,
@@ -32,10 +33,5 @@ module qie_seq_cosim (
 );
 
     qie_seq sequencer (.*);
-
-    // The flip-flops power up at random on silicon, and pd held high with the
-    // clock running leaves the sequencer idle within one frame. Icarus starts
-    // them unknown instead, so the benches start from that idle state.
-    initial sequencer.run = 1'b0;
 
 endmodule

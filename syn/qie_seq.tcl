@@ -3,9 +3,6 @@
 # ------------------------------------------------------------------------------
 yosys -import
 
-# The typical Liberty maps the cells; the clock-gate latch and AND gate are
-# instantiated in the RTL and kept.
-
 set liberty $::env(LIBERTY)
 read_liberty -lib $liberty
 read_slang rtl/qie_seq.sv

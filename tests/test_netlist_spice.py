@@ -30,9 +30,9 @@ def test_pins_follow_the_kit_order_and_supplies_come_last():
         "h": {"type": "sg13g2_buf_1", "connections": {"A": [5], "X": [4]}},
     }), KIT)
     lines = text.strip().split("\n")
-    assert lines[0] == ".subckt top a b y vddd vss"
-    assert lines[1].split()[1:] == ["inner", "a", "b", "vddd", "vss", "sg13g2_nand2_1"]
-    assert lines[2].split()[1:] == ["y", "inner", "vddd", "vss", "sg13g2_buf_1"]
+    assert lines[0] == ".subckt top a b y vddl vss"
+    assert lines[1].split()[1:] == ["inner", "a", "b", "vddl", "vss", "sg13g2_nand2_1"]
+    assert lines[2].split()[1:] == ["y", "inner", "vddl", "vss", "sg13g2_buf_1"]
 
 
 @pytest.mark.parametrize("cells", [
