@@ -46,23 +46,25 @@ xib2_p   ib       ib_b     vdd      vdd  sg13_hv_pmos w=6u   l=0.4u  as=2.88p ad
 * ---------------------------------------------------------------
 * comparator sampling
 * ---------------------------------------------------------------
+* sa follows sa_b, so the end of sampling runs on the shifter's fast
+* edge and the PMOS half of each gate opens first.
 xsa_n1   sa_xb    samp_a   vss      vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xsa_n2   sa_x     lvref    samp_a   vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xsa_n2   sa_x     lvref    samp_a   vss  sg13_hv_nmos w=4u   l=0.45u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 xsa_p1   sa_xb    sa_x     vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xsa_p2   sa_x     sa_xb    vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xsa_an   sa       sa_xb    vss      vss  sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xsa_ap   sa       sa_xb    vdd      vdd  sg13_hv_pmos w=2u   l=0.4u  as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xsa_bn   sa_b     sa_x     vss      vss  sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xsa_bp   sa_b     sa_x     vdd      vdd  sg13_hv_pmos w=2u   l=0.4u  as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xsa_bn   sa_b     sa_x     vss      vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xsa_bp   sa_b     sa_x     vdd      vdd  sg13_hv_pmos w=4u   l=0.4u  as=1.92p ad=1.92p ps=8.96u pd=8.96u
+xsa_an   sa       sa_b     vss      vss  sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xsa_ap   sa       sa_b     vdd      vdd  sg13_hv_pmos w=2u   l=0.4u  as=0.96p ad=0.96p ps=4.96u pd=4.96u
 
 xsb_n1   sb_xb    samp_b   vss      vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xsb_n2   sb_x     lvref    samp_b   vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xsb_n2   sb_x     lvref    samp_b   vss  sg13_hv_nmos w=4u   l=0.45u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 xsb_p1   sb_xb    sb_x     vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xsb_p2   sb_x     sb_xb    vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xsb_an   sb       sb_xb    vss      vss  sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xsb_ap   sb       sb_xb    vdd      vdd  sg13_hv_pmos w=2u   l=0.4u  as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xsb_bn   sb_b     sb_x     vss      vss  sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xsb_bp   sb_b     sb_x     vdd      vdd  sg13_hv_pmos w=2u   l=0.4u  as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xsb_bn   sb_b     sb_x     vss      vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xsb_bp   sb_b     sb_x     vdd      vdd  sg13_hv_pmos w=4u   l=0.4u  as=1.92p ad=1.92p ps=8.96u pd=8.96u
+xsb_an   sb       sb_b     vss      vss  sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xsb_ap   sb       sb_b     vdd      vdd  sg13_hv_pmos w=2u   l=0.4u  as=0.96p ad=0.96p ps=4.96u pd=4.96u
 
 * ---------------------------------------------------------------
 * strobe
@@ -74,7 +76,7 @@ xst_n1   st_xb    strobe   vss      vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad
 xst_n2   st_x     lvref    strobe   vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xst_p1   st_xb    st_x     vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xst_p2   st_x     st_xb    vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xst_dn   st_d     st_x     vss      vss  sg13_hv_nmos w=0.5u l=2.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
+xst_dn   st_d     st_x     vss      vss  sg13_hv_nmos w=0.5u l=10u   as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xst_dp   st_d     st_x     vdd      vdd  sg13_hv_pmos w=1u   l=0.4u  as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xst_an   st       st_d     vss      vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xst_ap   st       st_d     vdd      vdd  sg13_hv_pmos w=4u   l=0.4u  as=1.92p ad=1.92p ps=8.96u pd=8.96u
