@@ -1,7 +1,8 @@
 * pdcurrent: power-down current from both supplies
 * ------------------------------------------------------------------------------
-* Zero input, pd high and the clock running. The synthesised sequencer runs
-* on the kit's transistors, so its leakage comes from the cells.
+* Zero input, pd high from the start and the clock running. The synthesised
+* sequencer runs on the kit's transistors behind the gated rail, so its
+* leakage comes from the cells through the off header.
 
 .include $ROOT/benches/common/fixture.sp
 .include $ROOT/circuits/qie_channel.sp
@@ -11,13 +12,20 @@
 vpd  pd_src 0 {vddd}
 isrc isense 0 0
 
+* The time step is held to 2 ns, because a 4.4 ns step into the supply
+* ramp left ngspice at a time step of 1e-20 s with a bias npn13G2 in
+* trouble at 42 ns.
+
 .control
+set num_threads=1
 save i(vdd) i(vddd)
-tran 10n 4u
-let supply_current = -i(vdd) - i(vddd)
-meas tran current_avg avg supply_current from=2u to=4u
-let pd_ua = current_avg*1e6
-print pd_ua
-rusage totiter cputime
+tran 10n 4u 0 2n
+meas tran vdd_avg  avg i(vdd)  from=2u to=4u
+meas tran vddd_avg avg i(vddd) from=2u to=4u
+let pd_vdd_ua  = -vdd_avg*1e6
+let pd_vddd_ua = -vddd_avg*1e6
+let pd_ua      = pd_vdd_ua + pd_vddd_ua
+print pd_vdd_ua pd_vddd_ua pd_ua
+rusage totiter time
 .endc
 .end

@@ -1,25 +1,28 @@
 * power: active power from both supplies at 36 uA
 * ------------------------------------------------------------------------------
-* Mean over three frames once the channel has settled. The sequencer runs as
-* RTL under d_cosim behind kit buffers, because its cell netlist stops ngspice
-* with a time step too small at a clock edge. Its flip-flops are budgeted at
-* 0.01 mW and are not in this figure.
+* Mean over three frames once the channel runs. The synthesised sequencer
+* runs on the kit's transistors, so its flip-flops are in the figure.
 
 .include $ROOT/benches/common/fixture.sp
 .include $ROOT/circuits/qie_channel.sp
-.include $ROOT/sim/qie_seq_cosim.sp
+.include $ROOT/build/seq/qie_seq.sp
 .include sg13g2_stdcell.spice
 
 vpd  pd_src 0 pwl(0 {vddd} 0.51u {vddd} 0.512u 0)
 isrc isense 0 pwl(0 0 120n 36u)
 
+* The time step is held to 2 ns, because a 4.4 ns step into the supply
+* ramp left ngspice at a time step of 1e-20 s with a bias npn13G2 in
+* trouble at 42 ns.
+
 .control
+set num_threads=1
 save i(vdd) i(vddd) v(vdd) v(vddd)
-tran 10n 7.7u
+tran 10n 6u 0 2n
 let supply_power = -v(vdd)*i(vdd) - v(vddd)*i(vddd)
-meas tran power_avg avg supply_power from=4.625u to=7.625u
+meas tran power_avg avg supply_power from=2.95u to=5.95u
 let active_mw = power_avg*1e3
 print active_mw
-rusage totiter cputime
+rusage totiter time
 .endc
 .end

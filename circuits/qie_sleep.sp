@@ -22,22 +22,21 @@ xpa_p2   pa_h     pa_hb    vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad
 * ---------------------------------------------------------------
 * sleep latch
 * ---------------------------------------------------------------
-* awake = not (pd and (pdh or pda)), so a low pd clears the latch
+* pdh_b = not (pd and (pdh or pda)), so a low pd clears the latch
 * whatever pda does. With the rail up through the header before vdd
 * ramps, the sequencer sits in reset with pda high, and the latch
 * comes up set.
-xlt_n1   awake    pd_h     lt_m     vss  sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xlt_n1   pdh_b    pd_h     lt_m     vss  sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xlt_n2   lt_m     pdh      vss      vss  sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xlt_n3   lt_m     pa_h     vss      vss  sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xlt_p1   awake    pd_h     vdd      vdd  sg13_hv_pmos w=1u   l=0.4u  as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xlt_p1   pdh_b    pd_h     vdd      vdd  sg13_hv_pmos w=1u   l=0.4u  as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xlt_p2   lt_q     pdh      vdd      vdd  sg13_hv_pmos w=1u   l=0.4u  as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xlt_p3   awake    pa_h     lt_q     vdd  sg13_hv_pmos w=1u   l=0.4u  as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xlt_p3   pdh_b    pa_h     lt_q     vdd  sg13_hv_pmos w=1u   l=0.4u  as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
-* outputs
-xsl_n    pdh      awake    vss      vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xsl_p    pdh      awake    vdd      vdd  sg13_hv_pmos w=4u   l=0.4u  as=1.92p ad=1.92p ps=8.96u pd=8.96u
-xsb_n    pdh_b    pdh      vss      vss  sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xsb_p    pdh_b    pdh      vdd      vdd  sg13_hv_pmos w=2u   l=0.4u  as=0.96p ad=0.96p ps=4.96u pd=4.96u
+* pdh_b is the latch node itself. An inverter from pdh rose with vdd
+* ahead of the loaded pdh and woke the analog blocks during the ramp.
+xsl_n    pdh      pdh_b    vss      vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xsl_p    pdh      pdh_b    vdd      vdd  sg13_hv_pmos w=6u   l=0.4u  as=2.88p ad=2.88p ps=13u pd=13u
 
 * ---------------------------------------------------------------
 * logic rail
@@ -52,8 +51,10 @@ xclamp   vddl     pdh      vss      vss  sg13_hv_nmos w=1u   l=0.45u as=0.48p ad
 * The level shifters' input NMOS take their gate from lvref, which is
 * the rail while awake and vdd while asleep. Every shifter then falls to
 * its input-low state when the rail collapses.
+* The rail side is an NMOS, because a PMOS there fed 20 uA from the rail
+* into vdd while vdd was still at zero and the operating point failed.
 xlr_a    lvref    pdh_b    vdd      vdd   sg13_hv_pmos w=0.5u l=0.4u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xlr_b    lvref    pdh      vddl     lvref sg13_hv_pmos w=1u   l=0.4u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xlr_b    lvref    pdh_b    vddl     vss   sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
 * ---------------------------------------------------------------
 * reset hold
