@@ -8,17 +8,19 @@
 .include $ROOT/build/seq/qie_seq.sp
 .include sg13g2_stdcell.spice
 
+* The input starts at the release. Drawn from a powered-down splitter it
+* pulled in to -0.8 V, and the wake-up from there stopped ngspice.
 vpd  pd_src 0 pwl(0 {vddd} 0.51u {vddd} 0.512u 0)
-isrc isense 0 pwl(0 0 120n 36u)
+isrc isense 0 pwl(0 0 0.51u 0 0.61u 36u)
 
-* The time step is held to 2 ns, because a 4.4 ns step into the supply
+* The time step is held to 1 ns, because a 4.4 ns step into the supply
 * ramp left ngspice at a time step of 1e-20 s with a bias npn13G2 in
 * trouble at 42 ns.
 
 .control
 set num_threads=1
 save i(vdd) i(vddd) v(vdd) v(vddd)
-tran 10n 6u 0 2n
+tran 10n 6u 0 1n
 let supply_power = -v(vdd)*i(vdd) - v(vddd)*i(vddd)
 meas tran power_avg avg supply_power from=2.95u to=5.95u
 let active_mw = power_avg*1e3

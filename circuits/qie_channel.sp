@@ -48,12 +48,12 @@ xseq clk pd rst_n cmp1 cmp2 cmp3 cmp4 code0 code1 valid bank samp_a samp_b
 +    strobe pre rst_a rst_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pda vddl vss
 +    qie_seq
 
-xsleep pd pda rst_n pdh pdh_b lvref vddl vdd vddd vss qie_sleep
+xsleep pd pda rst_n pdh pdh_b vddl vdd vddd vss qie_sleep
 
 xdrv bank samp_a samp_b strobe pre rst_a rst_b sel0 sel1 sel2 sel3 sel4 sel5
 +    sel6 sel7 ia ia_b ib ib_b ra_b rb_b sa sa_b sb sb_b st pre_b
 +    m0 m0_b m1 m1_b m2 m2_b m3 m3_b m4 m4_b m5 m5_b m6 m6_b m7 m7_b
-+    lvref pdh vdd vddl vss qie_drv
++    pdh vdd vddl vss qie_drv
 
 * ==============================================================================
 * Reference decoupling and wire loads

@@ -4,20 +4,20 @@
 
 .subckt qie_drv bank samp_a samp_b strobe pre rst_a rst_b sel0 sel1 sel2 sel3 sel4 sel5
 + sel6 sel7 ia ia_b ib ib_b ra_b rb_b sa sa_b sb sb_b st pre_b m0 m0_b m1 m1_b m2 m2_b
-+ m3 m3_b m4 m4_b m5 m5_b m6 m6_b m7 m7_b lvref pdh vdd vddd vss
++ m3 m3_b m4 m4_b m5 m5_b m6 m6_b m7 m7_b pdh vdd vddd vss
 
 * Every shifter is a cross-coupled pair whose x side follows its input.
 * The x side is pulled low through the input itself by an NMOS with its
-* gate at lvref (the logic rail while awake, vdd while asleep), so no lv
-* inverter is needed and the shifter falls to its input-low state when
-* the rail collapses. 2u pull-downs against 0.5u/1u PMOS flip with the
-* rail at 1.08 V on a slow, cold die.
+* gate on the rail, so no lv inverter is needed. pdh pulls one side low
+* while asleep, because the inputs collapse with the rail. 2u pull-downs
+* against 0.5u/1u PMOS flip with the rail at 1.08 V on a slow, cold die.
 
 * ---------------------------------------------------------------
 * bank phases
 * ---------------------------------------------------------------
 xbk_n1   bk_xb    bank     vss      vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xbk_n2   bk_x     lvref    bank     vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xbk_n2   bk_x     vddd     bank     vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xbk_n3   bk_x     pdh      vss      vss  sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xbk_p1   bk_xb    bk_x     vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xbk_p2   bk_x     bk_xb    vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
 
@@ -49,7 +49,8 @@ xib2_p   ib       ib_b     vdd      vdd  sg13_hv_pmos w=6u   l=0.4u  as=2.88p ad
 * sa follows sa_b, so the end of sampling runs on the shifter's fast
 * edge and the PMOS half of each gate opens first.
 xsa_n1   sa_xb    samp_a   vss      vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xsa_n2   sa_x     lvref    samp_a   vss  sg13_hv_nmos w=4u   l=0.45u as=1.92p ad=1.92p ps=8.96u pd=8.96u
+xsa_n2   sa_x     vddd     samp_a   vss  sg13_hv_nmos w=4u   l=0.45u as=1.92p ad=1.92p ps=8.96u pd=8.96u
+xsa_n3   sa_x     pdh      vss      vss  sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xsa_p1   sa_xb    sa_x     vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xsa_p2   sa_x     sa_xb    vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xsa_bn   sa_b     sa_x     vss      vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
@@ -58,7 +59,8 @@ xsa_an   sa       sa_b     vss      vss  sg13_hv_nmos w=1u   l=0.45u as=0.48p ad
 xsa_ap   sa       sa_b     vdd      vdd  sg13_hv_pmos w=2u   l=0.4u  as=0.96p ad=0.96p ps=4.96u pd=4.96u
 
 xsb_n1   sb_xb    samp_b   vss      vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xsb_n2   sb_x     lvref    samp_b   vss  sg13_hv_nmos w=4u   l=0.45u as=1.92p ad=1.92p ps=8.96u pd=8.96u
+xsb_n2   sb_x     vddd     samp_b   vss  sg13_hv_nmos w=4u   l=0.45u as=1.92p ad=1.92p ps=8.96u pd=8.96u
+xsb_n3   sb_x     pdh      vss      vss  sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xsb_p1   sb_xb    sb_x     vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xsb_p2   sb_x     sb_xb    vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xsb_bn   sb_b     sb_x     vss      vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
@@ -73,7 +75,8 @@ xsb_ap   sb       sb_b     vdd      vdd  sg13_hv_pmos w=2u   l=0.4u  as=0.96p ad
 * NMOS of st_d holds st back about 3 ns, so the sampling gates are open
 * before the latch kicks its inputs.
 xst_n1   st_xb    strobe   vss      vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xst_n2   st_x     lvref    strobe   vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xst_n2   st_x     vddd     strobe   vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xst_n3   st_x     pdh      vss      vss  sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xst_p1   st_xb    st_x     vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xst_p2   st_x     st_xb    vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xst_dn   st_d     st_x     vss      vss  sg13_hv_nmos w=0.5u l=10u   as=0.24p ad=0.24p ps=1.96u pd=1.96u
@@ -85,7 +88,8 @@ xst_ap   st       st_d     vdd      vdd  sg13_hv_pmos w=4u   l=0.4u  as=1.92p ad
 * precharge and reset
 * ---------------------------------------------------------------
 xpr_n1   pr_xb    pre      vss      vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xpr_n2   pr_x     lvref    pre      vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xpr_n2   pr_x     vddd     pre      vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xpr_n3   pr_x     pdh      vss      vss  sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xpr_p1   pr_xb    pr_x     vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xpr_p2   pr_x     pr_xb    vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xpr_an   pre_b    pr_x     vss      vss  sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
@@ -115,42 +119,50 @@ xrb_ap   rb_b     rb_x     vdd      vdd  sg13_hv_pmos w=3u   l=0.4u  as=1.44p ad
 * Each line drives one small transmission gate half a state after the
 * precharge ends, so the shifter's own nodes drive it.
 xm0_n1   m0_b     sel0     vss      vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm0_n2   m0       lvref    sel0     vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm0_n2   m0       vddd     sel0     vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm0_n3   m0       pdh      vss      vss  sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xm0_p1   m0_b     m0       vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xm0_p2   m0       m0_b     vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
 
 xm1_n1   m1_b     sel1     vss      vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm1_n2   m1       lvref    sel1     vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm1_n2   m1       vddd     sel1     vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm1_n3   m1       pdh      vss      vss  sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xm1_p1   m1_b     m1       vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xm1_p2   m1       m1_b     vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
 
 xm2_n1   m2_b     sel2     vss      vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm2_n2   m2       lvref    sel2     vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm2_n2   m2       vddd     sel2     vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm2_n3   m2       pdh      vss      vss  sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xm2_p1   m2_b     m2       vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xm2_p2   m2       m2_b     vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
 
 xm3_n1   m3_b     sel3     vss      vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm3_n2   m3       lvref    sel3     vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm3_n2   m3       vddd     sel3     vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm3_n3   m3       pdh      vss      vss  sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xm3_p1   m3_b     m3       vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xm3_p2   m3       m3_b     vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
 
 xm4_n1   m4_b     sel4     vss      vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm4_n2   m4       lvref    sel4     vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm4_n2   m4       vddd     sel4     vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm4_n3   m4       pdh      vss      vss  sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xm4_p1   m4_b     m4       vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xm4_p2   m4       m4_b     vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
 
 xm5_n1   m5_b     sel5     vss      vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm5_n2   m5       lvref    sel5     vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm5_n2   m5       vddd     sel5     vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm5_n3   m5       pdh      vss      vss  sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xm5_p1   m5_b     m5       vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xm5_p2   m5       m5_b     vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
 
 xm6_n1   m6_b     sel6     vss      vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm6_n2   m6       lvref    sel6     vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm6_n2   m6       vddd     sel6     vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm6_n3   m6       pdh      vss      vss  sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xm6_p1   m6_b     m6       vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xm6_p2   m6       m6_b     vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
 
 xm7_n1   m7_b     sel7     vss      vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xm7_n2   m7       lvref    sel7     vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm7_n2   m7       vddd     sel7     vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xm7_n3   m7       pdh      vss      vss  sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xm7_p1   m7_b     m7       vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xm7_p2   m7       m7_b     vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
 

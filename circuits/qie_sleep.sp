@@ -2,7 +2,7 @@
 * qie_sleep.sp    sleep latch, logic rail header and reset
 * ---------------------------------------------------------------
 
-.subckt qie_sleep pd pda rst_n pdh pdh_b lvref vddl vdd vddd vss
+.subckt qie_sleep pd pda rst_n pdh pdh_b vddl vdd vddd vss
 
 * ---------------------------------------------------------------
 * pd and pda shifters
@@ -41,20 +41,14 @@ xsl_p    pdh      pdh_b    vdd      vdd  sg13_hv_pmos w=6u   l=0.4u  as=2.88p ad
 * ---------------------------------------------------------------
 * logic rail
 * ---------------------------------------------------------------
-* header sized for a 30 mV drop on a clock edge at 1.08 V, -40 C
+* The header is wide, because every clock edge of the sequencer draws
+* its charge through it with only 1.08 V of gate drive at -40 C.
 xhd      vddl     pdh      vddd     vddd sg13_hv_pmos w=40u  l=0.45u as=19.2p ad=19.2p ps=81u pd=81u
 xdecap   vddl     vss      cap_cmim w=30u l=30u
 * The cells leak too little at 27 C to bring the rail down, so it is
 * clamped to vss while asleep and every lv node is at a known level.
 xclamp   vddl     pdh      vss      vss  sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
-* The level shifters' input NMOS take their gate from lvref, which is
-* the rail while awake and vdd while asleep. Every shifter then falls to
-* its input-low state when the rail collapses.
-* The rail side is an NMOS, because a PMOS there fed 20 uA from the rail
-* into vdd while vdd was still at zero and the operating point failed.
-xlr_a    lvref    pdh_b    vdd      vdd   sg13_hv_pmos w=0.5u l=0.4u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xlr_b    lvref    pdh_b    vddl     vss   sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
 * ---------------------------------------------------------------
 * reset hold
@@ -71,5 +65,12 @@ xrh_p1   hold_b   hold     vdd      vdd   sg13_hv_pmos w=1u   l=0.4u  as=0.48p a
 xrh_n2   rst_h    hold_b   vss      vss   sg13_hv_nmos w=0.5u l=0.45u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xrh_p2   rst_h    hold_b   vddl     vddl  sg13_hv_pmos w=1u   l=0.4u  as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xrh_i    rst_n    rst_h    vddl     vss   sg13g2_inv_1
+* While the rail rises, the hv PMOS is below threshold and rst_h lags the
+* rail, so rst_n is also pulled down directly. Its gate must switch with
+* hold_b: gated by the slow hold node itself, it held rst_n half-way for
+* 20 ns and stopped ngspice with the cell netlist.
+xrh_n3   hold_c   hold_b   vss      vss   sg13_hv_nmos w=0.5u l=0.45u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+xrh_p3   hold_c   hold_b   vdd      vdd   sg13_hv_pmos w=1u   l=0.4u  as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xrh_n4   rst_n    hold_c   vss      vss   sg13_hv_nmos w=0.5u l=0.45u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 
 .ends qie_sleep

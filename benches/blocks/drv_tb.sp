@@ -41,10 +41,10 @@ xblow    low     vss     vddd vss sg13g2_buf_1
 * ---------------------------------------------------------------
 * driver under test
 * ---------------------------------------------------------------
-* awake: lvref on the logic supply, pdh low
+* awake: pdh low
 xdrv bank samp_a low strobe low rst_a rst_b sel0 low low low low low low low
 + ia ia_b ib ib_b ra_b rb_b sa sa_b sb sb_b st pre_b m0 m0_b m1 m1_b m2 m2_b
-+ m3 m3_b m4 m4_b m5 m5_b m6 m6_b m7 m7_b vddd vss vdd vddd vss qie_drv
++ m3 m3_b m4 m4_b m5 m5_b m6 m6_b m7 m7_b vss vdd vddd vss qie_drv
 
 * ---------------------------------------------------------------
 * loads
