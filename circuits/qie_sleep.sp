@@ -49,7 +49,6 @@ xdecap   vddl     vss      cap_cmim w=30u l=30u
 * clamped to vss while asleep and every lv node is at a known level.
 xclamp   vddl     pdh      vss      vss  sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
-
 * ---------------------------------------------------------------
 * reset hold
 * ---------------------------------------------------------------
