@@ -7,6 +7,7 @@ module qie_seq (
     input  logic clk,
     input  logic pd,
     input  logic rst_n,
+    input  logic warm,
     input  logic cmp1,
     input  logic cmp2,
     input  logic cmp3,
@@ -29,7 +30,8 @@ module qie_seq (
     output logic sel5,
     output logic sel6,
     output logic sel7,
-    output logic pda
+    output logic pda,
+    output logic warmed
 );
 
     // ==========================================================================
@@ -62,7 +64,8 @@ module qie_seq (
     logic [3:0] state;
     logic [3:0] count;
     logic [3:0] next_count;
-    logic [1:0] wake_frames;
+    logic [3:0] wake_frames;
+    logic [3:0] first_valid;
     logic       frame_end;
     logic       valid_q;
     logic       reset_q;
@@ -75,6 +78,11 @@ module qie_seq (
         gray_to_binary = {gray[3], ^gray[3:2], ^gray[3:1], ^gray[3:0]};
     endfunction
 
+    // After a release the first frames are not marked valid while the input
+    // loop settles: two after a power-down, whose zero capacitor kept its
+    // level, and eight after power-up, when it starts discharged.
+    assign first_valid = warm ? 4'd3 : 4'd8;
+
     assign count      = gray_to_binary(state);
     assign next_count = count + 4'd1;
     assign frame_end  = (state == S15);
@@ -85,7 +93,7 @@ module qie_seq (
             state       <= S0;
             bank_q      <= 1'b0;
             code_q      <= 2'b00;
-            wake_frames <= 2'd0;
+            wake_frames <= 4'd0;
             valid_q     <= 1'b0;
             reset_q     <= 1'b0;
         end else if (!run) begin
@@ -94,7 +102,7 @@ module qie_seq (
                 state       <= S0;
                 bank_q      <= 1'b0;
                 code_q      <= 2'b00;
-                wake_frames <= 2'd0;
+                wake_frames <= 4'd0;
                 valid_q     <= 1'b0;
                 reset_q     <= 1'b0;
             end
@@ -108,10 +116,10 @@ module qie_seq (
                 code_q <= range_gray;
             if (frame_end) begin
                 bank_q <= ~bank_q;
-                if (wake_frames != 2'd3)
-                    wake_frames <= wake_frames + 2'd1;
+                if (wake_frames != 4'd8)
+                    wake_frames <= wake_frames + 4'd1;
             end
-            valid_q <= (next_count >= 4'd4) && (next_count <= 4'd13) && (wake_frames == 2'd3);
+            valid_q <= (next_count >= 4'd4) && (next_count <= 4'd13) && (wake_frames >= first_valid);
             reset_q <= (next_count == 4'd15);
         end
     end
@@ -168,6 +176,7 @@ module qie_seq (
     assign rst_a  = ~run | (reset_q & held_a);
     assign rst_b  = ~run | (reset_q & ~held_a);
     assign pda    = ~run;
+    assign warmed = run & (wake_frames == 4'd8);
 
     assign sel0 = mux_enable & window & range_hot[0] &  held_a;
     assign sel1 = mux_enable & window & range_hot[0] & ~held_a;

@@ -7,6 +7,7 @@ module qie_seq_cosim (
     input  wire clk,
     input  wire pd,
     input  wire rst_n,
+    input  wire warm,
     input  wire cmp1,
     input  wire cmp2,
     input  wire cmp3,
@@ -29,7 +30,8 @@ module qie_seq_cosim (
     output wire sel5,
     output wire sel6,
     output wire sel7,
-    output wire pda
+    output wire pda,
+    output wire warmed
 );
 
     qie_seq sequencer (.*);
