@@ -97,63 +97,26 @@ xq40  c4 base e40  vss npn13G2 Nx=1 selft=0
 xr40  e40  in vss rhigh w=1u l=169u
 
 * ---------------------------------------------------------------
-* Cascode units
+* Cascodes
 * ---------------------------------------------------------------
-* 1u/1u: Vgs moves about 0.23 V from 2 nA to 0.9 uA a unit, which
-* the collector window (Vbc and Vce) absorbs at every corner.
-* range 1
-xmc1   bus1 vcas c1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc2   bus1 vcas c1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc3   bus1 vcas c1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc4   bus1 vcas c1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc5   bus1 vcas c1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc6   bus1 vcas c1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc7   bus1 vcas c1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc8   bus1 vcas c1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc9   bus1 vcas c1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc10  bus1 vcas c1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc11  bus1 vcas c1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc12  bus1 vcas c1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc13  bus1 vcas c1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc14  bus1 vcas c1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc15  bus1 vcas c1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc16  bus1 vcas c1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc17  bus1 vcas c1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc18  bus1 vcas c1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc19  bus1 vcas c1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc20  bus1 vcas c1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc21  bus1 vcas c1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc22  bus1 vcas c1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc23  bus1 vcas c1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc24  bus1 vcas c1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc25  bus1 vcas c1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc26  bus1 vcas c1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc27  bus1 vcas c1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* range 2
-xmc28  bus2 vcas c2 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc29  bus2 vcas c2 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc30  bus2 vcas c2 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc31  bus2 vcas c2 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc32  bus2 vcas c2 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc33  bus2 vcas c2 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc34  bus2 vcas c2 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc35  bus2 vcas c2 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc36  bus2 vcas c2 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* range 3
-xmc37  bus3 vcas c3 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc38  bus3 vcas c3 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc39  bus3 vcas c3 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* range 4
-xmc40  bus4 vcas c4 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* One finger array a range with 1u/1u fingers, the density of the vcas
+* replica. A cascode's mismatch moves only its collector voltage, worth
+* about 0.02% of current through the Early effect, so the ranges need no
+* unit cascodes. Junctions follow the kit's finger formula for odd ng.
+xmc1   bus1 vcas c1  vss sg13_hv_nmos w=27u   l=1u ng=27 as=5.28p ad=5.28p ps=38.56u pd=38.56u
+xmc2   bus2 vcas c2  vss sg13_hv_nmos w=9u    l=1u ng=9  as=1.86p ad=1.86p ps=13.72u pd=13.72u
+xmc3   bus3 vcas c3  vss sg13_hv_nmos w=3u    l=1u ng=3  as=0.72p ad=0.72p ps=5.44u  pd=5.44u
+xmc4   bus4 vcas c4  vss sg13_hv_nmos w=1u    l=1u ng=1  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * ---------------------------------------------------------------
 * Bus padding
 * ---------------------------------------------------------------
-* Off NMOS drains make up the cascode drain capacitance that the
-* smaller ranges lack, so every bus loads its bank alike.
-xmp2   bus2 vss vss vss sg13_hv_nmos w=18u l=1u ng=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-xmp3   bus3 vss vss vss sg13_hv_nmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
-xmp4   bus4 vss vss vss sg13_hv_nmos w=26u l=1u ng=1 as=8.84p ad=8.84p ps=52.68u pd=52.68u
+* Off NMOS drains make up the drain and overlap capacitance that the
+* smaller cascodes lack. The widths equalise the four buses to 0.1% in
+* split_tb at the typical corner.
+xmp2   bus2 vss  vss vss sg13_hv_nmos w=14.4u l=1u ng=1  as=4.90p ad=4.90p ps=29.48u pd=29.48u
+xmp3   bus3 vss  vss vss sg13_hv_nmos w=19u   l=1u ng=1  as=6.46p ad=6.46p ps=38.68u pd=38.68u
+xmp4   bus4 vss  vss vss sg13_hv_nmos w=20.5u l=1u ng=1  as=6.97p ad=6.97p ps=41.68u pd=41.68u
 
 * ---------------------------------------------------------------
 * Floor clamps

@@ -123,19 +123,45 @@ alter iin dc=0
 * ---------------------------------------------------------------
 * Bus capacitance at 1 MHz
 * ---------------------------------------------------------------
-alter vb1 ac=1
-ac lin 1 1meg 1meg
-let cbus1_ff = 1e15*abs(imag(i(vb1)))/(2*pi*1e6)
-set cbus1 = $&cbus1_ff
-alter vb1 ac=0
-alter vb4 ac=1
-ac lin 1 1meg 1meg
-let cbus4_ff = 1e15*abs(imag(i(vb4)))/(2*pi*1e6)
-let cbus_pct = 100*$cbus1/1670
-let cbus_spread = 100*($cbus1/cbus4_ff - 1)
-echo "cbus1_ff = $cbus1"
-echo "cbus4_ff = $&cbus4_ff"
+* Each bus in turn, at the mid level and at vthr. Results go into
+* variables, because every ac run starts a plot of its own.
+foreach level 2.1 1.85
+  foreach range 1 2 3 4
+    alter vb$range dc=$level
+  end
+  foreach range 1 2 3 4
+    alter vb$range ac=1
+    ac lin 1 1meg 1meg
+    let cbus_ff = 1e15*abs(imag(i(vb$range)))/(2*pi*1e6)
+    if $level = 2.1
+      set cbus_mid_{$range} = $&cbus_ff
+    else
+      set cbus_low_{$range} = $&cbus_ff
+    end
+    alter vb$range ac=0
+  end
+end
+let cmid = vector(4)
+let cmid[0] = $cbus_mid_1
+let cmid[1] = $cbus_mid_2
+let cmid[2] = $cbus_mid_3
+let cmid[3] = $cbus_mid_4
+let clow = vector(4)
+let clow[0] = $cbus_low_1
+let clow[1] = $cbus_low_2
+let clow[2] = $cbus_low_3
+let clow[3] = $cbus_low_4
+echo "cbus1_ff = $cbus_mid_1"
+echo "cbus2_ff = $cbus_mid_2"
+echo "cbus3_ff = $cbus_mid_3"
+echo "cbus4_ff = $cbus_mid_4"
+echo "cbus1_vthr_ff = $cbus_low_1"
+echo "cbus4_vthr_ff = $cbus_low_4"
+let cbus_pct = 100*vecmax(cmid)/1670
+let cbus_spread = 100*(vecmax(cmid)/vecmin(cmid) - 1)
+let cbus_vthr_spread = 100*(vecmax(clow)/vecmin(clow) - 1)
 echo "cbus_pct = $&cbus_pct"
 echo "cbus_spread_pct = $&cbus_spread"
+echo "cbus_vthr_spread_pct = $&cbus_vthr_spread"
 .endc
 .end
