@@ -7,9 +7,11 @@
 * ---------------------------------------------------------------
 * bank capacitors
 * ---------------------------------------------------------------
-* 33.3 um square gives 1.67 pF at cap_typ (1.5 fF/um2 plus fringe)
-xca      ha     vss    cap_cmim w=33.3u l=33.3u
-xcb      hb     vss    cap_cmim w=33.3u l=33.3u
+* 32.85 um square gives 1.624 pF at cap_typ. The bus, the switch
+* junctions and the comparator and mux gates add 46 fF, which makes the
+* whole integrating capacitance 1.670 pF at tt in cint_tb.
+xca      ha     vss    cap_cmim w=32.85u l=32.85u
+xcb      hb     vss    cap_cmim w=32.85u l=32.85u
 
 * ---------------------------------------------------------------
 * integrate switches

@@ -29,8 +29,8 @@ vha      ha_s    0   pwl(0 {vthr-0.03} 620.0n {vthr-0.03} 625n {vthr+0.03} 1220.
 vhb      hb_s    0   pwl(0 {vthr+0.03} 320.0n {vthr+0.03} 325n {vthr-0.03} 920.0n {vthr-0.03} 925n {vthr-0.047} 1520.0n {vthr-0.047} 1525n {vthr-0.03} 2120.0n {vthr-0.03} 2125n {vthr+0.03})
 rha      ha_s    ha  20k
 rhb      hb_s    hb  20k
-xca      ha      vss cap_cmim w=33.3u l=33.3u
-xcb      hb      vss cap_cmim w=33.3u l=33.3u
+xca      ha      vss cap_cmim w=32.85u l=32.85u
+xcb      hb      vss cap_cmim w=32.85u l=32.85u
 
 * ---------------------------------------------------------------
 * sequencer outputs through kit buffers
