@@ -46,32 +46,17 @@ xpc_dp   dp     st     vdd    vdd    sg13_hv_pmos w=1u   l=0.4u  as=0.48p ad=0.4
 xpc_dn   dn     st     vdd    vdd    sg13_hv_pmos w=1u   l=0.4u  as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
 * ---------------------------------------------------------------
-* decision latch
-* ---------------------------------------------------------------
-* Inverters isolate oa and ob from the latch, whose gate loads depend on
-* the last decision and would bias the next one towards it.
-xra_n    ra     oa     vss    vss    sg13_hv_nmos w=0.5u l=0.45u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xra_p    ra     oa     vdd    vdd    sg13_hv_pmos w=1u   l=0.4u  as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xrb_n    rb     ob     vss    vss    sg13_hv_nmos w=0.5u l=0.45u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xrb_p    rb     ob     vdd    vdd    sg13_hv_pmos w=1u   l=0.4u  as=0.48p ad=0.48p ps=2.96u pd=2.96u
-
-* NOR set-reset pair; ob low (bank below vthr) gives qb low
-xqa_p1   qam    ra     vdd    vdd    sg13_hv_pmos w=2u   l=0.4u  as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xqa_p2   q      qb     qam    vdd    sg13_hv_pmos w=2u   l=0.4u  as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xqa_n1   q      ra     vss    vss    sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xqa_n2   q      qb     vss    vss    sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xqb_p1   qbm    rb     vdd    vdd    sg13_hv_pmos w=2u   l=0.4u  as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xqb_p2   qb     q      qbm    vdd    sg13_hv_pmos w=2u   l=0.4u  as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xqb_n1   qb     rb     vss    vss    sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xqb_n2   qb     q      vss    vss    sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-
-* ---------------------------------------------------------------
 * output to the logic supply
 * ---------------------------------------------------------------
-* An hv inverter from vddd takes the 0..vdd swing on its gates and puts
-* out 0..vddd. Its PMOS has only vddd of drive, so it is made wide.
-xdn_n    ol     qb     vss    vss    sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xdn_p    ol     qb     vddd   vddd   sg13_hv_pmos w=4u   l=0.4u  as=1.92p ad=1.92p ps=8.96u pd=8.96u
-xob      out    ol     vddd   vss    sg13g2_buf_1
+* No latch: out follows ob while st is high and falls once the precharge
+* lifts ob, which is after the sequencer's capturing edge because st
+* trails strobe through the driver. hv inverters from vddd take the
+* 0..vdd swing on their gates and put out 0..vddd, and the PMOS, with
+* only vddd of drive, is made wide. oa carries an identical inverter
+* so that both outputs of the StrongARM see the same load.
+xob_n    out    ob     vss    vss    sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xob_p    out    ob     vddd   vddd   sg13_hv_pmos w=4u   l=0.4u  as=1.92p ad=1.92p ps=8.96u pd=8.96u
+xoa_n    oad    oa     vss    vss    sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xoa_p    oad    oa     vddd   vddd   sg13_hv_pmos w=4u   l=0.4u  as=1.92p ad=1.92p ps=8.96u pd=8.96u
 
 .ends qie_cmp

@@ -1,6 +1,6 @@
-* cmp_tb: qie_cmp decisions 30 mV either side of vthr
+* cmp_tb: qie_cmp decisions, timing and offset around vthr
 * ---------------------------------------------------------------
-* cmp_tb.sp    qie_cmp decision and injection bench
+* cmp_tb.sp    qie_cmp decision, timing and offset bench
 * ---------------------------------------------------------------
 
 .include sg13g2_stdcell.spice
@@ -24,9 +24,27 @@ rvthr    vthr_s  vthr 1k
 * ---------------------------------------------------------------
 * held banks
 * ---------------------------------------------------------------
-* Each bank is set through 20 kOhm a frame before it is sampled.
-vha      ha_s    0   pwl(0 {vthr-0.03} 620.0n {vthr-0.03} 625n {vthr+0.03} 1220.0n {vthr+0.03} 1225n 2.45 1820.0n 2.45 1825n 1.45)
-vhb      hb_s    0   pwl(0 {vthr+0.03} 320.0n {vthr+0.03} 325n {vthr-0.03} 920.0n {vthr-0.03} 925n {vthr-0.047} 1520.0n {vthr-0.047} 1525n {vthr-0.03} 2120.0n {vthr-0.03} 2125n {vthr+0.03})
+* Decisions alternate between banks B and A, one every 300 ns. Each
+* bank is set through 20 kOhm while the other one is sampled. The first
+* twelve levels check the decision at +-30 mV and +-5 mV after either
+* answer and after both ends of the swing; a staircase of 5 mV steps
+* from -30 mV to +30 mV follows and gives the offset.
+vha      ha_s    0   pwl(0n {vthr+0.030} 630n {vthr+0.030} 635n {vthr-0.030} 
++ 1230n {vthr-0.030} 1235n {vthr+0.005} 1830n {vthr+0.005} 
++ 1835n {vthr-0.005} 2430n {vthr-0.005} 2435n 1.45 3030n 1.45 
++ 3035n {vthr+0.005} 3630n {vthr+0.005} 3635n {vthr-0.025} 
++ 4230n {vthr-0.025} 4235n {vthr-0.015} 4830n {vthr-0.015} 
++ 4835n {vthr-0.005} 5430n {vthr-0.005} 5435n {vthr+0.005} 
++ 6030n {vthr+0.005} 6035n {vthr+0.015} 6630n {vthr+0.015} 
++ 6635n {vthr+0.025})
+vhb      hb_s    0   pwl(0n {vthr-0.030} 330n {vthr-0.030} 335n {vthr+0.030} 
++ 930n {vthr+0.030} 935n {vthr-0.005} 1530n {vthr-0.005} 
++ 1535n {vthr+0.005} 2130n {vthr+0.005} 2135n 2.45 2730n 2.45 
++ 2735n {vthr-0.005} 3330n {vthr-0.005} 3335n {vthr-0.030} 
++ 3930n {vthr-0.030} 3935n {vthr-0.020} 4530n {vthr-0.020} 
++ 4535n {vthr-0.010} 5130n {vthr-0.010} 5135n {vthr+0.000} 
++ 5730n {vthr+0.000} 5735n {vthr+0.010} 6330n {vthr+0.010} 
++ 6335n {vthr+0.020} 6930n {vthr+0.020} 6935n {vthr+0.030})
 rha      ha_s    ha  20k
 rhb      hb_s    hb  20k
 xca      ha      vss cap_cmim w=32.85u l=32.85u
@@ -35,8 +53,9 @@ xcb      hb      vss cap_cmim w=32.85u l=32.85u
 * ---------------------------------------------------------------
 * sequencer outputs through kit buffers
 * ---------------------------------------------------------------
-* 300 ns frames, sampling 125 ns, strobe 62.5 ns from the same edge
-* samp_b starts high, because the sampled nodes would float in the operating point
+* Sampling 125 ns, then strobe for 62.5 ns from the same edge, as in
+* states 0 to 2 of a frame. samp_b starts high, because the sampled
+* nodes would float in the operating point.
 vsampb   sampb_s 0   pulse({vddd} 0 145n 0.2n 0.2n 475n 600n)
 vsampa   sampa_s 0   pulse(0 {vddd} 320n 0.2n 0.2n 125n 600n)
 vstrobe  strb_s  0   pulse(0 {vddd} 145n 0.2n 0.2n 62.5n 300n)
@@ -58,101 +77,89 @@ cwsab    sa_b    0   50f
 cwsb     sb      0   50f
 cwsbb    sb_b    0   50f
 cwst     st      0   120f
+* sequencer input buffer and wire
+xbin     cap_out out     vddd vss sg13g2_buf_1
 cwout    out     0   10f
 
 * ---------------------------------------------------------------
 * decisions
 * ---------------------------------------------------------------
+* The sequencer captures on the edge that ends the strobe state, where
+* strobe falls, so every answer is read 2 ns after strobe falls and
+* 40 ns after it rises.
 .control
 set num_threads=1
-tran 0.1n 2720n
+save v(ha) v(hb) v(vthr) v(strobe) v(out) v(xcmp.sp) v(xcmp.sn) v(vddd)
+tran 0.5n 7520n
 meas tran vl find v(vddd) at=1n
+let half = vl/2
+* levels in mV; negative values need parentheses in compose
+compose level values (-30) 30 30 (-30) (-5) 5 5 (-5) 600 (-400) (-5) 5 (-30) (-25) (-20) (-15) (-10) (-5) 0 5 10 15 20 25 30
+let decided = vector(25)
+let wrong = 0
+let hold_ns = 1000
+let decide_ns = 0
+let sample_err_mv = 0
 let dsample = v(xcmp.sp) - v(xcmp.sn)
 let dha = v(ha) - v(vthr)
 let dhb = v(hb) - v(vthr)
-let wrong = 0
-meas tran tst_0 when v(st)=0.5 rise=1
-meas tran sampled_0 find dsample at=$&tst_0
-meas tran held_0 find dhb at=$&tst_0
-meas tran early_0 find v(out) at=165n
-meas tran late_0 find v(out) at=315n
-let wrong = wrong + ((early_0 gt vl/2) ne 0) + ((late_0 gt vl/2) ne 0)
-let decision_0 = late_0 gt vl/2
-let sample_error_mv_0 = 1000*(sampled_0 - held_0)
-meas tran tst_1 when v(st)=0.5 rise=2
-meas tran sampled_1 find dsample at=$&tst_1
-meas tran held_1 find dha at=$&tst_1
-meas tran early_1 find v(out) at=465n
-meas tran late_1 find v(out) at=615n
-let wrong = wrong + ((early_1 gt vl/2) ne 1) + ((late_1 gt vl/2) ne 1)
-let decision_1 = late_1 gt vl/2
-let sample_error_mv_1 = 1000*(sampled_1 - held_1)
-meas tran tst_2 when v(st)=0.5 rise=3
-meas tran sampled_2 find dsample at=$&tst_2
-meas tran held_2 find dhb at=$&tst_2
-meas tran early_2 find v(out) at=765n
-meas tran late_2 find v(out) at=915n
-let wrong = wrong + ((early_2 gt vl/2) ne 1) + ((late_2 gt vl/2) ne 1)
-let decision_2 = late_2 gt vl/2
-let sample_error_mv_2 = 1000*(sampled_2 - held_2)
-meas tran tst_3 when v(st)=0.5 rise=4
-meas tran sampled_3 find dsample at=$&tst_3
-meas tran held_3 find dha at=$&tst_3
-meas tran early_3 find v(out) at=1065n
-meas tran late_3 find v(out) at=1215n
-let wrong = wrong + ((early_3 gt vl/2) ne 0) + ((late_3 gt vl/2) ne 0)
-let decision_3 = late_3 gt vl/2
-let sample_error_mv_3 = 1000*(sampled_3 - held_3)
-meas tran tst_4 when v(st)=0.5 rise=5
-meas tran sampled_4 find dsample at=$&tst_4
-meas tran held_4 find dhb at=$&tst_4
-meas tran early_4 find v(out) at=1365n
-meas tran late_4 find v(out) at=1515n
-let wrong = wrong + ((early_4 gt vl/2) ne 1) + ((late_4 gt vl/2) ne 1)
-let decision_4 = late_4 gt vl/2
-let sample_error_mv_4 = 1000*(sampled_4 - held_4)
-meas tran tst_5 when v(st)=0.5 rise=6
-meas tran sampled_5 find dsample at=$&tst_5
-meas tran held_5 find dha at=$&tst_5
-meas tran early_5 find v(out) at=1665n
-meas tran late_5 find v(out) at=1815n
-let wrong = wrong + ((early_5 gt vl/2) ne 0) + ((late_5 gt vl/2) ne 0)
-let decision_5 = late_5 gt vl/2
-let sample_error_mv_5 = 1000*(sampled_5 - held_5)
-meas tran tst_6 when v(st)=0.5 rise=7
-meas tran sampled_6 find dsample at=$&tst_6
-meas tran held_6 find dhb at=$&tst_6
-meas tran early_6 find v(out) at=1965n
-meas tran late_6 find v(out) at=2115n
-let wrong = wrong + ((early_6 gt vl/2) ne 1) + ((late_6 gt vl/2) ne 1)
-let decision_6 = late_6 gt vl/2
-let sample_error_mv_6 = 1000*(sampled_6 - held_6)
-meas tran tst_7 when v(st)=0.5 rise=8
-meas tran sampled_7 find dsample at=$&tst_7
-meas tran held_7 find dha at=$&tst_7
-meas tran early_7 find v(out) at=2265n
-meas tran late_7 find v(out) at=2415n
-let wrong = wrong + ((early_7 gt vl/2) ne 1) + ((late_7 gt vl/2) ne 1)
-let decision_7 = late_7 gt vl/2
-let sample_error_mv_7 = 1000*(sampled_7 - held_7)
-meas tran tst_8 when v(st)=0.5 rise=9
-meas tran sampled_8 find dsample at=$&tst_8
-meas tran held_8 find dhb at=$&tst_8
-meas tran early_8 find v(out) at=2565n
-meas tran late_8 find v(out) at=2715n
-let wrong = wrong + ((early_8 gt vl/2) ne 0) + ((late_8 gt vl/2) ne 0)
-let decision_8 = late_8 gt vl/2
-let sample_error_mv_8 = 1000*(sampled_8 - held_8)
+let k = 0
+while k < 25
+  let nth = k + 1
+  meas tran tsr when v(strobe)=$&half rise=$&nth
+  meas tran tsf when v(strobe)=$&half fall=$&nth
+  let tearly = tsr + 40e-9
+  let tlate = tsf + 2e-9
+  meas tran early find v(out) at=$&tearly
+  meas tran late find v(out) at=$&tlate
+  meas tran peak max v(out) from=$&tsr to=$&tlate
+  let expect = level[k] lt 0
+  let decided[k] = late gt half
+  if k < 12
+    let wrong = wrong + ((early gt half) ne expect) + ((late gt half) ne expect)
+    if expect eq 0
+      let wrong = wrong + (peak gt half)
+    end
+  end
+  if (expect eq 1) & (late gt half)
+    meas tran tup when v(out)=$&half rise=1 from=$&tsr
+    meas tran tdown when v(out)=$&half fall=1 from=$&tsf
+    let decide = 1e9*(tup - tsr)
+    let hold = 1e9*(tdown - tsf)
+    if decide > decide_ns
+      let decide_ns = decide
+    end
+    if hold < hold_ns
+      let hold_ns = hold
+    end
+  end
+  meas tran sampled find dsample at=$&tsr
+  if k % 2 = 0
+    meas tran held find dhb at=$&tsr
+  else
+    meas tran held find dha at=$&tsr
+  end
+  let error = 1000*abs(sampled - held)
+  if (abs(level[k]) le 30) & (error > sample_err_mv)
+    let sample_err_mv = error
+  end
+  let k = k + 1
+end
+
+* offset from the count of staircase levels that read as crossed
+let crossed = 0
+let k = 12
+while k < 25
+  let crossed = crossed + decided[k]
+  let k = k + 1
+end
+let offset_mv = -30 + 5*crossed - 2.5
 echo
-print decision_0 sample_error_mv_0
-print decision_1 sample_error_mv_1
-print decision_2 sample_error_mv_2
-print decision_3 sample_error_mv_3
-print decision_4 sample_error_mv_4
-print decision_5 sample_error_mv_5
-print decision_6 sample_error_mv_6
-print decision_7 sample_error_mv_7
-print decision_8 sample_error_mv_8
-print wrong
+echo "wrong = $&wrong"
+echo "stair_crossed = $&crossed"
+echo "offset_mv = $&offset_mv"
+echo "decide_ns = $&decide_ns"
+echo "hold_ns = $&hold_ns"
+echo "sample_err_mv = $&sample_err_mv"
 .endc
 .end
