@@ -18,10 +18,11 @@ xta_p    vthr   sa_b   sn     vdd    sg13_hv_pmos w=0.5u l=0.4u  as=0.24p ad=0.2
 xtb_n    vthr   sb     sn     vss    sg13_hv_nmos w=0.5u l=0.45u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xtb_p    vthr   sb_b   sn     vdd    sg13_hv_pmos w=0.5u l=0.4u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
 
-* Gate-oxide caps (about 35 fF) hold the sampled nodes against the drain
-* kick of the input pair, which reverses a bare 8 fF node's decision.
-xcs_p    vss    sp     vss    vss    sg13_hv_nmos w=4u   l=2u    as=1.92p ad=1.92p ps=8.96u pd=8.96u
-xcs_n    vss    sn     vss    vss    sg13_hv_nmos w=4u   l=2u    as=1.92p ad=1.92p ps=8.96u pd=8.96u
+* Gate-oxide caps hold the sampled nodes against the drain kick of the
+* input pair, which reverses a bare 8 fF node's decision. With the input
+* gates they make about 35 fF a node.
+xcs_p    vss    sp     vss    vss    sg13_hv_nmos w=4u   l=1.3u  as=1.92p ad=1.92p ps=8.96u pd=8.96u
+xcs_n    vss    sn     vss    vss    sg13_hv_nmos w=4u   l=1.3u  as=1.92p ad=1.92p ps=8.96u pd=8.96u
 
 * ---------------------------------------------------------------
 * StrongARM latch
@@ -29,13 +30,14 @@ xcs_n    vss    sn     vss    vss    sg13_hv_nmos w=4u   l=2u    as=1.92p ad=1.9
 * tail
 xtail    tl     st     vss    vss    sg13_hv_nmos w=4u   l=0.45u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 
-* input pair, 0.6 um long for matching
-xin_p    dp     sp     tl     vss    sg13_hv_nmos w=2u   l=0.6u  as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xin_n    dn     sn     tl     vss    sg13_hv_nmos w=2u   l=0.6u  as=0.96p ad=0.96p ps=4.96u pd=4.96u
+* input pair, 4 um2 each: the kit's 7 mV um Vth mismatch gives 5 mV sigma
+* for the pair. At 2u/0.6u the offset had a sigma of 13 mV in 20 samples.
+xin_p    dp     sp     tl     vss    sg13_hv_nmos w=4u   l=1u    as=1.92p ad=1.92p ps=8.96u pd=8.96u
+xin_n    dn     sn     tl     vss    sg13_hv_nmos w=4u   l=1u    as=1.92p ad=1.92p ps=8.96u pd=8.96u
 
-* cross-coupled pair
-xln_a    oa     ob     dp     vss    sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xln_b    ob     oa     dn     vss    sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+* cross-coupled pair, NMOS enlarged for matching
+xln_a    oa     ob     dp     vss    sg13_hv_nmos w=2u   l=0.6u  as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xln_b    ob     oa     dn     vss    sg13_hv_nmos w=2u   l=0.6u  as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xlp_a    oa     ob     vdd    vdd    sg13_hv_pmos w=1u   l=0.4u  as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xlp_b    ob     oa     vdd    vdd    sg13_hv_pmos w=1u   l=0.4u  as=0.48p ad=0.48p ps=2.96u pd=2.96u
 

@@ -21,9 +21,10 @@ rvrst    vrst_s  vrst 200
 * ---------------------------------------------------------------
 * range bus
 * ---------------------------------------------------------------
-* constant cascode current and estimated cascode, clamp and wire capacitance
+* constant cascode current, and the bus load that split_tb measures
+* (25 fF) with 8 fF of wire
 ibus     bus     0   {iin}
-cbus     bus     0   30f
+cbus     bus     0   33f
 
 * ---------------------------------------------------------------
 * sequencer outputs through kit buffers
@@ -57,7 +58,7 @@ set num_threads=1
 tran 0.1n 1100n
 * slope of bank A in mid-frame gives the capacitance seen by the bus
 let iin = 1.5e-6
-let cbus = 30e-15
+let cbus = 33e-15
 meas tran va1 find v(ha) at=150n
 meas tran va2 find v(ha) at=450n
 meas tran ra_start find v(ha) at=39n

@@ -29,21 +29,21 @@ rvthr    vthr_s  vthr 1k
 * twelve levels check the decision at +-30 mV and +-5 mV after either
 * answer and after both ends of the swing; a staircase of 5 mV steps
 * from -30 mV to +30 mV follows and gives the offset.
-vha      ha_s    0   pwl(0n {vthr+0.030} 630n {vthr+0.030} 635n {vthr-0.030} 
-+ 1230n {vthr-0.030} 1235n {vthr+0.005} 1830n {vthr+0.005} 
-+ 1835n {vthr-0.005} 2430n {vthr-0.005} 2435n 1.45 3030n 1.45 
-+ 3035n {vthr+0.005} 3630n {vthr+0.005} 3635n {vthr-0.025} 
-+ 4230n {vthr-0.025} 4235n {vthr-0.015} 4830n {vthr-0.015} 
-+ 4835n {vthr-0.005} 5430n {vthr-0.005} 5435n {vthr+0.005} 
-+ 6030n {vthr+0.005} 6035n {vthr+0.015} 6630n {vthr+0.015} 
+vha      ha_s    0   pwl(0n {vthr+0.030} 630n {vthr+0.030} 635n {vthr-0.030}
++ 1230n {vthr-0.030} 1235n {vthr+0.005} 1830n {vthr+0.005}
++ 1835n {vthr-0.005} 2430n {vthr-0.005} 2435n 1.45 3030n 1.45
++ 3035n {vthr+0.005} 3630n {vthr+0.005} 3635n {vthr-0.025}
++ 4230n {vthr-0.025} 4235n {vthr-0.015} 4830n {vthr-0.015}
++ 4835n {vthr-0.005} 5430n {vthr-0.005} 5435n {vthr+0.005}
++ 6030n {vthr+0.005} 6035n {vthr+0.015} 6630n {vthr+0.015}
 + 6635n {vthr+0.025})
-vhb      hb_s    0   pwl(0n {vthr-0.030} 330n {vthr-0.030} 335n {vthr+0.030} 
-+ 930n {vthr+0.030} 935n {vthr-0.005} 1530n {vthr-0.005} 
-+ 1535n {vthr+0.005} 2130n {vthr+0.005} 2135n 2.45 2730n 2.45 
-+ 2735n {vthr-0.005} 3330n {vthr-0.005} 3335n {vthr-0.030} 
-+ 3930n {vthr-0.030} 3935n {vthr-0.020} 4530n {vthr-0.020} 
-+ 4535n {vthr-0.010} 5130n {vthr-0.010} 5135n {vthr+0.000} 
-+ 5730n {vthr+0.000} 5735n {vthr+0.010} 6330n {vthr+0.010} 
+vhb      hb_s    0   pwl(0n {vthr-0.030} 330n {vthr-0.030} 335n {vthr+0.030}
++ 930n {vthr+0.030} 935n {vthr-0.005} 1530n {vthr-0.005}
++ 1535n {vthr+0.005} 2130n {vthr+0.005} 2135n 2.45 2730n 2.45
++ 2735n {vthr-0.005} 3330n {vthr-0.005} 3335n {vthr-0.030}
++ 3930n {vthr-0.030} 3935n {vthr-0.020} 4530n {vthr-0.020}
++ 4535n {vthr-0.010} 5130n {vthr-0.010} 5135n {vthr+0.000}
++ 5730n {vthr+0.000} 5735n {vthr+0.010} 6330n {vthr+0.010}
 + 6335n {vthr+0.020} 6930n {vthr+0.020} 6935n {vthr+0.030})
 rha      ha_s    ha  20k
 rhb      hb_s    hb  20k
@@ -86,7 +86,8 @@ cwout    out     0   10f
 * ---------------------------------------------------------------
 * The sequencer captures on the edge that ends the strobe state, where
 * strobe falls, so every answer is read 2 ns after strobe falls and
-* 40 ns after it rises.
+* 40 ns after it rises. wrong counts every check level, and wrong_30mv
+* only those at 30 mV or more, which must hold in every mismatch sample.
 .control
 set num_threads=1
 save v(ha) v(hb) v(vthr) v(strobe) v(out) v(xcmp.sp) v(xcmp.sn) v(vddd)
@@ -97,6 +98,7 @@ let half = vl/2
 compose level values (-30) 30 30 (-30) (-5) 5 5 (-5) 600 (-400) (-5) 5 (-30) (-25) (-20) (-15) (-10) (-5) 0 5 10 15 20 25 30
 let decided = vector(25)
 let wrong = 0
+let wrong_30mv = 0
 let hold_ns = 1000
 let decide_ns = 0
 let sample_err_mv = 0
@@ -116,9 +118,13 @@ while k < 25
   let expect = level[k] lt 0
   let decided[k] = late gt half
   if k < 12
-    let wrong = wrong + ((early gt half) ne expect) + ((late gt half) ne expect)
+    let miss = ((early gt half) ne expect) + ((late gt half) ne expect)
     if expect eq 0
-      let wrong = wrong + (peak gt half)
+      let miss = miss + (peak gt half)
+    end
+    let wrong = wrong + miss
+    if abs(level[k]) ge 30
+      let wrong_30mv = wrong_30mv + miss
     end
   end
   if (expect eq 1) & (late gt half)
@@ -156,6 +162,7 @@ end
 let offset_mv = -30 + 5*crossed - 2.5
 echo
 echo "wrong = $&wrong"
+echo "wrong_30mv = $&wrong_30mv"
 echo "stair_crossed = $&crossed"
 echo "offset_mv = $&offset_mv"
 echo "decide_ns = $&decide_ns"
