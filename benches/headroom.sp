@@ -64,7 +64,7 @@ xsplit in base vcas vclamp bus1 bus2 bus3 bus4 vdd 0 qie_split
 * ==============================================================================
 * Vdsat is the PSP model's own vdss of each cascode. Vbc is taken from the
 * shared base to each range's collector, and Vce from each collector to the
-* emitter of every unit in its range.
+* emitters of its range.
 
 .control
 set num_threads=1
