@@ -37,6 +37,6 @@ set wr_vecnames
 save v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd) v(cal)
 tran 10n 21.6u
 wrdata channel.dat v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd) v(cal)
-rusage totiter cputime
+rusage totiter time
 .endc
 .end

@@ -26,6 +26,6 @@ save v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd)
 tran 10n 22.6u
 wrdata chargeloss.dat v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd)
 + v(xchan.bank) v(xchan.h1a) v(xchan.h1b) v(cal)
-rusage totiter cputime
+rusage totiter time
 .endc
 .end

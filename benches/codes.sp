@@ -35,6 +35,6 @@ set wr_vecnames
 save v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd)
 tran 10n 21.6u
 wrdata codes.dat v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd)
-rusage totiter cputime
+rusage totiter time
 .endc
 .end

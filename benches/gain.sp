@@ -38,6 +38,6 @@ save v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd) v(xchan.bank)
 tran 10n 20.6u
 wrdata gain.dat v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd) v(xchan.bank)
 + v(xchan.h1a) v(xchan.h1b) v(xchan.h2a) v(xchan.h2b) v(xchan.h3a) v(xchan.h3b) v(xchan.h4a) v(xchan.h4b)
-rusage totiter cputime
+rusage totiter time
 .endc
 .end

@@ -29,9 +29,10 @@ vbuf   ibb      0 pwl(0 0 20n 0 120n {vdd-1})
 * ==============================================================================
 * Sense mirror
 * ==============================================================================
-* 30 nA up with the supplies, 36 uA from 3.1 us with a 5 ns edge
+* 30 nA up with the supplies, 36 uA from 9.1 us with a 5 ns edge, once the
+* input loop has settled from its discharged zero capacitor
 
-isense in       0 pwl(0 0 120n 30n 3.1u 30n 3.105u 36u)
+isense in       0 pwl(0 0 120n 30n 9.1u 30n 9.105u 36u)
 rmirror in      0 10Meg
 cmirror in      0 2p
 
@@ -55,12 +56,12 @@ isink4 bus4     0 pwl(0 0 1.1u 0 1.3u 24u)
 * Input side
 * ==============================================================================
 
-xbias  ibias vcm vthr in vcas vclamp vpre ib_ota ibb pd pd_b vdd 0 qie_bias
-xota   in vcm base vpre ib_ota pd pd_b vdd 0 qie_ota
+xbias  ibias vcm vthr in vcas vclamp vlo ib_ota ibb pd pd_b vdd 0 qie_bias
+xota   in vcm base vlo vcas ib_ota pd pd_b vdd 0 qie_ota
 xsplit in base vcas vclamp bus1 bus2 bus3 bus4 vdd 0 qie_split
 
 * ==============================================================================
-* Margins at 30 nA (3.0 us) and 36 uA (4.5 us)
+* Margins at 30 nA (9.0 us) and 36 uA (10.5 us)
 * ==============================================================================
 * Vdsat is the PSP model's own vdss of each cascode. Vbc is taken from the
 * shared base to each range's collector, and Vce from each collector to the
@@ -76,7 +77,7 @@ save v(base) v(in) v(vcas) v(vclamp) v(bus1) v(bus2) v(bus3) v(bus4)
 + @n.xsplit.xmc2.nsg13_hv_nmos[vds] @n.xsplit.xmc2.nsg13_hv_nmos[vdss]
 + @n.xsplit.xmc3.nsg13_hv_nmos[vds] @n.xsplit.xmc3.nsg13_hv_nmos[vdss]
 + @n.xsplit.xmc4.nsg13_hv_nmos[vds] @n.xsplit.xmc4.nsg13_hv_nmos[vdss]
-tran 2n 4.5u
+tran 2n 10.5u
 
 * The emitters of a range differ only by their resistor mismatch, so the
 * first and last unit of each range stand for it.
@@ -96,14 +97,14 @@ let vce_max_v = -1e6
 let floor_min_v = 1e6
 let margin_lo = 1e6
 let margin_hi = 1e6
-foreach when 3.0u 4.5u
+foreach when 9.0u 10.5u
   foreach range 1 2 3 4
     meas tran vds find @n.xsplit.xmc{$range}.nsg13_hv_nmos[vds] at=$when
     meas tran vdss find @n.xsplit.xmc{$range}.nsg13_hv_nmos[vdss] at=$when
     if 1000*(vds - vdss) < cascode_margin_mv
       let cascode_margin_mv = 1000*(vds - vdss)
     end
-    if $when = 3.0u
+    if $when = 9.0u
       if 1000*(vds - vdss) < margin_lo
         let margin_lo = 1000*(vds - vdss)
       end
@@ -128,10 +129,10 @@ foreach when 3.0u 4.5u
     end
   end
 end
-meas tran base_lo find v(base) at=3.0u
-meas tran base_hi find v(base) at=4.5u
-meas tran in_lo find v(in) at=3.0u
-meas tran in_hi find v(in) at=4.5u
+meas tran base_lo find v(base) at=9.0u
+meas tran base_hi find v(base) at=10.5u
+meas tran in_lo find v(in) at=9.0u
+meas tran in_hi find v(in) at=10.5u
 echo
 echo "cascode_margin_mv = $&cascode_margin_mv"
 echo "cascode_margin_30n_mv = $&margin_lo"

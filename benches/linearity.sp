@@ -49,6 +49,6 @@ set wr_vecnames
 save v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd)
 tran 10n 32.6u
 wrdata linearity.dat v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd)
-rusage totiter cputime
+rusage totiter time
 .endc
 .end

@@ -23,6 +23,6 @@ set wr_vecnames
 save v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd) v(vrst) v(pd)
 tran 10n 22.6u
 wrdata wake.dat v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd) v(vrst) v(pd)
-rusage totiter cputime
+rusage totiter time
 .endc
 .end

@@ -38,9 +38,9 @@ xbbank   bank    bank_s  vddd vss sg13g2_buf_1
 xbrsta   rst_a   rsta_s  vddd vss sg13g2_buf_1
 xbrstb   rst_b   rstb_s  vddd vss sg13g2_buf_1
 xblow    low     vss     vddd vss sg13g2_buf_1
-xdrv bank low low low low rst_a rst_b low low low low low low low low low
+xdrv bank low low low low rst_a rst_b low low low low low low low low
 + ia ia_b ib ib_b ra_b rb_b sa sa_b sb sb_b st pre_b m0 m0_b m1 m1_b m2 m2_b
-+ m3 m3_b m4 m4_b m5 m5_b m6 m6_b m7 m7_b pd pd_b vdd vddd vss qie_drv
++ m3 m3_b m4 m4_b m5 m5_b m6 m6_b m7 m7_b vss vdd vddd vss qie_drv
 
 * ---------------------------------------------------------------
 * bank under test and three more on the same drivers

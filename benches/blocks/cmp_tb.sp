@@ -63,9 +63,9 @@ xbsampa  samp_a  sampa_s vddd vss sg13g2_buf_1
 xbsampb  samp_b  sampb_s vddd vss sg13g2_buf_1
 xbstrobe strobe  strb_s  vddd vss sg13g2_buf_1
 xblow    low     vss     vddd vss sg13g2_buf_1
-xdrv low samp_a samp_b strobe low low low low low low low low low low low low
+xdrv low samp_a samp_b strobe low low low low low low low low low low low
 + ia ia_b ib ib_b ra_b rb_b sa sa_b sb sb_b st pre_b m0 m0_b m1 m1_b m2 m2_b
-+ m3 m3_b m4 m4_b m5 m5_b m6 m6_b m7 m7_b pd pd_b vdd vddd vss qie_drv
++ m3 m3_b m4 m4_b m5 m5_b m6 m6_b m7 m7_b vss vdd vddd vss qie_drv
 
 * ---------------------------------------------------------------
 * comparator under test and its three neighbours on the controls
