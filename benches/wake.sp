@@ -10,10 +10,10 @@
 .include $ROOT/sim/qie_seq_cosim.sp
 .include sg13g2_stdcell.spice
 
-* releases at 0.51, 14.01 and 18.33 us; requests at 10.1 and 17.9 us, each
+* releases at 0.51, 14.01 and 20.346 us; requests at 10.1 and 19.9 us, each
 * acted on at the end of its frame
 vpd pd_src 0 pwl(0 {vddd} 0.510u {vddd} 0.512u 0 10.100u 0 10.102u {vddd}
-+ 14.010u {vddd} 14.012u 0 17.900u 0 17.902u {vddd} 18.330u {vddd} 18.332u 0)
++ 14.010u {vddd} 14.012u 0 19.900u 0 19.902u {vddd} 20.346u {vddd} 20.348u 0)
 
 isrc isense 0 0
 
@@ -21,7 +21,7 @@ isrc isense 0 0
 set wr_singlescale
 set wr_vecnames
 save v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd) v(vrst) v(pd)
-tran 10n 22.6u
+tran 10n 25.4u
 wrdata wake.dat v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd) v(vrst) v(pd)
 rusage totiter time
 .endc

@@ -54,8 +54,8 @@ def test_missing_pulse_fails(tmp_path):
         evaluate(chargeloss, synthetic.table(PULSES[:3], 22.6e-6), tmp_path)
 
 
-RELEASES = (0.51e-6, 14.01e-6, 18.33e-6)
-REQUESTS = (10.1e-6, 17.9e-6)
+RELEASES = (0.51e-6, 14.01e-6, 20.346e-6)
+REQUESTS = (10.1e-6, 19.9e-6)
 
 
 def wake_table(lag, bump, releases=RELEASES):
@@ -66,7 +66,7 @@ def wake_table(lag, bump, releases=RELEASES):
                        for release in releases)
         return {"v(vrst)": [readout.V_RESET] * len(time), "v(pd)": [0.0 if low(t) else synthetic.SUPPLY for t in time]}
 
-    columns = synthetic.table([(0, 0.0)], 22.6e-6, hide=2, extra=extra)
+    columns = synthetic.table([(0, 0.0)], 25.4e-6, hide=2, extra=extra)
     for index, instant in enumerate(columns["time"]):
         if any(release < instant < release + lag for release in releases):
             columns["v(out)"][index] -= bump
@@ -77,9 +77,9 @@ def test_wake_finds_the_first_settled_sample(tmp_path):
     result = evaluate(wake, wake_table(0, 0), tmp_path)
     assert result["bad_samples"] == 0
     # the synthetic channel's read-outs end at 0.5 us past each whole microsecond:
-    # 0.49 us after the second release and 0.17 us after the third
+    # 0.49 us after the second release and 0.15 us after the third
     assert result["wake_us"] == pytest.approx(0.49, abs=0.01)
-    assert result["wake3_us"] == pytest.approx(0.17, abs=0.01)
+    assert result["wake3_us"] == pytest.approx(0.154, abs=0.01)
     # the pedestal is 27/40 of 90 nA for 1 us on 1.67 pF, 36.4 mV or 6.06% of 0.6 V
     assert result["pedestal_pct"] == pytest.approx(6.06, abs=0.02)
 
@@ -89,7 +89,7 @@ def test_wake_counts_unsettled_valid_samples_and_waits_for_a_good_one(tmp_path):
     # three samples after each of the second and third releases are 2 mV off
     assert late["bad_samples"] == 6
     assert late["wake_us"] == pytest.approx(3.49, abs=0.01)
-    assert late["wake3_us"] == pytest.approx(3.17, abs=0.01)
+    assert late["wake3_us"] == pytest.approx(3.154, abs=0.01)
 
 
 def test_wake_without_a_second_release_fails(tmp_path):
