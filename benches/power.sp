@@ -1,11 +1,14 @@
 * power: active power from both supplies at 36 uA
 * ------------------------------------------------------------------------------
-* Mean over three frames once the channel runs. The synthesised sequencer
-* runs on the kit's transistors, so its flip-flops are in the figure.
+* Mean over three frames once the channel runs. The sequencer runs as RTL
+* under d_cosim behind kit inverters, so its flip-flops (budgeted at 0.01 mW)
+* are not in the figure. On its cell netlist ngspice stopped with a time step
+* too small 50 to 80 ns after the release, with or without Gear integration
+* and with the input present from the start.
 
 .include $ROOT/benches/common/fixture.sp
 .include $ROOT/circuits/qie_channel.sp
-.include $ROOT/build/seq/qie_seq.sp
+.include $ROOT/sim/qie_seq_cosim.sp
 .include sg13g2_stdcell.spice
 
 * The input starts at the release. Drawn from a powered-down splitter it

@@ -139,3 +139,84 @@ on the pending list until the recovery is redesigned. For C2 the sequencer
 marks the fourth read-out after a release as the first valid one, and the
 wake bench still finds valid samples with a pedestal more than 1% off at the
 typical and slow corners, so wake_valid_clean is pending too.
+
+3. Second review, after the first build
+=======================================
+
+The first build was measured and the plan revised, and the revised plan was
+read again against the specification by hand. The table holds the eight
+findings, the fix in the design and the run that covers each. Figures of
+those runs are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A 10 uA, 100 ns pulse read about twice its charge, and a recovery
+       comparator with a mirror-ratio deadband stuck on in 2 of 20 mismatch
+       samples.
+     - breaks charge_loss and the mismatch run
+     - The deadband comparators are gone. A 5 uA pull-down at in is switched
+       only while the OTA's lower output clamp carries more than 150 nA,
+       which happens only with the emitters cut off.
+     - chargeloss bench (rows pulse_charge and charge_loss) at every corner;
+       gain bench in the 20-sample mismatch run
+   * - S2
+     - Logic leakage alone gave 2.83 uA from vddd at the fast corner.
+     - breaks pd_current
+     - qie_sleep gates the logic rail vddl with an sg13_hv header and holds
+       every level shifter at its power-down level from an always-on latch.
+     - pdcurrent bench at the fast corner with the sequencer as cells,
+       printed by supply
+   * - S3
+     - Power-down left the banks unreset, and at the first power-up the
+       banks started at 0 V and dragged the collectors down.
+     - breaks wake, saturates the splitter
+     - The reset switches of both banks are held on through power-down and
+       from power-up by the shifters' power-down levels; valid waits eight
+       frames after the release from power-up.
+     - wake bench (every valid sample counted); headroom bench
+   * - S4
+     - The first clean sample came at 5.98 us at typical, because the zero
+       capacitor's replica preset missed the loop's own level by about
+       10 mV.
+     - breaks wake
+     - The zero capacitor, the OTA output and its resistor float together
+       in power-down and keep the loop's own level; the rail and reset take
+       35 ns at typical and 59 ns at slow.
+     - wake bench at every corner, a release after a settled power-down and
+       one a few clocks after the latch set
+   * - S5
+     - Two frames a level judged every level on one bank, so a bank error
+       never showed.
+     - hides a bank error
+     - Gain and linearity walk each range in equal steps, one frame a level,
+       and judge levels that follow an equal step on alternate banks.
+     - gain and linearity benches; the model fault comes with the model
+   * - S6
+     - CI took 84 minutes at 32 CPU seconds per simulated microsecond.
+     - breaks the 45-minute limit
+     - One cascode a range, a comparator without its output latch, drivers
+       without lv inverters and the d_cosim ports on single inverters.
+     - CPU time of each bench in the CI log, recorded in the README
+   * - S7
+     - The boundaries moved about 13% at the slow corner, because the bus
+       and comparator added 3.5% to the bank capacitance.
+     - erodes range_code
+     - The bank capacitor is 32.85 um square, so the whole capacitance that
+       a bus discharges is 1.670 pF at typical; the channel bench judges
+       against the transfer at the corner's capacitance.
+     - full-scale current of each range, printed by the gain bench at
+       every corner
+   * - S8
+     - Smaller corrections: pd is no logic reset, the second wake release
+       comes after the latch sets, the 20 mismatch samples run at typical.
+     - none
+     - Taken into the benches as described.
+     - wake bench; gain_ratio_mismatch at typical
