@@ -36,8 +36,8 @@ cin    in     0      2p
 * ---------------------------------------------------------------
 * The OTA output drives the base through a 1 GH choke that closes
 * the loop at DC and opens it for the .ac probe.
-xbias  ibias vcm vthr in vcas vclamp vlo ib_ota ibb pd pd_b vdd 0 qie_bias
-xota   in vcm bo vlo vcas ib_ota pd pd_b vdd 0 qie_ota
+xbias  ibias vcm vthr in vcas vclamp vlo vf ib_ota ibb pd pd_b vdd 0 qie_bias
+xota   in vcm bo vlo vf vcas ib_ota pd pd_b vdd 0 qie_ota
 xsplit in bs vcas vclamp bus1 bus2 bus3 bus4 vdd 0 qie_split
 lbrk   bo     bs     1g
 cbrk   bs     vac    1

@@ -2,7 +2,7 @@
 * qie_bias.sp    bias currents and reference levels of the input
 * ---------------------------------------------------------------
 
-.subckt qie_bias ibias vcm vthr in vcas vclamp vlo ib_ota ib_buf pd pd_b vdd vss
+.subckt qie_bias ibias vcm vthr in vcas vclamp vlo vf ib_ota ib_buf pd pd_b vdd vss
 
 * ---------------------------------------------------------------
 * Master mirror

@@ -11,9 +11,9 @@
 * Input side
 * ==============================================================================
 
-xbias  ibias vcm vthr iin vcas vclamp vlo ib_ota ib_buf pdh pdh_b vdd vss
+xbias  ibias vcm vthr iin vcas vclamp vlo vf ib_ota ib_buf pdh pdh_b vdd vss
 +      qie_bias
-xota   iin vcm base vlo vcas ib_ota pdh pdh_b vdd vss qie_ota
+xota   iin vcm base vlo vf vcas ib_ota pdh pdh_b vdd vss qie_ota
 xsplit iin base vcas vclamp bus1 bus2 bus3 bus4 vdd vss qie_split
 
 * ==============================================================================

@@ -2,7 +2,7 @@
 * qie_ota.sp    input OTA driving the splitter common base
 * ---------------------------------------------------------------
 
-.subckt qie_ota in vcm base vlo vcas ib_ota pd pd_b vdd vss
+.subckt qie_ota in vcm base vlo vf vcas ib_ota pd pd_b vdd vss
 
 * ---------------------------------------------------------------
 * Bias
@@ -105,11 +105,30 @@ xmcl   kd     vlo    x      vss sg13_hv_nmos w=1u   l=4u   as=0.34p ad=0.34p ps=
 xmkd   kd     kd     vdd    vdd sg13_hv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xmkm   ks     kd     vdd    vdd sg13_hv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 * A copy of the clamp current is compared with a 150 nA sink at ks.
-* Beyond it ks rises and switches a 5 uA sink onto in, so the pull-down
-* keeps its full strength while z is still far above x.
+* Beyond it ks rises and switches a 5 uA sink onto in.
 xmkt   ks     nb     vss    vss sg13_hv_nmos w=1u   l=16u  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmkoff ks     pd     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmks   in     ks     kc     vss sg13_hv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmkc   kc     nb     vss    vss sg13_hv_nmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+
+* ---------------------------------------------------------------
+* Zero capacitor preset during recovery
+* ---------------------------------------------------------------
+* While ks is high the emitters are cut off, and z is switched onto
+* a follower of vf, the zero-input level of x. The loop then resumes
+* within about 15 mV of its settled level instead of 40 to 50 mV
+* above it. The follower runs all the time and only its output is
+* switched, because a tail switched with ks drew channel charge from
+* vf, which carries only 36 nA, and moved the preset by up to 100 mV.
+xmki   kn     ks     vdd    vdd sg13_hv_pmos w=0.3u l=1u   as=0.10p ad=0.10p ps=1.28u  pd=1.28u
+xmkj   kn     ks     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+* follower at 5 uA
+xmzt   zs     nb     vss    vss sg13_hv_nmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+xmza   zd     vf     zs     vss sg13_hv_nmos w=10u  l=1u   as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+xmzb   zo     zo     zs     vss sg13_hv_nmos w=10u  l=1u   as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+xmzp   zd     zd     vdd    vdd sg13_hv_pmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+xmzq   zo     zd     vdd    vdd sg13_hv_pmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+* switch off with its gate at vdd in power-down, so z keeps floating
+xmzs   z      kn     zo     vdd sg13_hv_pmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 
 .ends qie_ota

@@ -35,8 +35,8 @@ cin    in     0      2p
 * ---------------------------------------------------------------
 * Blocks
 * ---------------------------------------------------------------
-xbias  ibias vcm vthr in vcas vclamp vlo ib_ota ibb pd pd_b vdd 0 qie_bias
-xota   in vcm base vlo vcas ib_ota pd pd_b vdd 0 qie_ota
+xbias  ibias vcm vthr in vcas vclamp vlo vf ib_ota ibb pd pd_b vdd 0 qie_bias
+xota   in vcm base vlo vf vcas ib_ota pd pd_b vdd 0 qie_ota
 xsplit in base vcas vclamp bus1 bus2 bus3 bus4 vdd 0 qie_split
 
 .control
