@@ -46,12 +46,12 @@ xmgn2  hold   hr     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=
 * Input pair and folded cascode
 * ---------------------------------------------------------------
 * 8u/2u pair sets gm near 30 uS, so gm*Rz is about 3 for the
-* 8 MHz crossover at 10 uA
+* 8 MHz crossover at 10 uA. The folded sinks carry 5.5 uA.
 xmt    tail   ib_ota vdd    vdd sg13_hv_pmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 xmi1   fa     in     tail   vdd sg13_hv_pmos w=8u   l=2u   as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmi2   fb     vcm    tail   vdd sg13_hv_pmos w=8u   l=2u   as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmfa   fa     nb     vss    vss sg13_hv_nmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xmfb   fb     nb     vss    vss sg13_hv_nmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+xmfa   fa     nb     vss    vss sg13_hv_nmos w=4.4u l=2u   as=1.5p  ad=1.5p  ps=9.48u  pd=9.48u
+xmfb   fb     nb     vss    vss sg13_hv_nmos w=4.4u l=2u   as=1.5p  ad=1.5p  ps=9.48u  pd=9.48u
 xmca   xn     vcn    fa     vss sg13_hv_nmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 xmcb   y      vcn    fb     vss sg13_hv_nmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 xmla   la     y      vdd    vdd sg13_hv_pmos w=4u   l=4u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
@@ -105,11 +105,20 @@ xmcl   kd     vlo    x      vss sg13_hv_nmos w=1u   l=4u   as=0.34p ad=0.34p ps=
 xmkd   kd     kd     vdd    vdd sg13_hv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xmkm   ks     kd     vdd    vdd sg13_hv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 * A copy of the clamp current is compared with a 150 nA sink at ks.
-* Beyond it ks rises and switches a 5 uA sink onto in.
+* Beyond it ks rises and switches a 1.25 uA sink onto in. The sink is
+* kept small so that z is preset before in is back at vcm.
 xmkt   ks     nb     vss    vss sg13_hv_nmos w=1u   l=16u  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmkoff ks     pd     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmks   in     ks     kc     vss sg13_hv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmkc   kc     nb     vss    vss sg13_hv_nmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+xmkc   kc     nb     vss    vss sg13_hv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+* ks is grounded once the input pair is back near balance, just above
+* vcm, so the pull-down stops at once instead of waiting for ks to
+* discharge through its 150 nA sink. The folded
+* branches carry 0.5 uA more than the tail, so y never collapses and
+* answers within tens of ns.
+xmyk   yk     y      vdd    vdd sg13_hv_pmos w=3u   l=4u   as=1.02p ad=1.02p ps=6.68u  pd=6.68u
+xmyt   yk     nb     vss    vss sg13_hv_nmos w=1.71u l=2u  as=0.58p ad=0.58p ps=4.1u   pd=4.1u
+xmkr   ks     yk     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * ---------------------------------------------------------------
 * Zero capacitor preset during recovery
@@ -128,7 +137,11 @@ xmza   zd     vf     zs     vss sg13_hv_nmos w=10u  l=1u   as=3.4p  ad=3.4p  ps=
 xmzb   zo     zo     zs     vss sg13_hv_nmos w=10u  l=1u   as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
 xmzp   zd     zd     vdd    vdd sg13_hv_pmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 xmzq   zo     zd     vdd    vdd sg13_hv_pmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-* switch off with its gate at vdd in power-down, so z keeps floating
+* transmission gate, since z sits near 1.2 V at the fast corner,
+* where the PMOS alone barely conducts
+xmkp   kp     kn     vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmkn   kp     kn     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmzs   z      kn     zo     vdd sg13_hv_pmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+xmzn   z      kp     zo     vss sg13_hv_nmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 
 .ends qie_ota
