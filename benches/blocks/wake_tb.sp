@@ -63,6 +63,7 @@ meas tran q_late   integ i1 from=31u   to=32u
 meas tran z_entry  find v(xota.z) at=8.99u
 meas tran z_exit   find v(xota.z) at=18.99u
 meas tran idd_pd   avg i(vvdd) from=14u to=18.9u
+meas tran idd_on   avg i(vvdd) from=31u to=32u
 
 * ---------------------------------------------------------------
 * Figures
@@ -77,6 +78,7 @@ let b1_err       = 100*(q_b1/q_late - 1)
 let b2_err       = 100*(q_b2/q_late - 1)
 let z_drift_mv   = 1000*(z_exit - z_entry)
 let idd_pd_na    = -1e9*idd_pd
+let idd_on_ua    = -1e6*idd_on
 echo "pedestal1_fc = $&ref_fc"
 echo "first_2p1_err_pct = $&first_err"
 echo "before_pd_err_pct = $&ref5_err"
@@ -87,5 +89,6 @@ echo "short_2p1_err_pct = $&b1_err"
 echo "short_3p1_err_pct = $&b2_err"
 echo "z_drift_mv = $&z_drift_mv"
 echo "idd_pd_na = $&idd_pd_na"
+echo "idd_on_ua = $&idd_on_ua"
 .endc
 .end
