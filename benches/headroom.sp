@@ -56,8 +56,8 @@ isink4 bus4     0 pwl(0 0 1.1u 0 1.3u 24u)
 * Input side
 * ==============================================================================
 
-xbias  ibias vcm vthr in vcas vclamp vlo ib_ota ibb pd pd_b vdd 0 qie_bias
-xota   in vcm base vlo vcas ib_ota pd pd_b vdd 0 qie_ota
+xbias  ibias vcm vthr in vcas vclamp vlo vf ib_ota ibb pd pd_b vdd 0 qie_bias
+xota   in vcm base vlo vf vcas ib_ota pd pd_b vdd 0 qie_ota
 xsplit in base vcas vclamp bus1 bus2 bus3 bus4 vdd 0 qie_split
 
 * ==============================================================================

@@ -31,8 +31,8 @@ iin   in 0 dc 0 ac 1
 rin   in 0 10meg noisy=0
 cin   in 0 2p
 
-xbias  ibias vcm vthr in vcas vclamp vlo ib_ota ibb pd pd_b vdd 0 qie_bias
-xota   in vcm base vlo vcas ib_ota pd pd_b vdd 0 qie_ota
+xbias  ibias vcm vthr in vcas vclamp vlo vf ib_ota ibb pd pd_b vdd 0 qie_bias
+xota   in vcm base vlo vf vcas ib_ota pd pd_b vdd 0 qie_ota
 xsplit in base vcas vclamp bus1 bus2 bus3 bus4 vdd 0 qie_split
 
 * buses held at the bank mid level; range 1's current is read through vb1

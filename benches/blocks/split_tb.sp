@@ -31,8 +31,8 @@ iin    in     0      0
 rin    in     0      10meg
 cin    in     0      2p
 
-xbias  ibias vcm vthr in vcas vclamp vlo ib_ota ibb pd pd_b vdd 0 qie_bias
-xota   in vcm base vlo vcas ib_ota pd pd_b vdd 0 qie_ota
+xbias  ibias vcm vthr in vcas vclamp vlo vf ib_ota ibb pd pd_b vdd 0 qie_bias
+xota   in vcm base vlo vf vcas ib_ota pd pd_b vdd 0 qie_ota
 xsplit in base vcas vclamp bus1 bus2 bus3 bus4 vdd 0 qie_split
 
 .control
