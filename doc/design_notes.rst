@@ -104,6 +104,35 @@ most of the OTA current and the clamp only 0.45 uA, so in fell at 0.1 to
 happens only with the emitters cut off. The deadband comparators and their
 pull-down are gone.
 
+1.14 The preset follower disturbed its own reference
+---------------------------------------------------
+While the pull-down acts, the zero capacitor is now switched onto a follower
+of the bias block's zero-input replica of the OTA output, so that it leaves
+the recovery near its own level. Switching the follower's tail drew channel
+charge from the 36 nA replica node and moved the preset by up to 100 mV. The
+follower runs all the time and only its output is switched, through a
+transmission gate, because a PMOS switch barely conducted at 1.2 V at the
+fast corner.
+
+1.15 The pull-down ran past vcm
+-------------------------------
+The comparator node discharged through its 150 nA sink only, so in went 25 to
+57 mV below vcm with the emitters conducting again. A copy of the input
+pair's PMOS mirror now grounds that node once the pair is back near balance,
+and the second full frame after a full-scale fall reads the 30 nA charge
+within 3.8%, 2.2% and 4.9% at the typical, slow and fast corners (recovery
+block bench).
+
+1.16 Cascodes leave saturation at 30 nA with the range clamped
+--------------------------------------------------------------
+The headroom bench finds the cascodes 48 mV (typical), 7 mV (slow) and 109 mV
+(fast) out of saturation at 30 nA with every bus on its clamp, and 15 to
+70 mV inside it at 36 uA. The collectors sit at vcas less the cascode's
+subthreshold Vgs, about 0.2 V above their 36 uA level, and vcas follows vthr
+rather than the base. A cascode gate set from the base plus a constant would
+keep Vbc fixed and leave the 30 nA collectors about 0.4 V lower. This is
+still open.
+
 2. Read-out
 ===========
 
@@ -137,6 +166,39 @@ capacitors of about 35 fF on both sampled nodes fixed it.
 A NAND set-reset latch loaded the StrongARM outputs differently depending on
 the last decision, so small inputs repeated the previous answer. Inverters now
 isolate the outputs, and a NOR latch follows them.
+
+2.6 Bus loads after the cascode merge
+-------------------------------------
+With the unit cascodes merged into one finger array a range, the old padding
+left bus 1 at 24.9 fF against 21.5 fF on bus 4, because it had copied the
+junction area only and not the cascode's gate overlap. Padding of 14.4, 19
+and 20.5 um brings the four buses within 0.12% at the typical corner and 1%
+at the slow corner, at 1.5% of the integrating capacitance.
+
+2.7 Integrating capacitance 2.7% high
+-------------------------------------
+With 33.3 um bank capacitors the whole capacitance that a bus discharges was
+1.715 pF at the typical corner, because the bus, the switch junctions and the
+comparator and mux gates add 46 fF. Capacitors of 32.85 um give 1.670 pF at
+the typical corner, 1.832 pF at slow and 1.506 pF at fast (cint block bench).
+
+2.8 Offset of the trimmed comparator
+------------------------------------
+Without its output latch the comparator drives an hv inverter from the logic
+rail on one output and an identical dummy on the other. With the 2u/0.6u
+input pair its offset had a sigma of 13 mV over 20 samples, and one sample
+lay beyond 30 mV. A 4u/1u input pair and 2u/0.6u latch devices bring the
+sigma to 7.5 mV, with all 20 samples within 20 mV. The output holds for
+3.5 to 4.0 ns after the strobe falls, because the strobe driver trails its
+logic input by about 3 ns.
+
+2.9 The strobe nearly raced the sampling gates at slow
+------------------------------------------------------
+With shifters that pull their low side through their own input, the sampling
+gates opened 3.1 ns after their logic edge, which left 0.9 ns before the
+strobe at the slow corner. The sampling gates now run on the shifter's fast
+edge with 4u input devices, and the strobe delay device is 0.5u/10u, which
+gives 2.2, 3.1 and 3.8 ns at the slow, typical and fast corners.
 
 3. Channel
 ==========
@@ -218,9 +280,11 @@ typical, slow and fast corners.
 The synthesised sequencer alone costs 85 CPU seconds per simulated
 microsecond, because all of its flip-flops switch on every clock edge. With
 the 0.3 ns clock delay the power bench still stopped with a time step too
-small, at 2.4378 us, again on a clock edge. The wake and power benches run the
-RTL under d_cosim, and only the pdcurrent bench, whose clock is gated, carries
-the cell netlist. Its active power is therefore not in the power figure.
+small, at 2.4378 us, again on a clock edge. With the gated logic rail it stops
+50 to 80 ns after the release, where the sequencer leaves reset, with a 1 ns
+step limit, with Gear integration and with the input present from the start;
+ngspice names a bias or splitter npn13G2. The power bench therefore runs the
+RTL under d_cosim, and only the pdcurrent bench carries the cell netlist.
 
 3.11 KLU lost the operating point at the slow corner
 ----------------------------------------------------
@@ -245,3 +309,36 @@ after it, has a range-1 pedestal 4.7% low, and the next one lies within 1%
 at 4.99 us. After the second release the sample at 4.96 us is still 1.1% off.
 The zero capacitor's preset and the in node's tail after release both need
 work. The fast corner wakes in 3.99 us.
+
+3.14 The rail and the latch at power-up
+---------------------------------------
+A PMOS that switched the shifters' shared gate line to the logic rail fed
+20 uA from the rail into vdd while vdd was still at zero, and the operating
+point needed source stepping. Every shifter now pulls its low side through its
+own input with its gate on the rail, and pdh holds each shifter while asleep.
+pdh_b taken from an inverter of pdh rose with vdd ahead of the loaded pdh and
+woke the analog blocks for about 20 ns during the ramp, so pdh_b is the latch
+node itself.
+
+3.15 The logic rail stayed up at 27 C
+-------------------------------------
+With the header off, the cells leaked too little to bring vddl down, and it
+stayed at 1.2 V through power-down. An NMOS driven by pdh clamps the rail to
+vss while asleep, which also puts every lv node at a known level.
+
+3.16 The reset hold was too long at slow, then held half-way
+------------------------------------------------------------
+With 45 um of rhigh the reset hold took 88 ns at the slow corner, longer than
+the 62.5 ns that keeps the first frame within three clocks; 27 um gives 59,
+35 and 19 ns at the slow, typical and fast corners. A pull-down on rst_n
+gated by the slow RC node fought the reset inverter for about 20 ns, so it is
+gated by a sharp inverter of that node instead.
+
+3.17 The first release from power-up needs eight frames
+-------------------------------------------------------
+The zero capacitor keeps the loop's level through a power-down, but at
+power-up it starts discharged, and the input loop then needs about 7 us to
+bring the range-1 pedestal within 1%. An always-on latch in qie_sleep comes
+up cold with vdd and is set once the sequencer has run eight frames. While it
+is cold, valid waits for the eighth frame after the release instead of the
+third, and the functional benches keep their first level for those frames.
