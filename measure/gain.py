@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------------------
 """Gain error of each range relative to the mean of the four.
 
-Each range is walked in equal rising steps, one frame a level, near 30%, 55%
-and 80% of its nominal full scale. The slope comes from the last two levels,
+Each range is walked in two equal rising steps, one frame a level, to near
+55% and 80% of its nominal full scale. The slope comes from those two levels,
 read on the range's own held bank. Both follow a step of the same size, so the
 bus memory and any offset of the frame window cancel in their difference, and
 the two frames lie on opposite banks. Divided by the range's weight, the slope

@@ -7,8 +7,7 @@ import pytest
 import synthetic
 from measure import gain, linearity, readout, waveform
 
-GAIN_LEVELS = [0.444e-6, 0.814e-6, 1.184e-6, 1.332e-6, 2.442e-6, 3.552e-6,
-               3.99e-6, 7.315e-6, 10.64e-6, 12e-6, 22e-6, 32e-6]
+GAIN_LEVELS = [0.444e-6, 0.814e-6, 1.184e-6, 2.442e-6, 3.7e-6, 7.3e-6, 10.9e-6, 22e-6, 33.1e-6]
 LIN_LEVELS = [30e-9, 0.2815e-6, 0.533e-6, 0.7846e-6, 1.0361e-6, 1.2876e-6,
               1.2543e-6, 1.776e-6, 2.2977e-6, 2.8194e-6, 3.3411e-6, 3.8628e-6,
               3.7672e-6, 5.328e-6, 6.8887e-6, 8.4495e-6, 10.01e-6, 11.571e-6,
@@ -83,7 +82,7 @@ def test_full_scale_current_of_each_range(tmp_path):
 
 def test_range_with_too_few_points_fails(tmp_path):
     with pytest.raises(waveform.BadWaveform):
-        run(gain, GAIN_LEVELS[:10], synthetic.ideal_out, tmp_path)
+        run(gain, GAIN_LEVELS[:8], synthetic.ideal_out, tmp_path)
 
 
 def test_unequal_steps_are_refused_for_gain(tmp_path):
