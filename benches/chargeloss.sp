@@ -11,8 +11,10 @@
 .include sg13g2_stdcell.spice
 .include $ROOT/benches/common/calcap.sp
 
-* power-down released once, at 0.51 us; frames then start at 0.625 us + k us
-vpd pd_src 0 pwl(0 {vddd} 0.51u {vddd} 0.512u 0)
+* Power-down released once, at 0.4925 us, so that the reset hold (19 ns
+* fast to 59 ns slow) ends between the same two clock edges at every corner
+* and frames start at 0.625 us + k us.
+vpd pd_src 0 pwl(0 {vddd} 0.4925u {vddd} 0.4945u 0)
 
 * two pulses, 5 ns edges
 isrc isense 0 pwl(0 0 10.075u 0 10.080u 10u 10.175u 10u 10.180u 0

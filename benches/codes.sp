@@ -9,8 +9,10 @@
 .include $ROOT/sim/qie_seq_cosim.sp
 .include sg13g2_stdcell.spice
 
-* power-down released once, at 0.51 us; frames then start at 0.625 us + k us
-vpd pd_src 0 pwl(0 {vddd} 0.51u {vddd} 0.512u 0)
+* Power-down released once, at 0.4925 us, so that the reset hold (19 ns
+* fast to 59 ns slow) ends between the same two clock edges at every corner
+* and frames start at 0.625 us + k us.
+vpd pd_src 0 pwl(0 {vddd} 0.4925u {vddd} 0.4945u 0)
 
 * input levels, up with the supplies by 120 ns, then stepped 12.5 ns after
 * the frame boundaries, once the banks have swapped, with 5 ns edges

@@ -342,3 +342,13 @@ bring the range-1 pedestal within 1%. An always-on latch in qie_sleep comes
 up cold with vdd and is set once the sequencer has run eight frames. While it
 is cold, valid waits for the eighth frame after the release instead of the
 third, and the functional benches keep their first level for those frames.
+
+3.18 Frames started a clock later at the slow corner
+----------------------------------------------------
+The reset hold after a release takes 19 ns at the fast corner and 59 ns at the
+slow one. Released at 0.51 us, the sequencer left reset after a clock edge at
+the slow corner and before it at the others, so its frames started 62.5 ns
+later there. Every input step then fell 50 ns before a swap instead of
+12.5 ns after it, no frame held a single level, and the codes bench counted
+ten of twelve levels with no sample. The benches release pd at 0.4925 us,
+where the hold ends between the same two clock edges at every corner.
