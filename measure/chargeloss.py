@@ -5,10 +5,15 @@
 
 The first pulse lies inside one frame, the second straddles a bank swap. Each
 frame's charge is read on range 1's held bank once the swap is over and before
-the mux connects it, with the bank capacitance of the bench's corner. The loss
-is the difference of the two sums as a share of the first, and the first sum
-is also compared with the charge that the source applied. Every sample must
-read range 1; the pedestal comes from the samples before the first pulse.
+the mux connects it. The loss is the difference of the two sums as a share of
+the first, and the first sum is also compared with the charge that the source
+applied. Every sample must read range 1; the pedestal comes from the samples
+before the first pulse.
+
+The range bus carries its share of a frame's drop into the next bank at the
+swap, so a sum over frames counts that share again, as a DC input does in
+every frame. The sums are therefore read with the capacitance that stays with
+the bank, the whole capacitance of the corner less the bus.
 """
 
 import sys
@@ -40,7 +45,7 @@ def evaluate(table):
             and waveform.value_at(time, current, edge) > PULSE]
     if len(starts) != 2 or len(ends) != 2:
         raise waveform.BadWaveform(f"{len(starts)} input pulses found where two were applied")
-    bank = readout.capacitance(table)
+    bank = readout.capacitance(table) - readout.C_BUS
     taken = readout.samples(table, supply)
     before = [sample for sample in taken if sample.start + readout.FRAME <= starts[0]]
     if not before:
@@ -48,7 +53,7 @@ def evaluate(table):
     pedestal = sum(held(table, sample, supply) for sample in before) / len(before)
 
     sums, applied = [], []
-    lines = [f"* pedestal {pedestal:.5f} V from {len(before)} samples, bank capacitance {bank * 1e12:.4f} pF"]
+    lines = [f"* pedestal {pedestal:.5f} V from {len(before)} samples, bank capacitance less the bus {bank * 1e12:.4f} pF"]
     for number, (start, end) in enumerate(zip(starts, ends), start=1):
         after = [sample for sample in taken if sample.start + readout.FRAME > start][:FOLLOWING]
         if len(after) < FOLLOWING:

@@ -32,6 +32,7 @@ LEAD          = 0.1e-6                   # s, a step this close to a frame bound
 CAL_CHARGE    = 0.5e-12                  # C, 1 uA for 0.5 us into the bench's bank-size cap_cmim
 CAL_AT        = 0.7e-6                   # s, when the bench's cap_cmim holds that charge
 C_CAL_TT      = 1.6239e-12               # F, that cap_cmim at the typical corner
+C_BUS         = 33e-15                   # F, range bus: cascode drain, clamp, padding, wire
 
 
 @dataclasses.dataclass

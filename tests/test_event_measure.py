@@ -7,6 +7,7 @@ import pytest
 import synthetic
 from measure import chargeloss, readout, waveform, wake
 
+MEMORY = readout.C_BUS / readout.C_BANK
 PULSES = [(0, 0.0), (10.075e-6, 10e-6), (10.175e-6, 0.0), (16.575e-6, 10e-6), (16.675e-6, 0.0)]
 
 
@@ -23,7 +24,7 @@ def shift_held(columns, start, volts):
 
 
 def test_ideal_bank_swap_loses_nothing(tmp_path):
-    result = evaluate(chargeloss, synthetic.table(PULSES, 22.6e-6), tmp_path)
+    result = evaluate(chargeloss, synthetic.table(PULSES, 22.6e-6, memory=MEMORY), tmp_path)
     assert result["loss_pct"] < 0.1
     # 10 uA for 100 ns is 1 pC of input, and the reading agrees with the source
     assert result["inside_fc"] == pytest.approx(1000, rel=0.02)
@@ -31,8 +32,14 @@ def test_ideal_bank_swap_loses_nothing(tmp_path):
     assert result["pulse_charge_pct"] < 0.5
 
 
+def test_bus_share_counted_once_only_is_read_low(tmp_path):
+    # with no bus to carry a share into the next frame, the reading falls short by that share
+    result = evaluate(chargeloss, synthetic.table(PULSES, 22.6e-6), tmp_path)
+    assert result["pulse_charge_pct"] == pytest.approx(100 * MEMORY, abs=0.1)
+
+
 def test_charge_dropped_at_the_swap_is_found(tmp_path):
-    columns = synthetic.table(PULSES, 22.6e-6)
+    columns = synthetic.table(PULSES, 22.6e-6, memory=MEMORY)
     # the frame that ends at the straddled swap reads 5% of its half of the pulse short
     shift_held(columns, 16.625e-6, 0.05 * 0.5e-12 * readout.WEIGHTS[0] / readout.C_BANK)
     result = evaluate(chargeloss, columns, tmp_path)
@@ -42,7 +49,7 @@ def test_charge_dropped_at_the_swap_is_found(tmp_path):
 
 @pytest.mark.parametrize("share", [1.0, -0.5])
 def test_pulse_read_twice_or_half_is_found(share, tmp_path):
-    columns = synthetic.table(PULSES, 22.6e-6)
+    columns = synthetic.table(PULSES, 22.6e-6, memory=MEMORY)
     # charge added to, or taken back from, range 1 in the frame after the pulse
     shift_held(columns, 11.625e-6, -share * 1e-12 * readout.WEIGHTS[0] / readout.C_BANK)
     result = evaluate(chargeloss, columns, tmp_path)
