@@ -55,11 +55,18 @@ xpd    pd  pd_src  vbench 0 sg13g2_buf_1
 * ADC sampling load
 * ==============================================================================
 * 2 pF on out through kit switches while valid is high, discharged to vss at
-* every other time. The gate drive is the bench's own level shift of valid.
+* every other time. The gate drive is the bench's own level shift of valid,
+* with 1 ns edges: with the ideal edge of a level shift of the inverter that
+* drives valid, ngspice stopped with a time step too small at the first valid
+* edge after the cold wait at the fast corner.
 
 vadc     vadc    0 pwl(0 0 20n 0 120n {vdd})
-eadc_on  adc_on  0 valid 0 {vdd/vddd}
-eadc_off adc_off 0 vadc adc_on 1
+eadc_on  adc_on_s  0 valid 0 {vdd/vddd}
+radc_on  adc_on_s  adc_on  5k
+cadc_on  adc_on    0 200f
+eadc_off adc_off_s 0 vadc adc_on 1
+radc_off adc_off_s adc_off 5k
+cadc_off adc_off   0 200f
 xadc_n   out adc_on  adc_top 0   sg13_hv_nmos w=4u l=0.45u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 xadc_p   out adc_off adc_top vadc sg13_hv_pmos w=8u l=0.45u as=3.84p ad=3.84p ps=16.96u pd=16.96u
 xadc_d   adc_top adc_off 0 0     sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
