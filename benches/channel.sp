@@ -1,10 +1,10 @@
 * channel: stepped input across every range boundary
 * ------------------------------------------------------------------------------
-* One frame a level at 0.7 and 1.3 times each boundary and at 36 uA, in rising
-* steps at the frame boundaries, then a full-scale fall with a frame to
-* recover, a full-scale rise and a 45 uA overload. The first level fills
-* the eight frames after the release from power-up, while the input loop
-* settles.
+* One frame a level at 0.7 and 1.3 times each boundary, in rising steps at
+* the frame boundaries, then 36 uA for two frames, a full-scale fall in the
+* middle of a frame, which the second full frame after it judges, a
+* full-scale rise and a 45 uA overload. The first level fills the eight
+* frames after the release from power-up, while the input loop settles.
 
 .include $ROOT/benches/common/fixture.sp
 .include $ROOT/circuits/qie_channel.sp
@@ -29,15 +29,15 @@ isrc isense 0 pwl(
 + 13.6375u 5.772u   13.6425u 9.31u
 + 14.6375u 9.31u    14.6425u 17.29u
 + 15.6375u 17.29u   15.6425u 36u
-+ 16.6375u 36u     16.6425u 30n
-+ 18.6375u 30n     18.6425u 36u
-+ 19.6375u 36u     19.6425u 45u )
++ 17.1375u 36u     17.1425u 30n
++ 20.6375u 30n     20.6425u 36u
++ 21.6375u 36u     21.6425u 45u )
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd) v(cal)
-tran 10n 21.6u
+tran 10n 23.6u
 wrdata channel.dat v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd) v(cal)
 rusage totiter time
 .endc

@@ -352,3 +352,15 @@ later there. Every input step then fell 50 ns before a swap instead of
 12.5 ns after it, no frame held a single level, and the codes bench counted
 ten of twelve levels with no sample. The benches release pd at 0.4925 us,
 where the hold ends between the same two clock edges at every corner.
+
+3.19 The collector nodes recharge slowly after a full-scale fall
+----------------------------------------------------------------
+With the fall at a frame boundary, the first frame that starts 1.0 us after
+it read the 30 nA pedestal 2.9% of full scale high at the typical corner and
+2.7% at the fast one, against the 1% that the channel bench allows. With the
+fall in the middle of a frame, the frame that starts 1.5 us after it reads
+within 0.01%. Between 36 uA and 30 nA each cascode's Vgs moves by about 0.2 V
+in weak inversion, and the range's collector node, 27 collectors in range 1,
+is recharged through the cascode at the range's own small current. The
+channel bench places its fall in the middle of a frame, as the bench before it
+did; the faster case is recorded here and is not met.
