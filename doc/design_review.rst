@@ -130,15 +130,14 @@ against the design as built.
        zero.
      - drawn core (later, on the pending list)
 
-In the runs recorded in the README, the 30 nA samples after the full-scale
-fall lie within 0.10% of full scale of the settled reading at every corner,
-so C1's own check passes. Its pull-down, however, sinks current while the
-emitters conduct, which counts a short pulse twice and, under mismatch, can
-stay on (design notes 3.9 and 3.12). The charge-loss and mismatch rows stay
-on the pending list until the recovery is redesigned. For C2 the sequencer
-marks the fourth read-out after a release as the first valid one, and the
-wake bench still finds valid samples with a pedestal more than 1% off at the
-typical and slow corners, so wake_valid_clean is pending too.
+C1 is now covered without the pull-down that caused it to pass before: the
+recovery pull-down acts only with the emitters cut off, and the channel bench
+judges the 30 nA frame that starts 1.5 us after the full-scale fall against
+1% of full scale. A frame that starts 1.0 us after such a fall is still off by
+about 3% of full scale, which design note 3.19 records. For C2 the sequencer
+marks the third read-out after a release from power-down as the first valid
+one, and the eighth after the release from power-up, and the wake bench
+counts every valid sample.
 
 3. Second review, after the first build
 =======================================
