@@ -95,7 +95,7 @@ CROSSED_CORNERS := $(shell awk '/^\[\[/ { corner = ($$0 == "[[corner]]") } corne
 crossed: $(CROSSED_BENCHES:%=build/crossed/%.done)
 	$(PYTHON) scripts/crossed_table.py build/crossed $(CROSSED_CORNERS) > doc/crossed_corners.rst
 
-build/crossed/%.done: seq $(VENV_OK)
+build/crossed/%.done: $(SEQ)/qie_seq.sp $(SEQ)/qie_seq_cosim.vvp $(VENV_OK)
 	mkdir -p build/crossed
 	for corner in $(CROSSED_CORNERS); do \
 	    signoff sim benches/crossed.toml $* --corner $$corner --samples 0 \

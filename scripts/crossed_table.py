@@ -23,6 +23,8 @@ def figures(path, bench, corner):
         found = FIGURES.match(line)
         if found and found.group(1) == bench and found.group(2) == corner:
             pairs = [item.split("=", 1) for item in found.group(3).split(", ") if "=" in item]
+            if not pairs:
+                return None, found.group(3)
             return {name.strip(): value.strip() for name, value in pairs}, ""
     return None, (lines[-1] if lines else "empty log")
 
