@@ -1,8 +1,9 @@
 * linearity: mantissa residual from a straight line
 * ------------------------------------------------------------------------------
 * For each range a lead-in level and five levels in equal rising steps, one
-* frame each, from 1.2 times its lower boundary to 0.87 times its upper one
-* (range 1 from 30 nA, range 4 to 36 uA). The ends keep clear of the
+* frame each, from 1.2 times its lower boundary to 0.8 times its upper one
+* (range 1 from 30 nA, range 2 to 0.78 times, so that the step into the next
+* lead-in differs from its own, and range 4 to 36 uA). The ends keep clear of the
 * boundaries as the corners move them. The 30 nA lead-in fills the eight
 * frames after the release from power-up, while the input loop settles.
 
@@ -21,24 +22,24 @@ vpd pd_src 0 pwl(0 {vddd} 0.4925u {vddd} 0.4945u 0)
 isrc isense 0 pwl(
 + 0        0
 + 120n     30n
-+ 8.6375u 30n       8.6425u 281.5n
-+ 9.6375u 281.5n    9.6425u 533n
-+ 10.6375u 533n      10.6425u 784.6n
-+ 11.6375u 784.6n    11.6425u 1.0361u
-+ 12.6375u 1.0361u   12.6425u 1.2876u
-+ 13.6375u 1.2876u   13.6425u 1.2543u
-+ 14.6375u 1.2543u   14.6425u 1.776u
-+ 15.6375u 1.776u    15.6425u 2.2977u
-+ 16.6375u 2.2977u  16.6425u 2.8194u
-+ 17.6375u 2.8194u  17.6425u 3.3411u
-+ 18.6375u 3.3411u  18.6425u 3.8628u
-+ 19.6375u 3.8628u  19.6425u 3.7672u
-+ 20.6375u 3.7672u  20.6425u 5.328u
-+ 21.6375u 5.328u   21.6425u 6.8887u
-+ 22.6375u 6.8887u  22.6425u 8.4495u
-+ 23.6375u 8.4495u  23.6425u 10.01u
-+ 24.6375u 10.01u   24.6425u 11.571u
-+ 25.6375u 11.571u  25.6425u 10.95u
++ 8.6375u 30n      8.6425u 260.8n
++ 9.6375u 260.8n   9.6425u 491.6n
++ 10.6375u 491.6n   10.6425u 722.4n
++ 11.6375u 722.4n   11.6425u 953.2n
++ 12.6375u 953.2n   12.6425u 1.184u
++ 13.6375u 1.184u   13.6425u 1.3542u
++ 14.6375u 1.3542u  14.6425u 1.776u
++ 15.6375u 1.776u   15.6425u 2.1978u
++ 16.6375u 2.1978u  16.6425u 2.6196u
++ 17.6375u 2.6196u  17.6425u 3.0414u
++ 18.6375u 3.0414u  18.6425u 3.4632u
++ 19.6375u 3.4632u  19.6425u 4u
++ 20.6375u 4u       20.6425u 5.328u
++ 21.6375u 5.328u   21.6425u 6.656u
++ 22.6375u 6.656u   22.6425u 7.984u
++ 23.6375u 7.984u   23.6425u 9.312u
++ 24.6375u 9.312u   24.6425u 10.64u
++ 25.6375u 10.64u   25.6425u 10.95u
 + 26.6375u 10.95u   26.6425u 15.96u
 + 27.6375u 15.96u   27.6425u 20.97u
 + 28.6375u 20.97u   28.6425u 25.98u

@@ -8,9 +8,9 @@ import synthetic
 from measure import gain, linearity, readout, waveform
 
 GAIN_LEVELS = [0.444e-6, 0.814e-6, 1.184e-6, 2.442e-6, 3.7e-6, 7.3e-6, 10.9e-6, 22e-6, 33.1e-6]
-LIN_LEVELS = [30e-9, 0.2815e-6, 0.533e-6, 0.7846e-6, 1.0361e-6, 1.2876e-6,
-              1.2543e-6, 1.776e-6, 2.2977e-6, 2.8194e-6, 3.3411e-6, 3.8628e-6,
-              3.7672e-6, 5.328e-6, 6.8887e-6, 8.4495e-6, 10.01e-6, 11.571e-6,
+LIN_LEVELS = [30e-9, 0.2608e-6, 0.4916e-6, 0.7224e-6, 0.9532e-6, 1.184e-6,
+              1.3542e-6, 1.776e-6, 2.1978e-6, 2.6196e-6, 3.0414e-6, 3.4632e-6,
+              4.0e-6, 5.328e-6, 6.656e-6, 7.984e-6, 9.312e-6, 10.64e-6,
               10.95e-6, 15.96e-6, 20.97e-6, 25.98e-6, 30.99e-6, 36e-6]
 
 
@@ -59,7 +59,7 @@ def test_straight_ranges_have_no_residual(tmp_path):
 def test_bow_in_range_three_is_found(tmp_path):
     def bowed(current, number):
         level = readout.nominal_out(current, number)
-        return level + (0.006 if number == 3 and 8e-6 < current < 9e-6 else 0.0)
+        return level + (0.006 if number == 3 and 7.5e-6 < current < 8.5e-6 else 0.0)
     result = run(linearity, LIN_LEVELS, bowed, tmp_path)
     # the middle point of five 6 mV off: the fit leaves four fifths of it, 4.8 mV or 0.8% of 0.6 V
     assert result["residual3_pct"] == pytest.approx(0.8, abs=0.05)
