@@ -364,3 +364,26 @@ in weak inversion, and the range's collector node, 27 collectors in range 1,
 is recharged through the cascode at the range's own small current. The
 channel bench places its fall in the middle of a frame, as the bench before it
 did; the faster case is recorded here and is not met.
+
+3.20 The ADC drive stopped ngspice at the first valid edge
+----------------------------------------------------------
+With the valid output now driven by a kit inverter on the gated rail, the
+bench's ideal level shift of valid into the ADC switches stopped every
+functional bench at the fast corner with a time step too small, at the first
+valid edge after the cold wait, and the channel bench at typical at a later
+one. Gear integration did not help. The bench's level shift now reaches the
+switch gates through 5 kOhm and 200 fF, which gives 1 ns edges.
+
+3.21 Range 1's top linearity level left the range at the fast corner
+--------------------------------------------------------------------
+At 0.87 times the nominal boundary, 1.288 uA, range 1's top level read range
+2 at the fast corner, whose boundary lies near 1.29 uA, and the linearity
+bench gave no figure. The top levels are now 0.8 times the boundary (range 2
+0.78 times, so that the step into range 3's lead-in differs from its own).
+
+3.22 Two mismatch samples stop at the release
+---------------------------------------------
+In 2 of the 20 mismatch samples of the gain bench ngspice stopped with a time
+step too small about 33 ns after the release, where the sequencer leaves reset
+and the bias block's replica npn13G2 start from zero current. With 1 TOhm
+shunts on every node two other samples stopped instead. This is still open.

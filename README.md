@@ -9,7 +9,8 @@ integrate on two alternating banks of cap_cmim with no dead time. Four
 StrongARM comparators pick the finest range that did not reach the threshold,
 and a transmission-gate multiplexer and a two-stage Miller buffer put its held
 bank on the ADC's 2 pF sampling capacitor. A power-down pin stops the analog
-blocks at the end of a frame and gates the sequencer's clock.
+blocks at the end of a frame and switches off the logic rail, and an
+always-on sleep latch brings the macro back with a defined wake-up.
 
 ## 1. Block diagram
 
@@ -24,81 +25,102 @@ The signal path runs from the sense mirror at iin to the ADC at out.
                                                          |                       |
                                               [ qie_cmp x4 ]             [ qie_mux 8:1 ]--[ qie_buf ]--> out (2 pF)
                                                    | cmp1..4                     ^ m0..m7
-   clk, pd --> [ qie_seq (sg13g2 cells) ] ---------+--> [ qie_drv: level shifters, non-overlap ] --> switches
-                     | code1, code0, valid
+   clk --> [ qie_seq (sg13g2 cells on vddl) ] -----+--> [ qie_drv: level shifters, non-overlap ] --> switches
+                     | code1, code0, valid     ^ rst_n, warm    | pdh (held while asleep)
+   pd  --> [ qie_sleep: sleep latch, vddl header, reset hold, warm latch ] --> pdh, pdh_b to the analog blocks
 ```
 
 ## 2. Results
 
-All figures are from the schematic, since no block is drawn yet. They come
-from `signoff run signoff/channel.toml` and `signoff sim` runs of its benches
+Every figure comes from the schematic, with the sequencer as RTL under
+d_cosim behind kit inverters in the functional benches and as its synthesised
+cell netlist in pdcurrent. The figures are those of `signoff run
+signoff/channel.toml` in a clean-clone run of `.ci/run` (commit fa8e692),
 at the corners of the lock: tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V,
--40 C, passives and npn13G2 wcs) and fast (ff, 3.6 V, 1.32 V, 125 C, bcs).
-"Not measured" means that the bench ran but the circuit never did what it
-measures. Every row that is not met stands in `signoff/pending` with its
-reason.
+-40 C, passives and npn13G2 wcs) and fast (ff, 3.6 V, 1.32 V, 125 C, bcs). The
+mismatch column is the worst of the 20 fixed-seed samples at tt. Every row that
+is not met stands in `signoff/pending` with its reason; no block is drawn yet.
 
-| Row                 | Limit            | tt          | slow        | fast        | Status      |
-|---------------------|------------------|-------------|-------------|-------------|-------------|
-| channel_typ         | 0 samples        | 0           |             |             | met         |
-| channel             | 0 samples        | 0           | 1           | 0           | pending     |
-| range_code          | 0 currents       | 0           | 0           | 0           | met         |
-| gain_ratio          | 2 %              | 0.11        | 0.84        | 0.30        | met         |
-| gain_ratio_mismatch | 8 %, 20 samples  | 2 samples not measured, 18 others up to 3.2 |  |  | pending |
-| residual            | 0.5 % FS         | 0.077       | 0.036       | 0.43        | met         |
-| charge_loss         | 2 %              | not measured | not measured | not measured | pending |
-| wake                | 5 us             | not measured | 4.99        | 3.99        | pending     |
-| wake_valid_clean    | 0 samples        | not measured | 2           | 0           | pending     |
-| active_power        | 1.6 mW           | 0.55        |             |             | met         |
-| pd_current          | 2 uA             |             |             | 3.54        | pending     |
-| noise (stretch)     | 0.5 fC           | 0.53        | 0.46        | 0.62        | printed     |
-| input_loop_pm       | 45 deg           | 72.5        | 68.7        | 62.8        | met         |
-| buffer_pm           | 45 deg           | 74.1        | 76.0        | 72.2        | met         |
-| model_agreement     | 1 %              | no bench    |             |             | pending     |
-| logic_bench, logic_reset, flow_* |     | no bench    |             |             | pending     |
+The table lists each row of the lock and of the project.
 
-The sequencer runs as RTL under d_cosim behind kit buffers in every bench but
-pdcurrent, which runs its synthesised cell netlist. The noise figure is an
-estimate from `.noise`: the range-1 collector current noise weighted by the
-1 us frame, the bank's reset noise and the buffer's output noise, referred to
-the input.
+| Row                 | Limit            | tt     | slow   | fast   | mismatch, 20 at tt | Status  |
+|---------------------|------------------|--------|--------|--------|--------------------|---------|
+| channel_typ         | 0 samples        | 0      |        |        |                    | met     |
+| channel             | 0 samples        | 0      | 0      | 0      |                    | met     |
+| range_code          | 0 currents       | 0      | 0      | 0      |                    | met     |
+| gain_ratio          | 2 %              | 0.54   | 0.24   | 0.65   |                    | met     |
+| gain_ratio_mismatch | 8 %              |        |        |        | 1.82, 2 stopped    | pending |
+| residual            | 0.5 % FS         | 0.30   | 0.20   | 0.40   |                    | met     |
+| charge_loss         | 2 %              | 0.020  | 0.24   | 0.013  |                    | met     |
+| pulse_charge        | 2 %              | 0.057  | 0.27   | 0.17   |                    | met     |
+| wake                | 5 us             | 4.03   | 5.05   | 3.99   |                    | pending |
+| wake_valid_clean    | 0 samples        | 0      | 2      | 2      |                    | pending |
+| pedestal_pct        | 10 % FS          | 4.27   | 3.49   | 5.51   |                    | met     |
+| active_power        | 1.6 mW           | 0.548  |        |        |                    | met     |
+| pd_current          | 2 uA             |        |        | 0.025  |                    | met     |
+| headroom_cascode    | at least 0 mV    | -48    | -7     | -109   |                    | pending |
+| headroom_vbc        | 300 mV           | 53     | 290    | -231   |                    | met     |
+| headroom_vce        | 1.2 V            | 1.02   | 0.94   | 1.10   |                    | met     |
+| input_loop_pm       | 45 deg           | 75.1   | 67.6   | 65.2   |                    | met     |
+| buffer_pm           | 45 deg           | 74.1   | 76.0   | 72.2   |                    | met     |
+| noise (stretch)     | 0.5 fC           | 0.53   | 0.46   | 0.62   |                    | printed |
+| model_agreement     | 1 %              | no bench |      |        |                    | pending |
+| logic_bench, logic_reset, flow_* |     | no bench |      |        |                    | pending |
+
+The linearity levels of ranges 1 to 3 were lowered after that run, because
+range 1's top level read range 2 at the fast corner and gave no figure. The
+residual at fast comes from `signoff sim signoff/channel.toml linearity
+--corner fast` with the present levels, those at tt and slow from the run
+above with the earlier levels. In the mismatch run, 2 of the 20 gain samples
+stopped with a time step too small 33 ns after the release, at an npn13G2 of
+the bias block's replica, and gave no figure.
+
+The gain bench also prints the input current at which each range's held bank
+reaches vthr, from its fitted line.
+
+| Range | Nominal boundary | tt       | slow     | fast     |
+|-------|------------------|----------|----------|----------|
+| 1     | 1.48 uA          | 1.47 uA  | 1.62 uA  | 1.32 uA  |
+| 2     | 4.44 uA          | 4.57 uA  | 4.99 uA  | 4.14 uA  |
+| 3     | 13.3 uA          | 13.8 uA  | 15.1 uA  | 12.6 uA  |
+| 4     | 40 uA            | 41.7 uA  | 45.5 uA  | 37.9 uA  |
+
+The noise figure is an estimate from `.noise`: the range-1 collector current
+noise weighted by the 1 us frame, the bank's reset noise and the buffer's
+output noise, referred to the input. After the release from power-up the
+sequencer marks no sample valid for eight frames, while the input loop
+settles from its discharged zero capacitor; after a power-down it marks the
+third frame.
 
 The plot shows code and mantissa of every sample against input current, from
-the channel bench at typical in the sign-off run (schematic).
+the channel bench at typical in the run above (schematic), drawn by
+`scripts/plot_channel.py` as `make sim` does.
 
 ![channel at typical](doc/channel_tt.png)
 
 ## 3. CPU time
 
-Each bench is a plain ngspice deck with one thread. The table gives the wall
-time of each run at the typical corner in a whole sign-off run, with eight
-runs sharing the eight cores of the machine, so it is close to the CPU time
-of the run. The channel run at typical cost 32 seconds of one core per
-simulated microsecond, against the plan's aim of 9. The cost is the device
-evaluation of about 550 PSP transistors, about 1,100 time points per frame
-and four Newton iterations per point.
+Each bench is a plain ngspice deck on one thread. The table gives the analysis
+time that ngspice reported for each run in the clean-clone `.ci/run`, with
+eight runs sharing the eight cores, and its simulated time.
 
-The table lists each bench at typical.
+| Bench      | Simulated | tt      | slow    | fast    | tt per simulated us |
+|------------|-----------|---------|---------|---------|---------------------|
+| channel    | 23.6 us   | 476 s   | 927 s   | 468 s   | 20 s                |
+| codes      | 21.6 us   | 435 s   | 851 s   | 424 s   | 20 s                |
+| gain       | 17.6 us   | 368 s   | 675 s   | 353 s   | 21 s                |
+| linearity  | 32.6 us   | 682 s   | 1277 s  | 635 s   | 21 s                |
+| chargeloss | 22.6 us   | 432 s   | 860 s   | 433 s   | 19 s                |
+| wake       | 25.4 us   | 449 s   | 889 s   | 504 s   | 18 s                |
+| power      | 6 us      | 197 s   |         |         | 33 s                |
+| pdcurrent  | 4 us      |         |         | 264 s   |                     |
 
-| Bench      | Simulated | Wall time at tt | Per simulated us |
-|------------|-----------|-----------------|------------------|
-| channel    | 34.8 us   | 1124 s          | 32 s             |
-| codes      | 26.6 us   | 845 s           | 32 s             |
-| gain       | 12.6 us   | 393 s           | 31 s             |
-| linearity  | 50.6 us   | about 1600 s    | 32 s             |
-| chargeloss | 16.6 us   | 487 s           | 29 s             |
-| wake       | 22.0 us   | 587 s           | 27 s             |
-| power      | 7.7 us    | 271 s           | 35 s             |
-| pdcurrent  | 4.0 us    | 121 s (fast)    | 30 s             |
-| loop       | .ac       | 30 s            |                  |
-| bufloop    | .ac       | 1 s             |                  |
-| noise      | .noise    | 7 s             |                  |
+The 20 mismatch samples of the gain bench took 338 s to 400 s each, the two
+that stopped excepted. The headroom, loop, bufloop and noise benches take
+seconds each.
 
-These times come from a sign-off run that used the KLU solver, which was
-dropped afterwards because it lost the operating point at the slow corner.
-With the Sparse solver a run costs about 15% more, and a slow-corner run about
-twice as much as a typical one. The power figure is from `signoff sim` alone
-on the machine.
+The whole `.ci/run` took 44 minutes on eight cores, partly shared with other runs. A functional bench holds
+about 450 PSP devices.
 
 ## 4. Set-up
 
@@ -110,19 +132,32 @@ means that every failure stands on the pending list in `signoff/pending`.
 The first command runs the main bench at the typical corner and writes
 `build/channel_tt.png`. The second builds everything from source, runs the
 tests and then `signoff run` on every configuration in `signoff/`, and prints
-the pending list.
+the pending list. Each sets up the Python environment of `requirements.txt`
+in `.venv` first.
 
 ```
 make sim
 make test
 ```
 
-`.ci/run` installs the Python packages (`requirements.txt`) into a local
-environment and calls `make test`. A whole `make test` is expected to take
-75 to 95 minutes on eight cores, most of it in the slow-corner runs and the
-20 mismatch samples of the gain bench.
+`.ci/run` checks the tools and calls `make test`.
 
-## 5. Layout of the repository
+## 5. Crossed corners
+
+`make crossed` runs each block bench once at the crossings of process,
+supply, temperature and passives that the specification's ranges allow
+(`benches/crossed.toml`), outside CI, and writes their figures to
+`doc/crossed_corners.rst`. The locked corners stay as they are. In the run
+recorded there, the comparator bench read an offset of -32.5 mV and made
+three wrong decisions at 30 mV at ff and 3.6 V, both with slow passives at
+125 C and with fast passives at -40 C. The input side's wake windows from
+2.1 us after a release were 1.1% to 2.9% off at three crossings, the
+splitter bench's DC sweep found no operating point at ff, 3.6 V and -40 C,
+and the cascodes leave saturation at 30 nA at every crossing, as at the
+locked corners. The loop margins stayed between 63 and 76 degrees and the
+pulse charge within 0.34%. These findings stand on the pending list.
+
+## 6. Layout of the repository
 
 The table lists where each part lives.
 
@@ -132,9 +167,9 @@ The table lists where each part lives.
 | `rtl/`        | sequencer in SystemVerilog                                            |
 | `syn/`        | Yosys script mapping the sequencer to sg13g2 cells                    |
 | `sim/`        | d_cosim wrapper of the sequencer RTL for the functional benches       |
-| `scripts/`    | netlist conversion (Yosys JSON to SPICE) and the channel plot         |
-| `benches/`    | ngspice decks, one per row of the specification, and block benches    |
+| `scripts/`    | netlist conversion, channel plot, crossed-corner table                |
+| `benches/`    | ngspice decks, one per row, block benches and the crossed corners     |
 | `measure/`    | figures of the channel benches from their waveforms                   |
 | `signoff/`    | configuration, locked limits and the pending list                     |
 | `tests/`      | pytest tests of the measurements, and the planted faults              |
-| `doc/`        | design review findings and design notes                               |
+| `doc/`        | design review, design notes, crossed-corner figures, channel plot     |
