@@ -50,7 +50,7 @@ The table lists each row of the lock and of the project.
 | range_code          | 0 currents       | 0      | 0      | 0      |                    | met     |
 | gain_ratio          | 2 %              | 0.54   | 0.24   | 0.65   |                    | met     |
 | gain_ratio_mismatch | 8 %              |        |        |        | 1.82, 2 stopped    | pending |
-| residual            | 0.5 % FS         | 0.30   | 0.20   | 0.40   |                    | met     |
+| residual            | 0.5 % FS         | 0.28   | 0.18   | 0.40   |                    | met     |
 | charge_loss         | 2 %              | 0.020  | 0.24   | 0.013  |                    | met     |
 | pulse_charge        | 2 %              | 0.057  | 0.27   | 0.17   |                    | met     |
 | wake                | 5 us             | 4.03   | 5.05   | 3.99   |                    | pending |
@@ -69,9 +69,9 @@ The table lists each row of the lock and of the project.
 
 The linearity levels of ranges 1 to 3 were lowered after that run, because
 range 1's top level read range 2 at the fast corner and gave no figure. The
-residual at fast comes from `signoff sim signoff/channel.toml linearity
---corner fast` with the present levels, those at tt and slow from the run
-above with the earlier levels. In the mismatch run, 2 of the 20 gain samples
+residual figures come from `signoff sim signoff/channel.toml linearity
+--corner tt` (and slow, fast) with the present levels; the run above gave
+0.30% at tt and 0.20% at slow with the earlier ones. In the mismatch run, 2 of the 20 gain samples
 stopped with a time step too small 33 ns after the release, at an npn13G2 of
 the bias block's replica, and gave no figure.
 
