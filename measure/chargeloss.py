@@ -28,11 +28,8 @@ PULSE     = 1e-6                    # A, a pulse is input above this
 
 
 def held(table, sample, supply):
-    """Range 1's held bank after the sample's frame; bank high means bank A is held."""
-    time = table["time"]
-    instant = sample.start + readout.FRAME + HELD_AT
-    bank = "a" if readout.logic(waveform.value_at(time, table["v(xchan.bank)"], instant), supply) else "b"
-    return waveform.value_at(time, table[f"v(xchan.h1{bank})"], instant)
+    """Range 1's held bank after the sample's frame."""
+    return readout.held_bank(table, 1, sample.start + readout.FRAME + HELD_AT, supply)
 
 
 def evaluate(table):

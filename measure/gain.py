@@ -29,13 +29,6 @@ def full_scale(number):
     return readout.C_BANK * readout.FULL_SCALE / (readout.FRAME * readout.WEIGHTS[number - 1]) - readout.PEDESTAL
 
 
-def held(table, sample, number, supply):
-    """Voltage of a range's held bank at the sample; bank high means bank A is held."""
-    time = table["time"]
-    bank = "a" if readout.logic(waveform.value_at(time, table["v(xchan.bank)"], sample.time), supply) else "b"
-    return waveform.value_at(time, table[f"v(xchan.h{number}{bank})"], sample.time - readout.SAMPLE_LEAD)
-
-
 def level(samples_list, top, window, number):
     """The one sample whose input lies in a window of a range's full scale."""
     found = [sample for sample in samples_list if window[0] * top <= sample.current <= window[1] * top]
@@ -57,8 +50,8 @@ def slopes(table):
         rise_upper = upper.current - readout.previous_level(table, upper)
         if rise_upper <= 0 or abs(rise_middle / rise_upper - 1) > STEP_MATCH:
             raise waveform.BadWaveform(f"range {number}: the judged levels follow steps of {rise_middle * 1e6:.4f} and {rise_upper * 1e6:.4f} uA, not equal rises")
-        volts_middle = held(table, middle, number, supply)
-        volts_upper = held(table, upper, number, supply)
+        volts_middle = readout.held_bank(table, number, middle.time - readout.SAMPLE_LEAD, supply)
+        volts_upper = readout.held_bank(table, number, upper.time - readout.SAMPLE_LEAD, supply)
         slope = (volts_middle - volts_upper) / (upper.current - middle.current)
         if slope <= 0:
             raise waveform.BadWaveform(f"range {number}: the held bank does not fall with input")

@@ -114,6 +114,13 @@ def counted(sample, rises, falls, end):
     return not any(start - FRAME + LEAD < edge <= start + LEAD for edge in falls)
 
 
+def held_bank(table, number, instant, supply):
+    """Voltage of a range's held bank at an instant; bank high means bank A is held."""
+    time = table["time"]
+    bank = "a" if logic(waveform.value_at(time, table["v(xchan.bank)"], instant), supply) else "b"
+    return waveform.value_at(time, table[f"v(xchan.h{number}{bank})"], instant)
+
+
 def previous_level(table, sample):
     """Input level in the middle of the frame before the sample's own."""
     time = table["time"]

@@ -80,7 +80,7 @@ module qie_seq (
 
     // After a release the first frames are not marked valid while the input
     // loop settles: two after a power-down, whose zero capacitor kept its
-    // level, and eight after power-up, when it starts discharged.
+    // level, and seven after power-up, when it starts discharged.
     assign first_valid = warm ? 4'd3 : 4'd8;
 
     assign count      = gray_to_binary(state);
