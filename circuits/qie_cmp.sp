@@ -41,21 +41,23 @@ xln_b    ob     oa     dn     vss    sg13_hv_nmos w=2u   l=0.6u  as=0.96p ad=0.9
 xlp_a    oa     ob     vdd    vdd    sg13_hv_pmos w=1u   l=0.4u  as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xlp_b    ob     oa     vdd    vdd    sg13_hv_pmos w=1u   l=0.4u  as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
-* precharge while st is low
-xpc_oa   oa     st     vdd    vdd    sg13_hv_pmos w=1u   l=0.4u  as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xpc_ob   ob     st     vdd    vdd    sg13_hv_pmos w=1u   l=0.4u  as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xpc_dp   dp     st     vdd    vdd    sg13_hv_pmos w=1u   l=0.4u  as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xpc_dn   dn     st     vdd    vdd    sg13_hv_pmos w=1u   l=0.4u  as=0.48p ad=0.48p ps=2.96u pd=2.96u
+* Precharge while st is low. Narrow, long devices lift the low output
+* slowly, so it still holds 2 ns after strobe falls at ff and 3.6 V,
+* where st trails strobe by only 1.5 ns. At 1u/0.4u it fell after 1.8 ns.
+xpc_oa   oa     st     vdd    vdd    sg13_hv_pmos w=0.3u l=6u    as=0.14p ad=0.14p ps=1.56u pd=1.56u
+xpc_ob   ob     st     vdd    vdd    sg13_hv_pmos w=0.3u l=6u    as=0.14p ad=0.14p ps=1.56u pd=1.56u
+xpc_dp   dp     st     vdd    vdd    sg13_hv_pmos w=0.3u l=6u    as=0.14p ad=0.14p ps=1.56u pd=1.56u
+xpc_dn   dn     st     vdd    vdd    sg13_hv_pmos w=0.3u l=6u    as=0.14p ad=0.14p ps=1.56u pd=1.56u
 
 * ---------------------------------------------------------------
 * output to the logic supply
 * ---------------------------------------------------------------
-* No latch: out follows ob while st is high and falls once the precharge
-* lifts ob, which is after the sequencer's capturing edge because st
-* trails strobe through the driver. hv inverters from vddd take the
-* 0..vdd swing on their gates and put out 0..vddd, and the PMOS, with
-* only vddd of drive, is made wide. oa carries an identical inverter
-* so that both outputs of the StrongARM see the same load.
+* No latch: out follows ob while st is high and falls once the slow
+* precharge lifts ob, which is after the sequencer's capturing edge.
+* hv inverters from vddd take the 0..vdd swing on their gates and put
+* out 0..vddd, and the PMOS, with only vddd of drive, is made wide. oa
+* carries an identical inverter so that both outputs of the StrongARM
+* see the same load.
 xob_n    out    ob     vss    vss    sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xob_p    out    ob     vddd   vddd   sg13_hv_pmos w=4u   l=0.4u  as=1.92p ad=1.92p ps=8.96u pd=8.96u
 xoa_n    oad    oa     vss    vss    sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u

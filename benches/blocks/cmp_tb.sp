@@ -76,7 +76,7 @@ cwsa     sa      0   50f
 cwsab    sa_b    0   50f
 cwsb     sb      0   50f
 cwsbb    sb_b    0   50f
-cwst     st      0   120f
+cwst     st      0   170f
 * sequencer input buffer and wire
 xbin     cap_out out     vddd vss sg13g2_buf_1
 cwout    out     0   10f

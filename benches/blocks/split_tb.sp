@@ -1,5 +1,13 @@
-* split_tb.sp    range shares, headroom and bus loads of the splitter
+* split_tb: range shares, headroom and bus loads of the splitter
+* ---------------------------------------------------------------
+* split_tb.sp    range share, headroom and bus load bench
+* ---------------------------------------------------------------
+
 .option method=gear reltol=1e-4
+* 1000 TOhm from every node keeps Newton out of NaN in the bias
+* replica's npn13G2 at 36 uA on a fast, cold die (ff, 3.6 V, -40 C).
+* At 1 TOhm the shunts on the buses moved the zero-input shares by 0.15%.
+.option rshunt=1e15
 .include $ROOT/circuits/qie_bias.sp
 .include $ROOT/circuits/qie_ota.sp
 .include $ROOT/circuits/qie_split.sp
