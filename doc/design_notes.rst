@@ -200,6 +200,17 @@ strobe at the slow corner. The sampling gates now run on the shifter's fast
 edge with 4u input devices, and the strobe delay device is 0.5u/10u, which
 gives 2.2, 3.1 and 3.8 ns at the slow, typical and fast corners.
 
+2.10 The comparator output fell before the bench read it at 3.6 V
+-----------------------------------------------------------------
+At ff and 3.6 V (the fast corner and two crossed corners) the comparator
+bench read every answer as not crossed 2 ns after the strobe fell, although
+each answer was right 40 ns after it rose. Without an output latch the output
+holds only until the precharge lifts the latch nodes, and there the strobe at
+the devices trails its input by 1.5 ns while the 1u/0.4u precharge devices
+lifted the nodes within 0.3 ns. The channel passed, because its capture edge
+comes before the strobe falls. Precharge devices of 0.3u/6u hold the output
+for 4.0 ns at ff, 3.6 V and -40 C and add 0.1 to 0.2 ns of decision time.
+
 3. Channel
 ==========
 
@@ -387,3 +398,26 @@ In 2 of the 20 mismatch samples of the gain bench ngspice stopped with a time
 step too small about 33 ns after the release, where the sequencer leaves reset
 and the bias block's replica npn13G2 start from zero current. With 1 TOhm
 shunts on every node two other samples stopped instead. This is still open.
+
+3.23 The splitter bench's sweep stopped at 36 uA on a fast, cold die
+--------------------------------------------------------------------
+At ff, 3.6 V and -40 C with fast passives Newton gave NaN in the bias
+replica's npn13G2 at exactly 36 uA, and gmin stepping, source stepping and
+the transient operating point all failed there, while 35.99 uA and 36.05 uA
+converged with the same replica voltages. The circuit has its operating point
+and the bench was at fault. Shunts of 1e15 Ohm on every node let every point
+converge and move no figure at the locked corners by more than 0.0002% of a
+share or 0.05 pA of leakage (1e12 Ohm moved the zero-input shares by 0.15%).
+
+3.24 The slow corner cost twice the CPU in the matrix
+-----------------------------------------------------
+On a 2 us slice of the gain bench the slow corner took 119 s against 54 s at
+the typical one with about the same iterations. Factorisation grew from 7.4 s
+to 50.4 s with 18,871 fill-in entries against 3,670, and the operating point
+needed gmin stepping. The cause is the temperature: tt at -40 C showed the
+same fill-in and ss at 27 C did not. With every supply at zero at the first
+factorisation the conductances of the off devices at -40 C lie below the
+Sparse pivot threshold (1e-13), and the poor order is kept for the whole run.
+With pivtol=1e-20 the slice took 47.9 s and printed the same voltages with
+the same transient iterations and time points. It is set in the channel and
+crossed configurations.
