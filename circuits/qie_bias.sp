@@ -51,19 +51,24 @@ xmkn   kt     ng     vss    vss sg13_hv_nmos w=8u   l=4u  as=2.72p  ad=2.72p  ps
 * ---------------------------------------------------------------
 * Cascode level
 * ---------------------------------------------------------------
-* Same scheme with a 0.65 V drop, so the collectors sit near 1.14 V
-* when the units carry their full-scale 0.9 uA.
+* Same scheme with a shorter drop. vcas feeds the cascode gate divider
+* in qie_split, which takes about 0.7 uA of the 3 uA here, and the
+* collectors then sit near 1.06 V at full scale and 1.12 V at zero input.
 xmc1   vdd    vthr   cs     vss sg13_hv_nmos w=2u   l=1u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-xrc    cs     ct     vss    rppd w=0.5u l=644u
+xrc    cs     ct     vss    rppd w=0.5u l=590u
 xmc2   cu     cu     ct     vss sg13_hv_nmos w=2u   l=1u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 * replica of the 1u/1u cascode unit at 0.9 uA
 xmc3   vcas   vcas   cu     vss sg13_hv_nmos w=2.2u l=1u  as=0.75p  ad=0.75p  ps=4.88u  pd=4.88u
-xmcp   vcas   pb     vdd    vdd sg13_hv_pmos w=2u   l=4u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmcp   vcas   pb     vdd    vdd sg13_hv_pmos w=3u   l=4u  as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
 xmcn   ct     ng     vss    vss sg13_hv_nmos w=8u   l=4u  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
 
-* levels parked low in power-down
+* Levels in power-down. vcas is held at the ibias diode level, not at
+* ground: with the cascodes off the collectors floated at zero bias,
+* and ngspice stopped with a time step too small once the sequencer
+* left reset after a release. The divider then takes about 0.4 uA of
+* the chip's bias current.
 xmkoff vclamp pd     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p  ps=2.68u  pd=2.68u
-xmcoff vcas   pd     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p  ps=2.68u  pd=2.68u
+xmcoff vcas   pd     ibias  vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p  ps=2.68u  pd=2.68u
 
 * ---------------------------------------------------------------
 * Clamp reference

@@ -103,10 +103,19 @@ xr40  e40  in vss rhigh w=1u l=169u
 * replica. A cascode's mismatch moves only its collector voltage, worth
 * about 0.02% of current through the Early effect, so the ranges need no
 * unit cascodes. Junctions follow the kit's finger formula for odd ng.
-xmc1   bus1 vcas c1  vss sg13_hv_nmos w=27u   l=1u ng=27 as=5.28p ad=5.28p ps=38.56u pd=38.56u
-xmc2   bus2 vcas c2  vss sg13_hv_nmos w=9u    l=1u ng=9  as=1.86p ad=1.86p ps=13.72u pd=13.72u
-xmc3   bus3 vcas c3  vss sg13_hv_nmos w=3u    l=1u ng=3  as=0.72p ad=0.72p ps=5.44u  pd=5.44u
-xmc4   bus4 vcas c4  vss sg13_hv_nmos w=1u    l=1u ng=1  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmc1   bus1 vcg  c1  vss sg13_hv_nmos w=27u   l=1u ng=27 as=5.28p ad=5.28p ps=38.56u pd=38.56u
+xmc2   bus2 vcg  c2  vss sg13_hv_nmos w=9u    l=1u ng=9  as=1.86p ad=1.86p ps=13.72u pd=13.72u
+xmc3   bus3 vcg  c3  vss sg13_hv_nmos w=3u    l=1u ng=3  as=0.72p ad=0.72p ps=5.44u  pd=5.44u
+xmc4   bus4 vcg  c4  vss sg13_hv_nmos w=1u    l=1u ng=1  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+
+* ---------------------------------------------------------------
+* Cascode gate
+* ---------------------------------------------------------------
+* vcg sits 70% of the way from base to vcas, so the collectors follow
+* the base down at low current and the cascodes keep their Vds with
+* the range clamped.
+xrg1   vcas vcg  vss rhigh w=0.5u l=203u
+xrg2   vcg  base vss rhigh w=0.5u l=473u
 
 * ---------------------------------------------------------------
 * Bus padding

@@ -103,6 +103,7 @@ alter iin dc=0
 op
 echo "vclamp_v = $&v(vclamp)"
 echo "vcas_v = $&v(vcas)"
+echo "vcg_v = $&v(xsplit.vcg)"
 echo "floor_v = $&v(xbias.ku)"
 set ibus_hi = $&i(vb1)
 alter vb1 dc=1.85
