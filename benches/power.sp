@@ -2,9 +2,9 @@
 * ------------------------------------------------------------------------------
 * Mean over three frames once the channel runs. The sequencer runs as RTL
 * under d_cosim behind kit inverters, so its flip-flops (budgeted at 0.01 mW)
-* are not in the figure. On its cell netlist ngspice stopped with a time step
-* too small 50 to 80 ns after the release, with or without Gear integration
-* and with the input present from the start.
+* are not in the figure. On its cell netlist ngspice stops with a time step
+* too small about 5 ns after the release, while the logic rail comes up,
+* with either bias design and with abstol raised to 1e-10.
 
 .include $ROOT/benches/common/fixture.sp
 .include $ROOT/circuits/qie_channel.sp
