@@ -113,7 +113,8 @@ xmc4   bus4 vcg  c4  vss sg13_hv_nmos w=1u    l=1u ng=1  as=0.34p ad=0.34p ps=2.
 * ---------------------------------------------------------------
 * vcg sits 70% of the way from base to vcas, so the collectors follow
 * the base down at low current and the cascodes keep their Vds with
-* the range clamped.
+* the range clamped. About 2 MOhm in all, so the divider passes
+* 0.7 uA into the base, which the OTA follower gives up.
 xrg1   vcas vcg  vss rhigh w=0.5u l=203u
 xrg2   vcg  base vss rhigh w=0.5u l=473u
 
