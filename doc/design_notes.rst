@@ -123,15 +123,16 @@ and the second full frame after a full-scale fall reads the 30 nA charge
 within 3.8%, 2.2% and 4.9% at the typical, slow and fast corners (recovery
 block bench).
 
-1.16 Cascodes leave saturation at 30 nA with the range clamped
---------------------------------------------------------------
-The headroom bench finds the cascodes 48 mV (typical), 7 mV (slow) and 109 mV
-(fast) out of saturation at 30 nA with every bus on its clamp, and 15 to
-70 mV inside it at 36 uA. The collectors sit at vcas less the cascode's
-subthreshold Vgs, about 0.2 V above their 36 uA level, and vcas follows vthr
-rather than the base. A cascode gate set from the base plus a constant would
-keep Vbc fixed and leave the 30 nA collectors about 0.4 V lower. This is
-still open.
+1.16 Cascodes left saturation at 30 nA with the range clamped
+-------------------------------------------------------------
+The headroom bench found the cascodes 48 mV (typical), 7 mV (slow) and 109 mV
+(fast) out of saturation at 30 nA with every bus on its clamp, because vcas
+followed vthr and the collectors sat about 0.2 V above their 36 uA level.
+The cascode gates now sit on an rhigh divider in qie_split, 70% of the way
+from the base to vcas, so the collectors follow the base down at low
+current. The least margin became 121, 40 and 234 mV at the typical, slow and
+fast corners, with Vbc at most 260 mV and Vce at most 0.83 V
+(`signoff sim signoff/channel.toml headroom`, schematic).
 
 2. Read-out
 ===========
@@ -302,7 +303,11 @@ RTL under d_cosim, and only the pdcurrent bench carries the cell netlist.
 KLU cut the matrix time of a channel run by half, 15% of the whole, but at the
 slow corner every bench stopped at its first time point with the npn13G2 of
 the bias replica in trouble. The benches are back on the Sparse solver, with
-trapezoidal integration, which takes 18% fewer iterations than Gear.
+trapezoidal integration, which takes 18% fewer iterations than Gear. With
+vcas held in power-down (note 3.22) and today's fixture KLU holds the slow
+corner through the release, in 36 s against 68 s with Sparse over the first
+1.2 us of the gain bench. The pivot threshold of note 3.24 gives most of that
+gain without a change of solver.
 
 3.12 A recovery comparator stuck on under mismatch
 --------------------------------------------------
@@ -392,12 +397,17 @@ At 0.87 times the nominal boundary, 1.288 uA, range 1's top level read range
 bench gave no figure. The top levels are now 0.8 times the boundary (range 2
 0.78 times, so that the step into range 3's lead-in differs from its own).
 
-3.22 Two mismatch samples stop at the release
----------------------------------------------
+3.22 Two mismatch samples stopped at the release
+------------------------------------------------
 In 2 of the 20 mismatch samples of the gain bench ngspice stopped with a time
-step too small about 33 ns after the release, where the sequencer leaves reset
-and the bias block's replica npn13G2 start from zero current. With 1 TOhm
-shunts on every node two other samples stopped instead. This is still open.
+step too small about 33 ns after the release, as the reset hold ended and the
+bias mirrors came on. The npn13G2 that it named is only the first bipolar
+whose current check fails: parking the replica nodes at ground moved the
+stop to a splitter unit and to other samples. With vcas parked at ground in
+power-down the collectors floated at zero bias and were pulled below ground
+with the base. vcas is now held at the ibias diode level in power-down,
+which keeps the collectors 0.5 to 0.7 V above the base, and all 20 samples
+of a 1.5 us slice of the gain bench run through the release.
 
 3.23 The splitter bench's sweep stopped at 36 uA on a fast, cold die
 --------------------------------------------------------------------
