@@ -119,8 +119,8 @@ xmhn   hdb    hold   vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=
 * zero-input level of x, so the clamp carries some tens of nA there.
 * It passes the 150 nA threshold below only some 50 mV lower (tt),
 * where the emitters are cut off.
-xmcl   kd     vlo    x      vss sg13_hv_nmos w=1u   l=64u  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmkd   kd     kd     vdd    vdd sg13_hv_pmos w=2u   l=8u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmcl   kd     vlo    x      vss sg13_hv_nmos w=1u   l=4u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmkd   kd     kd     vdd    vdd sg13_hv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xmkm   ks     kd     vdd    vdd sg13_hv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 * A copy of the clamp current is compared with a 150 nA sink at ks.
 * Beyond it ks rises and switches a 1.25 uA sink onto in. The sink is
