@@ -11,12 +11,10 @@
 * power-down devices let the bias collapse over tens of ns, after the
 * output switches have opened.
 xmpb   ib_ota ib_ota vdd    vdd sg13_hv_pmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xmpoff ib_ota pd_b   po     vdd sg13_hv_pmos w=1u   l=8u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmpo2  po     swd    vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmpoff ib_ota pd_b   vdd    vdd sg13_hv_pmos w=1u   l=8u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmpn   nb     ib_ota vdd    vdd sg13_hv_pmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 xmnb   nb     nb     vss    vss sg13_hv_nmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xmnoff nb     pd     no     vss sg13_hv_nmos w=1u   l=8u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmno2  no     sw_b   vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmnoff nb     pd     vss    vss sg13_hv_nmos w=1u   l=8u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 * cascode gates from weak diodes at 2.5 uA
 xmpcn  vcn    ib_ota vdd    vdd sg13_hv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xmncn  vcn    vcn    vss    vss sg13_hv_nmos w=1u   l=6u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
@@ -37,9 +35,6 @@ xmrp   rdy    on_b   vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=
 xmrn   rdy    on_b   vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmwp   sw_b   rdy    vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmwn   sw_b   rdy    vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmwd   sw_b   pd_b   vdd    vdd sg13_hv_pmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xmdp   swd    sw_b   vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmdn   swd    sw_b   vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 * in is let go about 0.15 us after the OTA reaches x, from a
 * skewed inverter that trips near 0.8 V
 xmtp   hr     on_b   vdd    vdd sg13_hv_pmos w=1u   l=4u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
@@ -57,11 +52,11 @@ xmi1   fa     in     tail   vdd sg13_hv_pmos w=8u   l=2u   as=2.72p ad=2.72p ps=
 xmi2   fb     vcm    tail   vdd sg13_hv_pmos w=8u   l=2u   as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmfa   fa     nb     vss    vss sg13_hv_nmos w=4.4u l=2u   as=1.5p  ad=1.5p  ps=9.48u  pd=9.48u
 xmfb   fb     nb     vss    vss sg13_hv_nmos w=4.4u l=2u   as=1.5p  ad=1.5p  ps=9.48u  pd=9.48u
-xmca   xo     vcn    fa     vss sg13_hv_nmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+xmca   xn     vcn    fa     vss sg13_hv_nmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 xmcb   y      vcn    fb     vss sg13_hv_nmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 xmla   la     y      vdd    vdd sg13_hv_pmos w=4u   l=4u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 xmlb   lb     y      vdd    vdd sg13_hv_pmos w=4u   l=4u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xmqa   xo     vcp    la     vdd sg13_hv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+xmqa   xp     vcp    la     vdd sg13_hv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 xmqb   y      vcp    lb     vdd sg13_hv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 
 * Both output branches reach x through PMOS switches, so that in
@@ -69,17 +64,9 @@ xmqb   y      vcp    lb     vdd sg13_hv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=
 * loop's own level. The switches are small to keep their gate
 * charge on x low, and their well is x, since with the well at vdd
 * the body effect opened the NMOS branch at the fast corner.
-xmsx   xo     sw_b   x      x   sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmsd   x      swd    x      x   sg13_hv_pmos w=0.8u l=0.5u as=0.27p ad=0.27p ps=2.28u  pd=2.28u
-
-* parking of the isolated branches at a follower replica
-xmkx   xo     sw_b   pk     vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmpk   pks    ib_ota vdd    vdd sg13_hv_pmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xmpkw  pk     rdy    pks    vdd sg13_hv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xmrep  pk     pk     base   vss sg13_hv_nmos w=10u  l=0.5u as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
-xmpkd  pk     nb     vss    vss sg13_hv_nmos w=1u   l=16u  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmfs2  base   nb     fs2    vss sg13_hv_nmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xmfsw  fs2    sw_b   vss    vss sg13_hv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmsn   xn     sw_b   x      x   sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmsp   xp     sw_b   x      x   sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmgp   xp     sw_b   vss    vss sg13_hv_nmos w=1u   l=8u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * ---------------------------------------------------------------
 * Series R-C zero
@@ -95,7 +82,6 @@ xcz    z      vss    cap_cmim w=40.8u l=40.8u
 * follower at 5 uA isolates the 0.25 pF base from the zero node
 xmf    fd     x      base   vss sg13_hv_nmos w=10u  l=0.5u as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
 xmfd   fd     pd     vdd    vdd sg13_hv_pmos w=10u  l=0.5u as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
-xmfe   fd     sw_b   vdd    vdd sg13_hv_pmos w=10u  l=0.5u as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
 xmfs   base   nb     vss    vss sg13_hv_nmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 
 * ---------------------------------------------------------------
@@ -105,12 +91,8 @@ xmfs   base   nb     vss    vss sg13_hv_nmos w=4u   l=2u   as=1.36p ad=1.36p ps=
 * power-down, so no emitter current flows. Until the bias is ready in is held at vcm,
 * so the loop restarts from its own level and x from the zero
 * capacitor.
-xmbo   base   pd     bo     vss sg13_hv_nmos w=1u   l=8u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmbp   bo     sw_b   vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmho   in     hold   vcm    vss sg13_hv_nmos w=0.6u l=0.5u as=0.2p  ad=0.2p  ps=1.88u  pd=1.88u
-xmhd   in     hdb    in     vss sg13_hv_nmos w=0.3u l=0.5u as=0.1p  ad=0.1p  ps=1.28u  pd=1.28u
-xmhp   hdb    hold   vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmhn   hdb    hold   vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmbo   base   pd     vss    vss sg13_hv_nmos w=1u   l=8u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmho   in     hold   vcm    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * ---------------------------------------------------------------
 * Lower clamp and recovery pull-down

@@ -53,6 +53,10 @@ tran 1n 32u 0 2n
 * ---------------------------------------------------------------
 let i1 = -i(vb1)
 meas tran q_first1 integ i1 from=3.1u  to=4.1u
+meas tran q_cold3  integ i1 from=4.1u  to=5.1u
+meas tran q_cold4  integ i1 from=5.1u  to=6.1u
+meas tran q_cold5  integ i1 from=6.1u  to=7.1u
+meas tran q_cold6  integ i1 from=7.1u  to=8.1u
 meas tran q_ref    integ i1 from=8u    to=9u
 meas tran q_a1     integ i1 from=21.1u to=22.1u
 meas tran q_a2     integ i1 from=22.1u to=23.1u
@@ -71,6 +75,10 @@ meas tran idd_on   avg i(vvdd) from=31u to=32u
 let ref_fc       = 1e15*q_late
 let first_err    = 100*(q_first1/q_late - 1)
 let ref5_err     = 100*(q_ref/q_late - 1)
+let cold3_err    = 100*(q_cold3/q_late - 1)
+let cold4_err    = 100*(q_cold4/q_late - 1)
+let cold5_err    = 100*(q_cold5/q_late - 1)
+let cold6_err    = 100*(q_cold6/q_late - 1)
 let a1_err       = 100*(q_a1/q_late - 1)
 let a2_err       = 100*(q_a2/q_late - 1)
 let a3_err       = 100*(q_a3/q_late - 1)
@@ -81,6 +89,10 @@ let idd_pd_na    = -1e9*idd_pd
 let idd_on_ua    = -1e6*idd_on
 echo "pedestal1_fc = $&ref_fc"
 echo "first_2p1_err_pct = $&first_err"
+echo "first_3p1_err_pct = $&cold3_err"
+echo "first_4p1_err_pct = $&cold4_err"
+echo "first_5p1_err_pct = $&cold5_err"
+echo "first_6p1_err_pct = $&cold6_err"
 echo "before_pd_err_pct = $&ref5_err"
 echo "long_2p1_err_pct = $&a1_err"
 echo "long_3p1_err_pct = $&a2_err"
