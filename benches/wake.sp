@@ -20,9 +20,9 @@ isrc isense 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd) v(vrst) v(pd)
+save v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd) v(vrst) v(pd) v(xchan.bank)
 tran 10n 25.4u
-wrdata wake.dat v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd) v(vrst) v(pd)
+wrdata wake.dat v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd) v(vrst) v(pd) v(xchan.bank)
 rusage totiter time
 .endc
 .end

@@ -75,18 +75,19 @@ xmcoff vcas   pd     ibias  vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p  ps
 * ---------------------------------------------------------------
 * vf copies the zero-input level of the OTA output x, which is the
 * base voltage of a unit plus the follower's Vgs. vlo adds one Vgs
-* of a 1u/4u diode for the lower clamp in the OTA. The replica is
-* off in power-down.
-xmvr   pv     ng     vss    vss sg13_hv_nmos w=0.3u l=16.7u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+* of a 1u/4u diode for the lower clamp in the OTA. The replica runs
+* from the ibias diode through power-down, about 0.15 uA, because
+* from zero its 36 nA branches took 5 us to settle after a release
+* and the clamp's rest current on x followed them.
+xmvr   pv     ibias  vss    vss sg13_hv_nmos w=0.3u l=16.7u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xmvd   pv     pv     vdd    vdd sg13_hv_pmos w=0.5u l=4u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xmvu   pv     pd_b   vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p  ps=2.68u  pd=2.68u
 
 * vcm copy at e0 from two matched PMOS at 36 nA each
 xmva   vs     pv     vdd    vdd sg13_hv_pmos w=0.5u l=4u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xmvb   vs     pv     vdd    vdd sg13_hv_pmos w=0.5u l=4u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xmv1   vss    vcm    vs     vdd sg13_hv_pmos w=2u   l=2u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 xmv2   e0     e0     vs     vdd sg13_hv_pmos w=2u   l=2u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-xmve   e0     ng     vss    vss sg13_hv_nmos w=0.3u l=8.3u as=0.10p ad=0.10p  ps=1.28u  pd=1.28u
+xmve   e0     ibias  vss    vss sg13_hv_nmos w=0.3u l=8.3u as=0.10p ad=0.10p  ps=1.28u  pd=1.28u
 
 * four-fold units at 9 nA each, the unit density at zero input
 * self-heating off, as in the splitter units
@@ -104,6 +105,5 @@ xrv4   ev4    e0     vss    rhigh w=4u l=169u
 xmvf   vf     vf     vb0    vss sg13_hv_nmos w=0.5u l=3.5u as=0.17p ad=0.17p  ps=1.68u  pd=1.68u
 xmvg   vlo    vlo    vf     vss sg13_hv_nmos w=1u   l=4u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 xmvp   vlo    pv     vdd    vdd sg13_hv_pmos w=0.5u l=4u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xmvo   vlo    pd     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p  ps=2.68u  pd=2.68u
 
 .ends qie_bias

@@ -101,7 +101,10 @@ xmho   in     hold   vcm    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=
 * zero-input level of x, so the clamp carries some tens of nA there.
 * It passes the 150 nA threshold below only some 50 mV lower (tt),
 * where the emitters are cut off.
-xmcl   kd     vlo    x      vss sg13_hv_nmos w=1u   l=4u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmcl   kc2    vlo    x      vss sg13_hv_nmos w=1u   l=4u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+* vlo stays up in power-down, so the clamp is cut at its drain and
+* cannot charge the floating zero-capacitor island
+xmcw   kd     pd_b   kc2    vss sg13_hv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xmkd   kd     kd     vdd    vdd sg13_hv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xmkm   ks     kd     vdd    vdd sg13_hv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 * A copy of the clamp current is compared with a 150 nA sink at ks.

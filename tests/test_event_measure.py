@@ -102,3 +102,37 @@ def test_wake_counts_unsettled_valid_samples_and_waits_for_a_good_one(tmp_path):
 def test_wake_without_a_second_release_fails(tmp_path):
     with pytest.raises(waveform.BadWaveform):
         evaluate(wake, wake_table(0, 0, releases=RELEASES[:1]), tmp_path)
+
+
+def offset_bank(columns, held_high, volts, until=None):
+    """Raise the pedestal of the samples read from one bank by volts, up to until."""
+    for index, instant in enumerate(columns["time"]):
+        high = columns["v(xchan.bank)"][index] > synthetic.SUPPLY / 2
+        if high == held_high and (until is None or any(r < instant < r + until for r in RELEASES)):
+            columns["v(out)"][index] -= volts
+    return columns
+
+
+@pytest.mark.parametrize("held_high, sign", [(True, 1), (False, -1)])
+def test_wake_takes_each_bank_against_its_own_settled_pedestal(held_high, sign, tmp_path):
+    # bank A (bank high) or bank B holds 1.5% more pedestal for good, which is no wake error
+    result = evaluate(wake, offset_bank(wake_table(0, 0), held_high, 0.015 * 0.0364), tmp_path)
+    assert result["bad_samples"] == 0
+    assert result["bank_split_pct"] == pytest.approx(sign * 1.5, abs=0.1)
+    assert result["wake_us"] == pytest.approx(0.49, abs=0.01)
+
+
+@pytest.mark.parametrize("held_high", [True, False])
+def test_wake_error_on_one_bank_is_found(held_high, tmp_path):
+    # 2% high for 2.5 us after each release, on one bank only
+    result = evaluate(wake, offset_bank(wake_table(0, 0), held_high, 0.02 * 0.0364, until=2.5e-6), tmp_path)
+    # three samples follow each of the second and third releases within 2.5 us, and
+    # one or two of them come from the offset bank
+    assert 2 <= result["bad_samples"] <= 4
+
+
+def test_wake_without_the_bank_signal_fails(tmp_path):
+    columns = wake_table(0, 0)
+    del columns["v(xchan.bank)"]
+    with pytest.raises(waveform.BadWaveform):
+        evaluate(wake, columns, tmp_path)
