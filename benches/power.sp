@@ -2,9 +2,12 @@
 * ------------------------------------------------------------------------------
 * Mean over three frames once the channel runs. The sequencer runs as RTL
 * under d_cosim behind kit inverters, so its flip-flops (budgeted at 0.01 mW)
-* are not in the figure. On its cell netlist ngspice stops with a time step
-* too small about 5 ns after the release, while the logic rail comes up,
-* with either bias design and with abstol raised to 1e-10.
+* are not in the figure. On its cell netlist the solution turns to NaN at
+* 0.5156 us, while vddl passes 0.5 V and internal nodes of the cells sit up
+* to 0.36 V below ground. ngspice then names the first npn13G2 of its device
+* order, and with every npn13G2 taken out it names node vcm at the same time.
+* abstol 1e-10, itl4 100, rshunt 1e15, a 1 ns step limit and Gear did not
+* move the stop. A rail ramped over 30 ns moved it to a clock edge at 0.594 us.
 
 .include $ROOT/benches/common/fixture.sp
 .include $ROOT/circuits/qie_channel.sp
