@@ -102,9 +102,11 @@ xmho   in     hold   vcm    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=
 * It passes the 150 nA threshold below only some 50 mV lower (tt),
 * where the emitters are cut off.
 xmcl   kc2    vlo    x      vss sg13_hv_nmos w=1u   l=4u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-* vlo stays up in power-down, so the clamp is cut at its drain and
-* cannot charge the floating zero-capacitor island
-xmcw   kd     pd_b   kc2    vss sg13_hv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+* vlo stays up in power-down, so the clamp is cut at its drain until
+* the output switches close, and cannot charge the floating island.
+* Enabled by pd_b instead, it read the first clean frame after a
+* short power-down 1.2% low at the typical corner.
+xmcw   kd     rdy    kc2    vss sg13_hv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xmkd   kd     kd     vdd    vdd sg13_hv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xmkm   ks     kd     vdd    vdd sg13_hv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 * A copy of the clamp current is compared with a 150 nA sink at ks.

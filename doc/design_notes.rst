@@ -431,3 +431,58 @@ Sparse pivot threshold (1e-13), and the poor order is kept for the whole run.
 With pivtol=1e-20 the slice took 47.9 s and printed the same voltages with
 the same transient iterations and time points. It is set in the channel and
 crossed configurations.
+
+3.25 Wake-up after a power-down at the slow and fast corners
+------------------------------------------------------------
+With the zero-capacitor island floated through power-down (notes 1.10 to
+1.12), the wake bench read 4.03 us at the typical corner, 5.05 us at the slow
+one (the first valid sample 2.6% and 2.9% off) and 3.99 us at the fast one,
+where the next sample was 1.8% and 1.6% off. A block bench with a long settled
+stretch found three causes. The clamp reference (vf, vlo) started from zero
+at each release and needed about 5 us on its 36 nA branches, and the lower
+clamp's rest current on x followed it, so in drifted by 1.5 mV between 2 and
+5 us after a release at the fast corner. Banks A and B hold range-1
+pedestals 0.34 mV (1.6%) apart at the slow corner for good, while the bench
+took its reference from one sample of one bank. The zero capacitor also lost
+7.8 mV at power-down entry and the hold switch on in left it 1.1 mV low.
+
+Two versions of the OTA were tried against these. An island isolated first at
+entry, output branches parked on a follower replica, a half-size dummy on the
+hold switch and a weak 1u/64u lower clamp put every window from 2.1 us after a
+release within 0.26% on the block bench, but the weak clamp let vlo be
+dragged during a full-scale fall, and the second frame after the fall read
+-23% (typical) to -97% (fast). With the matched 1u/4u clamp the channel read
+5.03 us at the slow corner, but two samples 1.1% off at the typical one and no
+clean sample after the third release at the fast one. Neither was kept.
+
+The clamp reference now runs from the ibias diode through power-down (about
+0.1 uA from vdd), and the lower clamp is cut at its drain until the OTA's
+output switches close, so the island still floats. On the block bench every
+window from 3.1 us after a release lies within 0.1% at the slow and fast
+corners (from -0.58% and +2.27%), and the cold start is clean from its sixth
+window at the slow corner. The window from 2.1 us after a release still reads
++1.2% at the slow corner and -1.8% to -3.0% at the fast one in the channel
+(`signoff sim signoff/channel.toml wake`, schematic), because the loop's own
+slow root, restarted from the island's level, has not settled there. With
+the clamp enabled by pd_b at the release instead, the slow corner read +0.8%
+and +0.7% and met the row, but the typical corner read -1.2% after the short
+power-down and missed it. The wake bench now compares each sample with the
+settled pedestal of its own bank and prints the split (+1.5% at slow, -0.5%
+at tt and fast).
+
+3.26 The cell netlist stops as the logic rail rises
+---------------------------------------------------
+With the sequencer on cells the power bench stops 5.6 ns after the release,
+with a time step of 1.25e-21 s, while vddl passes 0.5 V. The npn13G2 that
+ngspice names is only the first device of its order: with every npn13G2
+taken out it names node vcm at the same instant, so the whole solution goes
+bad. Internal nodes of the cells float up to 0.36 V below ground while the
+rail is near threshold. itl4 of 100, 1e15 Ohm shunts, nodesets and a 1 ns
+step limit did not move the stop. An 8u soft-start header on pdh, with the
+40u header turned on at the end of the reset hold, got past the rail edge,
+but the run then stopped at the clock edge at 0.594 us, and the rail settled
+3 to 5 ns after the reset ended. The power bench keeps the RTL under d_cosim.
+Since the comparator's 0.3u/6u precharge (note 2.10), the cell-netlist decks
+also fail their operating point at the typical corner. The pdcurrent bench
+runs at the fast corner, the only one that its row names, with its time step
+held to 0.5 ns since the clamp reference runs through power-down.
