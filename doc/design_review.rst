@@ -161,7 +161,7 @@ those runs are in the README.
        comparator with a mirror-ratio deadband stuck on in 2 of 20 mismatch
        samples.
      - breaks charge_loss and the mismatch run
-     - The deadband comparators are gone. A 5 uA pull-down at in is switched
+     - The deadband comparators are gone. A 1.25 uA pull-down at in is switched
        only while the OTA's lower output clamp carries more than 150 nA,
        which happens only with the emitters cut off.
      - chargeloss bench (rows pulse_charge and charge_loss) at every corner;
@@ -187,8 +187,11 @@ those runs are in the README.
        10 mV.
      - breaks wake
      - The zero capacitor, the OTA output and its resistor float together
-       in power-down and keep the loop's own level; the rail and reset take
-       35 ns at typical and 59 ns at slow.
+       in power-down and keep the loop's own level. The clamp reference runs
+       through power-down from the ibias diode, and the lower clamp is cut
+       at its drain until the output switches close. The rail and reset
+       take 35 ns at typical and 59 ns at slow. The first sample after a
+       release is still 1.2% off at slow and up to 3% off at fast (pending).
      - wake bench at every corner, a release after a settled power-down and
        one a few clocks after the latch set
    * - S5

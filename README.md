@@ -147,15 +147,16 @@ make test
 `make crossed` runs each block bench once at the crossings of process,
 supply, temperature and passives that the specification's ranges allow
 (`benches/crossed.toml`), outside CI, and writes their figures to
-`doc/crossed_corners.rst`. The locked corners stay as they are. In the run
-recorded there, the comparator bench read an offset of -32.5 mV and made
-three wrong decisions at 30 mV at ff and 3.6 V, both with slow passives at
-125 C and with fast passives at -40 C. The input side's wake windows from
-2.1 us after a release were 1.1% to 2.9% off at three crossings, the
-splitter bench's DC sweep found no operating point at ff, 3.6 V and -40 C,
-and the cascodes leave saturation at 30 nA at every crossing, as at the
-locked corners. The loop margins stayed between 63 and 76 degrees and the
-pulse charge within 0.34%. These findings stand on the pending list.
+`doc/crossed_corners.rst`. The locked corners stay as they are. In the last
+run (schematic, commit bd0c9e3) the comparator made no wrong decision at any
+crossing, the splitter bench converged at every one, the least cascode
+margin was 33 mV (ss NMOS with ff PMOS), the largest Vbc 251 mV, the loop
+margins lay between 64 and 77 degrees and the pulse charge within 0.33%.
+Two findings stand on the pending list. The input-side wake window from
+3.1 us after a short power-down read -1.0% at ff, 3.6 V and 125 C with slow
+passives, and windows from 2.1 us read up to -2.0% there. The recovery
+bench's 30 nA window 2.5 us after a full-scale fall read +1.7% at ss, 3.0 V
+and 125 C and -1.3% at ff, 3.6 V and 125 C with slow passives.
 
 ## 6. Layout of the repository
 
