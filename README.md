@@ -35,7 +35,7 @@ The signal path runs from the sense mirror at iin to the ADC at out.
 Every figure comes from the schematic, with the sequencer as RTL under
 d_cosim behind kit inverters in the functional benches and as its synthesised
 cell netlist in pdcurrent. The figures are those of `signoff run
-signoff/channel.toml` in a clean-clone run of `.ci/run` (commit fa8e692),
+signoff/channel.toml` in a clean-clone run of `.ci/run` (commit bd0c9e3),
 at the corners of the lock: tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V,
 -40 C, passives and npn13G2 wcs) and fast (ff, 3.6 V, 1.32 V, 125 C, bcs). The
 mismatch column is the worst of the 20 fixed-seed samples at tt. Every row that
@@ -48,32 +48,32 @@ The table lists each row of the lock and of the project.
 | channel_typ         | 0 samples        | 0      |        |        |                    | met     |
 | channel             | 0 samples        | 0      | 0      | 0      |                    | met     |
 | range_code          | 0 currents       | 0      | 0      | 0      |                    | met     |
-| gain_ratio          | 2 %              | 0.54   | 0.24   | 0.65   |                    | met     |
-| gain_ratio_mismatch | 8 %              |        |        |        | 1.82, 2 stopped    | pending |
-| residual            | 0.5 % FS         | 0.28   | 0.18   | 0.40   |                    | met     |
-| charge_loss         | 2 %              | 0.020  | 0.24   | 0.013  |                    | met     |
-| pulse_charge        | 2 %              | 0.057  | 0.27   | 0.17   |                    | met     |
-| wake                | 5 us             | 4.03   | 5.05   | 3.99   |                    | pending |
+| gain_ratio          | 2 %              | 0.53   | 0.21   | 0.64   |                    | met     |
+| gain_ratio_mismatch | 8 %              |        |        |        | 1.76               | met     |
+| residual            | 0.5 % FS         | 0.28   | 0.18   | 0.41   |                    | met     |
+| charge_loss         | 2 %              | 0.017  | 0.24   | 0.011  |                    | met     |
+| pulse_charge        | 2 %              | 0.10   | 0.28   | 0.23   |                    | met     |
+| wake                | 5 us             | 4.03   | 5.05   | 4.99   |                    | pending |
 | wake_valid_clean    | 0 samples        | 0      | 2      | 2      |                    | pending |
-| pedestal_pct        | 10 % FS          | 4.27   | 3.49   | 5.51   |                    | met     |
-| active_power        | 1.6 mW           | 0.548  |        |        |                    | met     |
-| pd_current          | 2 uA             |        |        | 0.025  |                    | met     |
-| headroom_cascode    | at least 0 mV    | -48    | -7     | -109   |                    | pending |
-| headroom_vbc        | 300 mV           | 53     | 290    | -231   |                    | met     |
-| headroom_vce        | 1.2 V            | 1.02   | 0.94   | 1.10   |                    | met     |
-| input_loop_pm       | 45 deg           | 75.1   | 67.6   | 65.2   |                    | met     |
+| pedestal_pct        | 10 % FS          | 4.25   | 3.52   | 5.47   |                    | met     |
+| active_power        | 1.6 mW           | 0.549  |        |        |                    | met     |
+| pd_current          | 2 uA             |        |        | 0.151  |                    | met     |
+| headroom_cascode    | at least 0 mV    | 121    | 40     | 234    |                    | met     |
+| headroom_vbc        | 300 mV           | 118    | 260    | -9     |                    | met     |
+| headroom_vce        | 1.2 V            | 0.82   | 0.83   | 0.76   |                    | met     |
+| input_loop_pm       | 45 deg           | 75.6   | 67.7   | 66.5   |                    | met     |
 | buffer_pm           | 45 deg           | 74.1   | 76.0   | 72.2   |                    | met     |
-| noise (stretch)     | 0.5 fC           | 0.53   | 0.46   | 0.62   |                    | printed |
+| noise (stretch)     | 0.5 fC           | 0.52   | 0.46   | 0.62   |                    | printed |
 | model_agreement     | 1 %              | no bench |      |        |                    | pending |
 | logic_bench, logic_reset, flow_* |     | no bench |      |        |                    | pending |
 
-The linearity levels of ranges 1 to 3 were lowered after that run, because
-range 1's top level read range 2 at the fast corner and gave no figure. The
-residual figures come from `signoff sim signoff/channel.toml linearity
---corner tt` (and slow, fast) with the present levels; the run above gave
-0.30% at tt and 0.20% at slow with the earlier ones. In the mismatch run, 2 of the 20 gain samples
-stopped with a time step too small 33 ns after the release, at an npn13G2 of
-the bias block's replica, and gave no figure.
+The wake bench compares each sample with the settled pedestal of the bank
+that it was read from. Banks A and B settle 1.5% apart at slow and 0.5% at
+tt and fast. The first sample after a release, which integrates from 2.1 us
+after it, reads +1.2% at slow and -1.8% to -3.0% at fast, so frame 4 is the
+first clean one there. The active power comes from the RTL view of the
+sequencer, because on its cell netlist ngspice stops as the logic rail comes
+up (pending).
 
 The gain bench also prints the input current at which each range's held bank
 reaches vthr, from its fitted line.
@@ -101,26 +101,28 @@ the channel bench at typical in the run above (schematic), drawn by
 ## 3. CPU time
 
 Each bench is a plain ngspice deck on one thread. The table gives the analysis
-time that ngspice reported for each run in the clean-clone `.ci/run`, with
-eight runs sharing the eight cores, and its simulated time.
+time that ngspice reported for each run in the clean-clone `.ci/run` of commit
+bd0c9e3, and its simulated time. Eight runs shared the eight cores with two
+runs of `make crossed`, so the times are about a third above those of a quiet
+machine (the channel bench alone took 516 s at tt).
 
-| Bench      | Simulated | tt      | slow    | fast    | tt per simulated us |
-|------------|-----------|---------|---------|---------|---------------------|
-| channel    | 23.6 us   | 476 s   | 927 s   | 468 s   | 20 s                |
-| codes      | 21.6 us   | 435 s   | 851 s   | 424 s   | 20 s                |
-| gain       | 17.6 us   | 368 s   | 675 s   | 353 s   | 21 s                |
-| linearity  | 32.6 us   | 682 s   | 1277 s  | 635 s   | 21 s                |
-| chargeloss | 22.6 us   | 432 s   | 860 s   | 433 s   | 19 s                |
-| wake       | 25.4 us   | 449 s   | 889 s   | 504 s   | 18 s                |
-| power      | 6 us      | 197 s   |         |         | 33 s                |
-| pdcurrent  | 4 us      |         |         | 264 s   |                     |
+| Bench      | Simulated | tt      | slow    | fast    |
+|------------|-----------|---------|---------|---------|
+| channel    | 23.6 us   | 687 s   | 746 s   | 669 s   |
+| codes      | 21.6 us   | 623 s   | 670 s   | 640 s   |
+| gain       | 17.6 us   | 532 s   | 544 s   | 505 s   |
+| linearity  | 32.6 us   | 959 s   | 980 s   | 916 s   |
+| chargeloss | 22.6 us   | 588 s   | 605 s   | 522 s   |
+| wake       | 25.4 us   | 558 s   | 606 s   | 584 s   |
+| power      | 6 us      | 220 s   |         |         |
+| pdcurrent  | 4 us      |         |         | 496 s   |
 
-The 20 mismatch samples of the gain bench took 338 s to 400 s each, the two
-that stopped excepted. The headroom, loop, bufloop and noise benches take
-seconds each.
-
-The whole `.ci/run` took 44 minutes on eight cores, partly shared with other runs. A functional bench holds
-about 450 PSP devices.
+The 20 mismatch samples of the gain bench took 494 s to 590 s each. The
+headroom, loop, bufloop and noise benches take seconds each. The slow corner
+now costs about what tt does, since the pivot threshold of 1e-20 keeps Sparse
+from a poor pivot order at -40 C. The whole `.ci/run` took 56 minutes
+(325 CPU minutes) with the crossed runs alongside, against the 45 minutes
+that the project allows. A functional bench holds about 450 PSP devices.
 
 ## 4. Set-up
 
