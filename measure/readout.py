@@ -114,11 +114,15 @@ def counted(sample, rises, falls, end):
     return not any(start - FRAME + LEAD < edge <= start + LEAD for edge in falls)
 
 
+def held_side(table, instant, supply):
+    """The bank held at an instant, "a" or "b"; bank high means bank A is held."""
+    return "a" if logic(waveform.value_at(table["time"], table["v(xchan.bank)"], instant), supply) else "b"
+
+
 def held_bank(table, number, instant, supply):
-    """Voltage of a range's held bank at an instant; bank high means bank A is held."""
-    time = table["time"]
-    bank = "a" if logic(waveform.value_at(time, table["v(xchan.bank)"], instant), supply) else "b"
-    return waveform.value_at(time, table[f"v(xchan.h{number}{bank})"], instant)
+    """Voltage of a range's held bank at an instant."""
+    side = held_side(table, instant, supply)
+    return waveform.value_at(table["time"], table[f"v(xchan.h{number}{side})"], instant)
 
 
 def previous_level(table, sample):

@@ -34,7 +34,7 @@ def evaluate(table):
         return waveform.value_at(time, table["v(vrst)"], sample.time) - sample.out
 
     def bank(sample):
-        return "A" if readout.logic(waveform.value_at(time, table["v(xchan.bank)"], sample.time), supply) else "B"
+        return readout.held_side(table, sample.time, supply).upper()
 
     def own(release):
         later = [other for other in releases if other > release] + [time[-1]]

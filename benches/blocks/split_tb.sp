@@ -1,6 +1,4 @@
-* split_tb: range shares, headroom and bus loads of the splitter
-* ---------------------------------------------------------------
-* split_tb.sp    range share, headroom and bus load bench
+* split_tb.sp    range shares, headroom and bus loads of the splitter
 * ---------------------------------------------------------------
 
 .option method=gear reltol=1e-4
