@@ -307,7 +307,10 @@ trapezoidal integration, which takes 18% fewer iterations than Gear. With
 vcas held in power-down (note 3.22) and today's fixture KLU holds the slow
 corner through the release, in 36 s against 68 s with Sparse over the first
 1.2 us of the gain bench. The pivot threshold of note 3.24 gives most of that
-gain without a change of solver.
+gain without a change of solver. With both, KLU took 12% less CPU than Sparse
+at the typical corner and 14% less at the slow one over the first 6 us of the
+gain bench, with the same held voltages to 10 nV, and the channel
+configuration uses it again.
 
 3.12 A recovery comparator stuck on under mismatch
 --------------------------------------------------
@@ -486,3 +489,23 @@ Since the comparator's 0.3u/6u precharge (note 2.10), the cell-netlist decks
 also fail their operating point at the typical corner. The pdcurrent bench
 runs at the fast corner, the only one that its row names, with its time step
 held to 0.5 ns since the clamp reference runs through power-down.
+
+3.27 The first release after power-up
+-------------------------------------
+Every functional bench gives its first eight frames to the release from
+power-up, because the sequencer marks no sample valid before the eighth
+frame then. On the gain bench at 444 nA the range-1 held bank read 182 mV,
+82 mV and -75 mV off its settled value in the first three frames at the
+typical corner, -2.5 mV in the sixth and -0.36 mV in the seventh at the slow
+one. A probe of the zero capacitor at the typical corner showed why: it starts
+near zero, the OTA slews it at about 1 V/us once the output switches close
+0.4 us after the release, x overshoots by 2.4 us, and z then settles with a
+time constant of about 0.4 us. A preset of z from the follower of vf, enabled
+only until the warm latch first sets, was tried against it (eight devices in
+qie_ota and an inverter in qie_sleep). It moved no held value by more than
+5 mV, because vf itself starts from zero with the supplies: it stood at
+0.44 V at the release, 0.4 us after power-up, and reached 1.5 V only 3.5 us
+later, charged through its 36 nA branch. The warm releases read exactly as
+before. Not kept: a cold start as clean as a warm one would need vf up before
+the release, so the seven-frame wait and the bench lengths stay, and the cost
+of CI was cut with the solver instead (note 3.11).
