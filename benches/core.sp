@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 
 .include $ROOT/circuits/qie_bias.sp
-.option method=gear reltol=1e-4
+.option reltol=1e-4
 
 * ==============================================================================
 * Supplies and references
@@ -54,8 +54,8 @@ set num_threads=1
 * ==============================================================================
 * Base sweep
 * ==============================================================================
-* 0.4 V to 1.6 V covers 30 nA at the fast corner and 36 uA at the slow one.
-* The 1 mV step moves the current by at most 4% a point at the low end.
+* 30 nA lies at 0.56 V at the fast corner and 36 uA at 1.39 V at the slow
+* one. The 1 mV step moves the current by at most 5% a point (slow, -40 C).
 
 set wr_singlescale
 set wr_vecnames
