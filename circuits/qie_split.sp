@@ -121,12 +121,14 @@ xrg2   vcg  base vss rhigh w=0.5u l=473u
 * ---------------------------------------------------------------
 * Bus padding
 * ---------------------------------------------------------------
-* Off NMOS drains make up the drain and overlap capacitance that the
-* smaller cascodes lack. The widths equalise the four buses to 0.1% in
-* split_tb at the typical corner.
-xmp2   bus2 vss  vss vss sg13_hv_nmos w=14.4u l=1u ng=1  as=4.90p ad=4.90p ps=29.48u pd=29.48u
-xmp3   bus3 vss  vss vss sg13_hv_nmos w=19u   l=1u ng=1  as=6.46p ad=6.46p ps=38.68u pd=38.68u
-xmp4   bus4 vss  vss vss sg13_hv_nmos w=20.5u l=1u ng=1  as=6.97p ad=6.97p ps=41.68u pd=41.68u
+* Off NMOS with drain and source both on the bus make up the drain and
+* overlap capacitance that the smaller cascodes lack. With the source at
+* vss they leaked up to 0.27 nA into a bus at the fast corner, against
+* range 4's 0.75 nA at 30 nA. The widths equalise the four buses to 0.6%
+* in split_tb at the typical corner.
+xmp2   bus2 vss  bus2 vss sg13_hv_nmos w=7.2u   l=1u ng=1  as=2.45p ad=2.45p ps=15.08u pd=15.08u
+xmp3   bus3 vss  bus3 vss sg13_hv_nmos w=9.5u   l=1u ng=1  as=3.23p ad=3.23p ps=19.68u pd=19.68u
+xmp4   bus4 vss  bus4 vss sg13_hv_nmos w=10.25u l=1u ng=1  as=3.49p ad=3.49p ps=21.18u pd=21.18u
 
 * ---------------------------------------------------------------
 * Floor clamps
