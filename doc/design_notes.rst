@@ -509,3 +509,17 @@ later, charged through its 36 nA branch. The warm releases read exactly as
 before. Not kept: a cold start as clean as a warm one would need vf up before
 the release, so the seven-frame wait and the bench lengths stay, and the cost
 of CI was cut with the solver instead (note 3.11).
+
+4. Splitter core
+================
+
+4.1 Bus padding leaked into range 4 at the fast corner
+------------------------------------------------------
+On the core bench (`signoff sim signoff/core.toml core --corner fast`,
+schematic) range 4 read 29.7% above its weight at 30 nA. The off NMOS that
+pad buses 2 to 4 had their source at vss and leaked 0.19, 0.25 and 0.27 nA
+into their buses at 125 C, against range 4's 0.75 nA there, while the clamps
+added 0.6 pA at 2.1 V. With drain and source of each padding device on its
+bus and half the width, the leakage falls to 1.5 pA, the figure to 0.17%
+(0.004% at tt), and the four buses stay within 0.6% of each other in
+capacitance on the splitter bench at tt.
