@@ -11,6 +11,9 @@
 .include $ROOT/circuits/qie_split.sp
 .include $ROOT/circuits/qie_buf.sp
 
+* KLU has no .noise in ngspice
+.option sparse
+
 * ==============================================================================
 * Input side at zero input
 * ==============================================================================
