@@ -1,5 +1,8 @@
 * loop.sp    phase margin of the input loop
 .option method=gear reltol=1e-4
+* Sparse: with KLU the operating point of the planted shorted zero resistor
+* failed at the slow corner
+.option sparse
 .include $ROOT/circuits/qie_bias.sp
 .include $ROOT/circuits/qie_ota.sp
 .include $ROOT/circuits/qie_split.sp

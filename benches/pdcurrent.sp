@@ -12,15 +12,15 @@
 vpd  pd_src 0 {vddd}
 isrc isense 0 0
 
-* The time step is held to 0.5 ns. A 4.4 ns step into the supply ramp left
-* ngspice at a time step of 1e-20 s with a bias npn13G2 in trouble at 42 ns,
-* and with the clamp reference running from ibias through power-down a 1 ns
-* limit did so at 40 ns. Over 0.3 us, 0.2 ns gave the same current.
+* The time step is held to 2 ns. With no limit ngspice stopped at a time
+* step of 1e-20 s with a bias npn13G2 in trouble at 37 ns, in the supply
+* ramp. With Sparse even 1 ns stopped at 40 ns and the bench needed 0.5 ns
+* (twice the CPU of 2 ns with KLU, for the same current to 1 nA).
 
 .control
 set num_threads=1
 save i(vdd) i(vddd)
-tran 10n 4u 0 0.5n
+tran 10n 4u 0 2n
 meas tran vdd_avg  avg i(vdd)  from=2u to=4u
 meas tran vddd_avg avg i(vddd) from=2u to=4u
 let pd_vdd_ua  = -vdd_avg*1e6
