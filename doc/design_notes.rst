@@ -488,7 +488,10 @@ but the run then stopped at the clock edge at 0.594 us, and the rail settled
 Since the comparator's 0.3u/6u precharge (note 2.10), the cell-netlist decks
 also fail their operating point at the typical corner. The pdcurrent bench
 runs at the fast corner, the only one that its row names, with its time step
-held to 0.5 ns since the clamp reference runs through power-down.
+held to 0.5 ns since the clamp reference runs through power-down (2 ns with
+KLU). With KLU the power bench on cells still failed its operating point at
+the typical corner. With Sparse and 1e13 Ohm shunts it found one, but the
+run stopped at 0.594 us, the first clock edge after the release, as before.
 
 3.27 The first release after power-up
 -------------------------------------
