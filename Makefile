@@ -13,13 +13,15 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 SEQ := build/seq
 
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
 SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 # pip wants a writable home, and CI gives an empty one
 PIP_HOME := $(if $(and $(HOME),$(shell test -w "$(HOME)" && echo yes)),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all seq sim test pytest signoff crossed clean
+.PHONY: all seq layout plot-layout sim test pytest signoff crossed clean
 
 all: seq
 
@@ -44,6 +46,19 @@ $(SEQ)/qie_seq_cosim.vvp: sim/qie_seq_cosim.sv rtl/qie_seq.sv
 	mkdir -p $(SEQ)
 	iverilog -g2012 -o $@ -s qie_seq_cosim $^ \
 	    2> $(SEQ)/iverilog.log || { cat $(SEQ)/iverilog.log; exit 1; }
+
+# ==============================================================================
+# Drawn splitter core
+# ==============================================================================
+# The script is cheap, so the GDS is always drawn afresh; a planted fault in
+# the script then reaches the GDS whatever the file times of a copy.
+
+layout:
+	mkdir -p build/gds
+	$(KLAYOUT) -r layout/qie_split.py
+
+plot-layout: layout
+	$(KLAYOUT) -r scripts/plot_layout.py
 
 # ==============================================================================
 # Python environment
@@ -74,7 +89,7 @@ test: seq pytest signoff
 pytest: $(VENV_OK)
 	$(PYTHON) -m pytest -q tests
 
-signoff: seq
+signoff: seq layout
 	status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \

@@ -46,7 +46,7 @@ DIVIDER_PITCH = 2.0
 DIVIDER_TOP = [101.5, 101.5, 158.0, 158.0, 157.0]  # xrg1 (203u), then xrg2 (473u)
 
 EMITTER_TRACK = 0.6      # M3 emitter verticals in a column
-TRACK = 0.6              # M2 row tracks
+TRACK = 0.8              # collector tracks, wider than needed to cut their coupling
 JOG_PITCH = 0.7          # fan-out levels; pads of neighbouring levels may line up
 WIRE = 0.3
 VIA = 0.19
@@ -243,7 +243,7 @@ array_left = ARRAY_X - 4 * UNIT_PITCH_X + UNIT_RING_LEFT
 array_right = ARRAY_X + 4 * UNIT_PITCH_X - UNIT_RING_LEFT
 array_top = array_y + 4 * UNIT_PITCH_Y + UNIT_RING_TOP
 
-TRUNK_X = [array_left - 1.2 - TRACK * index for index in range(5)]   # c1..c4, base
+TRUNK_X = [array_left - 1.2 - 1.2 * index for index in range(5)]   # c1..c4, base
 track_left = TRUNK_X[4] - 0.3
 
 # ==============================================================================
@@ -400,18 +400,23 @@ for row in range(1, 8):
 # ==============================================================================
 
 top_track_y = [array_top + 1.0 + TRACK * index for index in range(4)]
+
 for number in range(1, 5):
     vwire("metal3", TRUNK_X[number - 1], collector_y(1, number) - 0.15,
           top_track_y[number - 1] + 0.15, "c%d" % number)
     via(2, TRUNK_X[number - 1], top_track_y[number - 1])
 
 CASCODE_FINGERS = [27, 9, 3, 1]
+PADDING = {2: "14.4u", 3: "19u", 4: "20.5u"}
+SLOT = 9.0               # least width a range takes: clamp, padding and ties
 cascode_y = array_top + 5.1
 cascode_x = []
 x = array_left + 1.0
 for fingers in CASCODE_FINGERS:
-    cascode_x.append(x)
-    x += fingers * FINGER_PITCH + 0.3 + 2.5
+    device = fingers * FINGER_PITCH + 0.3
+    slot = max(device, SLOT)
+    cascode_x.append(x + (slot - device) / 2)
+    x += slot + 2.5
 row_right = max(array_right, x) + 1.0
 
 for number in range(1, 5):
@@ -426,10 +431,18 @@ via(3, TRUNK_X[4], base_jog_y)
 hwire("metal4", base_x, TRUNK_X[4], base_jog_y, "base")
 vwire("metal4", base_x, base_y, base_jog_y, "base")
 
-bus_y = [cascode_y + 4.0 + TRACK * index for index in range(4)]
 gate_y = cascode_y + 1.7
+tie_y = cascode_y + 2.6
+stub_y = cascode_y + 4.0
+vclamp_y = stub_y + 0.75
+clamp_y = vclamp_y + 0.45
+vdd_y = clamp_y + 21.2
+vss_y = clamp_y + 22.1
+ptap_x = []
+clamp_left = None
 
 for number, (fingers, x0) in enumerate(zip(CASCODE_FINGERS, cascode_x), start=1):
+    bus = "bus%d" % number
     place("nmosHV", {"w": "%du" % fingers, "l": "1u", "ng": str(fingers)}, x0, cascode_y)
     strips = [x0 + 0.15 + FINGER_PITCH * index for index in range(fingers + 1)]
     sources = strips[0::2]
@@ -450,90 +463,78 @@ for number, (fingers, x0) in enumerate(zip(CASCODE_FINGERS, cascode_x), start=1)
     box("gatpoly", x0 + 0.34, cascode_y + 1.5,
         x0 + 0.34 + FINGER_PITCH * (fingers - 1) + 1.0, cascode_y + 1.9)
 
-    # source to its collector track, drain up to its bus track
+    # source down to its collector track
     source_x = sources[len(sources) // 2]
     via(1, source_x, cascode_y - 0.95)
     via(2, source_x, cascode_y - 0.95)
     vwire("metal3", source_x, top_track_y[number - 1] - 0.15, cascode_y - 0.95,
           "c%d" % number)
     via(2, source_x, top_track_y[number - 1])
+
+    # drain straight up to the clamp and padding of its own range
     drain_x = drains[len(drains) // 2]
     via(2, drain_x, cascode_y + 0.5)
-    vwire("metal3", drain_x, cascode_y + 0.5, bus_y[number - 1] + 0.15, "bus%d" % number)
-    via(2, drain_x, bus_y[number - 1])
+    vwire("metal3", drain_x, cascode_y + 0.5, stub_y + 0.15, bus)
+    via(2, drain_x, stub_y)
 
-hwire("metal1", vcg_x - 0.2, row_right - 1.0, gate_y)
-stack(1, 4, vcg_x, gate_y)
-vwire("metal4", vcg_x, RES_Y - 1.4, gate_y)
+    width = 0.6 + 1.0 + 1.18 + 1.0 + 0.6
+    if number in PADDING:
+        width += 1.0 + 1.68 + 1.0 + 0.6
+    x = drain_x - width / 2
+    if clamp_left is None:
+        clamp_left = x
+    ptap_x.append(x)
+    x += 0.6 + 1.0
 
-# substrate tie above the cascode row
-tie_y = cascode_y + 2.6
+    place("nmosHV", {"w": "20u", "l": "0.5u", "ng": "1"}, x, clamp_y)
+    source_x = x + 0.15
+    gate_x = x + 0.59
+    drain_x_clamp = x + 1.03
+    vwire("metal1", source_x, stub_y, clamp_y, bus, width=0.16)
+    via(1, source_x, stub_y)
+    stub = [source_x, drain_x]
+    box("gatpoly", gate_x - 0.25, clamp_y - 0.65, gate_x + 0.25, clamp_y)
+    contacts(gate_x - 0.15, clamp_y - 0.6, gate_x + 0.15, clamp_y - 0.3)
+    # narrow landing, so it clears the source strip beside it
+    box("metal1", gate_x - 0.105, vclamp_y - 0.23, gate_x + 0.105, vclamp_y + 0.23)
+    box("via1", gate_x - VIA / 2, vclamp_y - VIA / 2, gate_x + VIA / 2, vclamp_y + VIA / 2)
+    vwire("metal1", drain_x_clamp, clamp_y + 20.0, vdd_y + 0.2, width=0.16)
+    via(1, drain_x_clamp, vdd_y)
+    x += 1.18 + 1.0
+    ptap_x.append(x)
+    x += 0.6 + 1.0
 
-# ==============================================================================
-# Bus tracks, clamps and padding
-# ==============================================================================
-# The bus tracks are stacked so that a cascode's drain drop and its clamp's
-# source drop always add up to the same length.
-
-for number in range(1, 5):
-    hwire("metal2", track_left, row_right, bus_y[number - 1], "bus%d" % number)
-    label("metal2", "bus%d" % number, row_right - 1.0, bus_y[number - 1] - 0.15,
-          row_right, bus_y[number - 1] + 0.15)
-
-clamp_y = bus_y[3] + 1.2 + 0.45 + 0.2 + 0.25
-vclamp_y = clamp_y - 0.45
-vdd_y = clamp_y + 21.2
-vss_y = clamp_y + 22.1
-
-# clamp k, then padding k, for every range; padding widths from the schematic
-clamp_devices = [("clamp", 1, None), ("clamp", 2, None), ("pad", 2, "14.4u"),
-                 ("clamp", 3, None), ("pad", 3, "19u"), ("clamp", 4, None),
-                 ("pad", 4, "20.5u")]
-x = array_left + 2.0
-ptap_x = [x]
-x += 0.6 + 1.0
-for kind, number, width in clamp_devices:
-    if kind == "clamp":
-        place("nmosHV", {"w": "20u", "l": "0.5u", "ng": "1"}, x, clamp_y)
-        source_x = x + 0.15
-        drain_x = x + 1.03
-        gate_x = x + 0.59
-        # source down to its bus, gate down to vclamp, drain up to vdd
-        vwire("metal1", source_x, bus_y[number - 1], clamp_y, width=0.16)
-        via(1, source_x, bus_y[number - 1])
-        box("gatpoly", gate_x - 0.25, clamp_y - 0.65, gate_x + 0.25, clamp_y)
-        contacts(gate_x - 0.15, clamp_y - 0.6, gate_x + 0.15, clamp_y - 0.3)
-        # narrow landing, so it clears the source strip beside it
-        box("metal1", gate_x - 0.105, vclamp_y - 0.23, gate_x + 0.105, vclamp_y + 0.23)
-        box("via1", gate_x - VIA / 2, vclamp_y - VIA / 2, gate_x + VIA / 2, vclamp_y + VIA / 2)
-        vwire("metal1", drain_x, clamp_y + 20.0, vdd_y + 0.2, width=0.16)
-        via(1, drain_x, vdd_y)
-        x += 1.18
-    else:
+    if number in PADDING:
+        width = PADDING[number]
         length = float(width[:-1])
         place("nmosHV", {"w": width, "l": "1u", "ng": "1"}, x, clamp_y)
         source_x = x + 0.15
-        drain_x = x + 1.53
         gate_x = x + 0.84
-        # drain down to its bus; gate and source up to vss
-        vwire("metal1", drain_x, bus_y[number - 1], clamp_y, width=0.16)
-        via(1, drain_x, bus_y[number - 1])
+        drain_x_pad = x + 1.53
+        vwire("metal1", drain_x_pad, stub_y, clamp_y, bus, width=0.16)
+        via(1, drain_x_pad, stub_y)
+        stub.append(drain_x_pad)
+        # gate and source up to vss
         box("gatpoly", gate_x - 0.5, clamp_y + length, gate_x + 0.5, clamp_y + length + 0.75)
         contacts(gate_x - 0.15, clamp_y + length + 0.3, gate_x + 0.15, clamp_y + length + 0.6)
         box("metal1", source_x - 0.08, clamp_y + length + 0.25, gate_x + 0.2,
             clamp_y + length + 0.65)
         vwire("metal1", source_x, clamp_y + length, vss_y + 0.2, width=0.16)
         via(1, source_x, vss_y)
-        x += 1.68
-    x += 1.0
-    ptap_x.append(x)
-    x += 0.6 + 1.0
-clamp_right = x
+        x += 1.68 + 1.0
+        ptap_x.append(x)
+    hwire("metal2", min(stub) - 0.2, max(stub) + 0.2, stub_y, bus, width=0.4)
+    label("metal2", bus, drain_x - 0.2, stub_y - 0.2, drain_x + 0.2, stub_y + 0.2)
 
-hwire("metal2", array_left + 1.5, clamp_right, vclamp_y, width=0.4)
-label("metal2", "vclamp", array_left + 1.5, vclamp_y - 0.2, array_left + 2.5, vclamp_y + 0.2)
-hwire("metal2", array_left + 1.5, clamp_right, vdd_y, width=0.4)
-label("metal2", "vdd", array_left + 1.5, vdd_y - 0.2, array_left + 2.5, vdd_y + 0.2)
+clamp_right = ptap_x[-1] + 0.6
+hwire("metal1", vcg_x - 0.2, row_right - 1.0, gate_y)
+stack(1, 4, vcg_x, gate_y)
+vwire("metal4", vcg_x, RES_Y - 1.4, gate_y)
+
+hwire("metal2", clamp_left, clamp_right, vclamp_y, width=0.4)
+label("metal2", "vclamp", clamp_left, vclamp_y - 0.2, clamp_left + 1.0, vclamp_y + 0.2)
+hwire("metal2", clamp_left, clamp_right, vdd_y, width=0.4)
+label("metal2", "vdd", clamp_left, vdd_y - 0.2, clamp_left + 1.0, vdd_y + 0.2)
 
 for x in ptap_x:
     ptap(x, clamp_y, x + 0.6, clamp_y + 20.5)
