@@ -436,8 +436,9 @@ tie_y = cascode_y + 2.6
 stub_y = cascode_y + 4.0
 vclamp_y = stub_y + 0.75
 clamp_y = vclamp_y + 0.45
-vdd_y = clamp_y + 21.2
-vss_y = clamp_y + 22.1
+row_height = max([20.0] + [float(width[:-1]) for width in PADDING.values()])
+vdd_y = clamp_y + row_height + 0.7
+vss_y = clamp_y + row_height + 1.6
 ptap_x = []
 clamp_left = None
 
@@ -450,10 +451,13 @@ for number, (fingers, x0) in enumerate(zip(CASCODE_FINGERS, cascode_x), start=1)
     for x in sources:
         box("metal1", x - 0.08, cascode_y - 1.1, x + 0.08, cascode_y)
     box("metal1", sources[0] - 0.08, cascode_y - 1.1, sources[-1] + 0.08, cascode_y - 0.8)
+    # drains joined on metal3, away from the gates and sources
     for x in drains:
         box("via1", x - VIA / 2, cascode_y + 0.5 - VIA / 2, x + VIA / 2, cascode_y + 0.5 + VIA / 2)
         box("metal1", x - 0.145, cascode_y + 0.355, x + 0.145, cascode_y + 0.645)
-    box("metal2", drains[0] - 0.3, cascode_y + 0.3, drains[-1] + 0.3, cascode_y + 0.7)
+        box("metal2", x - 0.2, cascode_y + 0.3, x + 0.2, cascode_y + 0.7)
+        box("via2", x - VIA / 2, cascode_y + 0.5 - VIA / 2, x + VIA / 2, cascode_y + 0.5 + VIA / 2)
+    box("metal3", drains[0] - 0.2, cascode_y + 0.35, drains[-1] + 0.2, cascode_y + 0.65)
 
     # gates joined by a poly strap above the device
     for index in range(fingers):
@@ -473,7 +477,6 @@ for number, (fingers, x0) in enumerate(zip(CASCODE_FINGERS, cascode_x), start=1)
 
     # drain straight up to the clamp and padding of its own range
     drain_x = drains[len(drains) // 2]
-    via(2, drain_x, cascode_y + 0.5)
     vwire("metal3", drain_x, cascode_y + 0.5, stub_y + 0.15, bus)
     via(2, drain_x, stub_y)
 
@@ -537,8 +540,8 @@ hwire("metal2", clamp_left, clamp_right, vdd_y, width=0.4)
 label("metal2", "vdd", clamp_left, vdd_y - 0.2, clamp_left + 1.0, vdd_y + 0.2)
 
 for x in ptap_x:
-    ptap(x, clamp_y, x + 0.6, clamp_y + 20.5)
-    vwire("metal1", x + 0.3, clamp_y + 20.5, vss_y + 0.2, width=0.6)
+    ptap(x, clamp_y, x + 0.6, clamp_y + row_height)
+    vwire("metal1", x + 0.3, clamp_y + row_height, vss_y + 0.2, width=0.6)
     via(1, x + 0.3, vss_y)
 
 # ==============================================================================
