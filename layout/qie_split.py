@@ -199,27 +199,33 @@ RES_CENTRE = RES_X + (RES_COUNT - 1) * RES_PITCH / 2 + 0.5
 
 ARRAY_X = RES_CENTRE                           # centre unit origin
 
+
+# array columns and rows count 0 to 8 from the bottom left, dummy ring included
+def unit_x(column):
+    return ARRAY_X + (column - 4) * UNIT_PITCH_X
+
+
 def unit_origin(column, row):
-    """Origin of the unit at array column and row, 0 to 8 from bottom left."""
-    return ARRAY_X + (column - 4) * UNIT_PITCH_X, array_y + (row - 4) * UNIT_PITCH_Y
+    return unit_x(column), array_y + (row - 4) * UNIT_PITCH_Y
 
 
+# each unit of a column has its own emitter vertical, ordered by row
 def emitter_x(column, row):
-    return unit_origin(column, row)[0] - 1.8 + EMITTER_TRACK * (row - 1)
+    return unit_x(column) - 1.8 + EMITTER_TRACK * (row - 1)
 
 
-# fan-out levels from the emitter verticals to the resistor heads
+# The resistors take the order of the emitter verticals, so the fan-out needs
+# no crossing on one layer. Jogs that do not overlap share a level.
 res_top = RES_Y + RES_LENGTH
 emitters = []
 for (cx, cy), number in unit_range.items():
     if number:
         emitters.append((cx + 4, cy + 4))
-emitters.sort(key=lambda unit: ARRAY_X + (unit[0] - 4) * UNIT_PITCH_X
-              - 1.8 + EMITTER_TRACK * (unit[1] - 1))
+emitters.sort(key=lambda unit: emitter_x(*unit))
 
 jogs = []
 for index, (column, row) in enumerate(emitters):
-    x_upper = ARRAY_X + (column - 4) * UNIT_PITCH_X - 1.8 + EMITTER_TRACK * (row - 1)
+    x_upper = emitter_x(column, row)
     x_lower = RES_X + (index + 1) * RES_PITCH + 0.5
     jogs.append((min(x_upper, x_lower) - 0.35, max(x_upper, x_lower) + 0.35,
                  x_upper, x_lower, column, row, index + 1))
@@ -308,7 +314,7 @@ stack(1, 4, base_x, base_y)
 
 for left, right, x_upper, x_lower, column, row, resistor in jogs:
     y_level = FANOUT_BOTTOM + jog_level[resistor] * JOG_PITCH
-    unit_x, unit_y = unit_origin(column, row)
+    unit_y = unit_origin(column, row)[1]
     vwire("metal3", x_upper, y_level - 0.15, unit_y + 0.15)
     via(2, x_upper, y_level)
     hwire("metal2", x_upper, x_lower, y_level, width=0.4)
