@@ -249,7 +249,8 @@ array_left = ARRAY_X - 4 * UNIT_PITCH_X + UNIT_RING_LEFT
 array_right = ARRAY_X + 4 * UNIT_PITCH_X - UNIT_RING_LEFT
 array_top = array_y + 4 * UNIT_PITCH_Y + UNIT_RING_TOP
 
-TRUNK_X = [array_left - 1.2 - 1.2 * index for index in range(5)]   # c1..c4, base
+TRUNK_X = [array_left - 1.2 - 1.2 * index for index in range(4)]   # c1..c4
+TRUNK_X.append(TRUNK_X[3] - 2.4)                                     # base, kept clear of c4
 track_left = TRUNK_X[4] - 0.3
 
 # ==============================================================================
@@ -365,8 +366,9 @@ def collector_y(row, number):
     return row_y[row] + 1.3 + TRACK * (number - 1)
 
 
+# base track close under the emitter pad, away from the c4 track of the row below
 def base_y_of(row):
-    return row_y[row] - 2.0
+    return row_y[row] - 1.6
 
 
 collector_net = {}
@@ -382,7 +384,7 @@ for column in range(9):
             track_y = collector_y(row, number)
             box("metal1", x - 0.15, y + 1.01, x + 0.15, track_y + 0.2)
             via(1, x, track_y)
-            box("metal1", x - 0.15, base_y_of(row) - 0.2, x + 0.15, y - 1.02)
+            box("metal1", x - 0.2, base_y_of(row) - 0.2, x + 0.2, y - 1.02)
             via(1, x, base_y_of(row))
             upper = emitter_x(column, row)
             box("metal2", min(x - 0.925, upper - 0.25), y - 0.3,
