@@ -50,8 +50,8 @@ $(SEQ)/qie_seq_cosim.vvp: sim/qie_seq_cosim.sv rtl/qie_seq.sv
 # ==============================================================================
 # Drawn splitter core
 # ==============================================================================
-# The script is cheap, so the GDS is always drawn afresh; a planted fault in
-# the script then reaches the GDS whatever the file times of a copy.
+# The GDS is drawn afresh on every call, which takes seconds. A planted fault
+# in the script then reaches the GDS whatever the file times in a copy.
 
 layout:
 	mkdir -p build/gds

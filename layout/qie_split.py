@@ -14,9 +14,9 @@ LIBRARY = "SG13_dev"
 # ==============================================================================
 # Unit map
 # ==============================================================================
-# Interior of the 7 x 7 array, top row first; D is a dummy unit. A ring of
-# dummy units is added around it. Mirror symmetry cannot give zero sums here,
-# because 27, 9, 3 and 9 are all odd, so the map is a common centroid without it.
+# Interior of the 7 x 7 array, top row first, with D for a dummy unit. A ring
+# of dummy units is added around it. No mirror-symmetric map gives zero sums in
+# both axes, because the counts 27, 9, 3 and 9 are all odd, so this map has none.
 
 UNIT_MAP = """
     1 D 1 1 2 1 1
@@ -47,7 +47,7 @@ DIVIDER_TOP = [101.5, 101.5, 158.0, 158.0, 157.0]  # xrg1 (203u), then xrg2 (473
 
 EMITTER_TRACK = 0.6      # M3 emitter verticals in a column
 TRACK = 0.8              # collector tracks, wider than needed to cut their coupling
-JOG_PITCH = 0.7          # fan-out levels; pads of neighbouring levels may line up
+JOG_PITCH = 0.7          # fan-out levels, whose via pads may line up
 WIRE = 0.3
 VIA = 0.19
 CUT = 0.16
@@ -274,7 +274,7 @@ label("metal1", "in", in_left, RES_Y - 1.2, in_left + 1.0, RES_Y - 0.7)
 # Cascode-gate divider
 # ==============================================================================
 # xrg1 is two straight segments and xrg2 three, in series through their
-# heads; LVS merges series resistors of one width.
+# heads. LVS merges series resistors of one width.
 
 divider_x = [DIVIDER_X + index * DIVIDER_PITCH for index in range(5)]
 for x, length in zip(divider_x, DIVIDER_TOP):
@@ -430,6 +430,7 @@ row_right = max(array_right, x) + 1.0
 for number in range(1, 5):
     hwire("metal2", track_left, row_right, top_track_y[number - 1], "c%d" % number)
 
+# base trunk down to the divider
 base_trunk_bottom = base_y_of(1) - 0.15
 vwire("metal3", TRUNK_X[4], base_trunk_bottom - 1.0, base_y_of(7) + 0.15, "base")
 label("metal3", "base", TRUNK_X[4] - 0.15, base_y_of(4) - 0.5,
@@ -452,6 +453,7 @@ clamp_left = None
 
 for number, (fingers, x0) in enumerate(zip(CASCODE_FINGERS, cascode_x), start=1):
     bus = "bus%d" % number
+    # 1u/1u fingers, one array a range
     place("nmosHV", {"w": "%du" % fingers, "l": "1u", "ng": str(fingers)}, x0, cascode_y)
     strips = [x0 + 0.15 + FINGER_PITCH * index for index in range(fingers + 1)]
     sources = strips[0::2]
@@ -488,16 +490,17 @@ for number, (fingers, x0) in enumerate(zip(CASCODE_FINGERS, cascode_x), start=1)
     vwire("metal3", drain_x, cascode_y + 0.5, stub_y + 0.15, bus)
     via(2, drain_x, stub_y)
 
-    width = 0.6 + 1.0 + 1.18 + 1.0 + 0.6
+    # clamp and padding centred on the riser, with a tie on each side
+    cluster = 0.6 + 1.0 + 1.18 + 1.0 + 0.6
     if number in PADDING:
-        width += 1.0 + 1.68 + 1.0 + 0.6
-    x = drain_x - width / 2
+        cluster += 1.0 + 1.68 + 1.0 + 0.6
+    x = drain_x - cluster / 2
     if clamp_left is None:
         clamp_left = x
     ptap_x.append(x)
     x += 0.6 + 1.0
 
-    place("nmosHV", {"w": "20u", "l": "0.5u", "ng": "1"}, x, clamp_y)
+    place("nmosHV", {"w": "20u", "l": "0.5u", "ng": "1"}, x, clamp_y)    # four alike
     source_x = x + 0.15
     gate_x = x + 0.59
     drain_x_clamp = x + 1.03
@@ -518,7 +521,7 @@ for number, (fingers, x0) in enumerate(zip(CASCODE_FINGERS, cascode_x), start=1)
     if number in PADDING:
         width = PADDING[number]
         length = float(width[:-1])
-        place("nmosHV", {"w": width, "l": "1u", "ng": "1"}, x, clamp_y)
+        place("nmosHV", {"w": width, "l": "1u", "ng": "1"}, x, clamp_y)   # xmp widths
         source_x = x + 0.15
         gate_x = x + 0.84
         drain_x_pad = x + 1.53
