@@ -139,6 +139,11 @@ def label(layer, net, x1, y1, x2, y2):
         pya.DText(net, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
 
 
+# a net name without a pin, for probes of the extracted netlist
+def name_net(layer, net, x, y):
+    top.shapes(LAYERS[layer]).insert(pya.DText(net, pya.DTrans(x, y)))
+
+
 pcell_cache = {}
 
 
@@ -376,6 +381,13 @@ for (cx, cy), number in unit_range.items():
     if number:
         collector_net[(cx + 4, cy + 4)] = number
 
+# Emitter nets get the schematic's names, e1 to e40 in range order. The units
+# of a range are interchangeable, so LVS alone would name them at random.
+emitter_net = {}
+for number in range(1, 5):
+    for unit in sorted(unit for unit, value in collector_net.items() if value == number):
+        emitter_net[unit] = "e%d" % (len(emitter_net) + 1)
+
 for column in range(9):
     for row in range(9):
         x, y = unit_origin(column, row)
@@ -390,6 +402,7 @@ for column in range(9):
             box("metal2", min(x - 0.925, upper - 0.25), y - 0.3,
                 max(x + 0.925, upper + 0.25), y + 0.3)
             via(2, upper, y)
+            name_net("metal3", emitter_net[(column, row)], upper, y)
         else:
             # dummy: collector, emitter and base strapped to the ring bands
             for y1, y2 in ((1.01, 1.25), (-0.3, 0.3), (-1.26, -1.02)):
