@@ -124,11 +124,12 @@ xrg2   vcg  base vss rhigh w=0.5u l=473u
 * Off NMOS with drain and source both on the bus make up the drain and
 * overlap capacitance that the smaller cascodes lack. With the source at
 * vss they leaked up to 0.27 nA into a bus at the fast corner, against
-* range 4's 0.75 nA at 30 nA. The widths equalise the four buses to 0.6%
-* in split_tb at the typical corner.
-xmp2   bus2 vss  bus2 vss sg13_hv_nmos w=7.2u   l=1u ng=1  as=2.45p ad=2.45p ps=15.08u pd=15.08u
-xmp3   bus3 vss  bus3 vss sg13_hv_nmos w=9.5u   l=1u ng=1  as=3.23p ad=3.23p ps=19.68u pd=19.68u
-xmp4   bus4 vss  bus4 vss sg13_hv_nmos w=10.25u l=1u ng=1  as=3.49p ad=3.49p ps=21.18u pd=21.18u
+* range 4's 0.75 nA at 30 nA. The widths equalise the four buses of the
+* extracted core, where range 1's 27 drain strips couple to their gates,
+* to 0.03% in split_tb at the typical corner.
+xmp2   bus2 vss  bus2 vss sg13_hv_nmos w=6.15u  l=1u ng=1  as=2.091p ad=2.091p ps=12.98u pd=12.98u
+xmp3   bus3 vss  bus3 vss sg13_hv_nmos w=10.27u l=1u ng=1  as=3.492p ad=3.492p ps=21.22u pd=21.22u
+xmp4   bus4 vss  bus4 vss sg13_hv_nmos w=11.61u l=1u ng=1  as=3.947p ad=3.947p ps=23.9u pd=23.9u
 
 * ---------------------------------------------------------------
 * Floor clamps

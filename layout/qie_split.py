@@ -428,7 +428,7 @@ for number in range(1, 5):
     via(2, TRUNK_X[number - 1], top_track_y[number - 1])
 
 CASCODE_FINGERS = [27, 9, 3, 1]
-PADDING = {2: "14.4u", 3: "19u", 4: "20.5u"}
+PADDING = {2: "6.15u", 3: "10.27u", 4: "11.61u"}
 SLOT = 9.0               # least width a range takes: clamp, padding and ties
 cascode_y = array_top + 5.1
 cascode_x = []
@@ -538,16 +538,19 @@ for number, (fingers, x0) in enumerate(zip(CASCODE_FINGERS, cascode_x), start=1)
         source_x = x + 0.15
         gate_x = x + 0.84
         drain_x_pad = x + 1.53
-        vwire("metal1", drain_x_pad, stub_y, clamp_y, bus, width=0.16)
-        via(1, drain_x_pad, stub_y)
-        stub.append(drain_x_pad)
-        # gate and source up to vss
+        # drain and source both on the bus, so no channel current reaches it
+        for strip_x in (source_x, drain_x_pad):
+            vwire("metal1", strip_x, stub_y, clamp_y, bus, width=0.16)
+            via(1, strip_x, stub_y)
+            stub.append(strip_x)
+
+        # gate up to vss
         box("gatpoly", gate_x - 0.5, clamp_y + length, gate_x + 0.5, clamp_y + length + 0.75)
         contacts(gate_x - 0.15, clamp_y + length + 0.3, gate_x + 0.15, clamp_y + length + 0.6)
-        box("metal1", source_x - 0.08, clamp_y + length + 0.25, gate_x + 0.2,
+        box("metal1", gate_x - 0.2, clamp_y + length + 0.25, gate_x + 0.2,
             clamp_y + length + 0.65)
-        vwire("metal1", source_x, clamp_y + length, vss_y + 0.2, width=0.16)
-        via(1, source_x, vss_y)
+        vwire("metal1", gate_x, clamp_y + length + 0.25, vss_y + 0.2, width=0.4)
+        via(1, gate_x, vss_y)
         x += 1.68 + 1.0
         ptap_x.append(x)
     hwire("metal2", min(stub) - 0.2, max(stub) + 0.2, stub_y, bus, width=0.4)
