@@ -428,7 +428,7 @@ for number in range(1, 5):
     via(2, TRUNK_X[number - 1], top_track_y[number - 1])
 
 CASCODE_FINGERS = [27, 9, 3, 1]
-PADDING = {2: "6.15u", 3: "10.27u", 4: "11.61u"}
+PADDING = {2: "10.88u", 3: "14.6u", 4: "15.8u"}
 SLOT = 9.0               # least width a range takes: clamp, padding and ties
 cascode_y = array_top + 5.1
 cascode_x = []
