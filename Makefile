@@ -89,11 +89,16 @@ test: seq pytest signoff
 pytest: $(VENV_OK)
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, which is
+# printed once both have ended; the core's runs take about a minute.
 signoff: seq layout
-	status=0; \
+	status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
+	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
+	    pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

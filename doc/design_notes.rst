@@ -526,3 +526,44 @@ added 0.6 pA at 2.1 V. With drain and source of each padding device on its
 bus and half the width, the leakage falls to 1.5 pA, the figure to 0.17%
 (0.004% at tt), and the four buses stay within 0.6% of each other in
 capacitance on the splitter bench at tt.
+
+4.2 The first drawn array sat on the resistor block
+----------------------------------------------------
+The first GDS placed the unit array over the emitter resistors because the
+array origin had a sign error, so DRC failed everywhere and LVS found base
+shorted to vss. The origin was corrected.
+
+4.3 DRC on the drawn core
+-------------------------
+The clamp's gate landing on Metal1 was 0.084 um2, under the 0.09 um2 of
+M1.d, and is now 0.21 x 0.46 um. Contacts doubled where the vertical
+substrate bands crossed the outer band of the array (Cnt.b), so the band
+contacts stop 0.7 um short of it. The via pads of a short fan-out jog left
+Metal2 and Metal1 notches (M2.b, M1.b), so jogs and stubs are drawn as wide
+as their pads. Padding devices taller than the clamp row ran into the vdd
+and vss rails and shorted two buses to vss, so the row's height follows the
+tallest padding device.
+
+4.4 Coupling between the core's buses and collectors
+----------------------------------------------------
+Bus tracks running the whole width coupled 11 fF between neighbouring buses
+and loaded each with 20 to 30 fF. Each range's clamp and padding device now
+sit over its own cascode on a vertical riser, which leaves 6 to 8 fF of wire
+on a bus and no bus-to-bus coupling. Collector tracks at 0.6 um pitch coupled
+85 fF to their neighbours, 50 fF at 0.8 um, and the c4 track's 25 fF to the
+base track fell to 16 fF with the base track under the emitter pad.
+
+4.5 Bus capacitance of the drawn core
+-------------------------------------
+On the extracted core the four buses differed by 20% at tt on the splitter
+bench, because the 27 drain strips of the range-1 cascode couple to its
+gates, which the schematic does not see. The padding devices were widened
+to 10.88u, 14.6u and 15.8u, which puts the drawn buses within 0.02% of each
+other at tt, 2.1% at slow and 2.6% at fast. Those figures give each padding
+source its drain's junction: Magic hands a device whose source and drain
+share a net the whole metal1 area of that net as its source junction, about
+4.5 fF too much a bus, and on its own netlist the buses read 16% apart
+(pending, as a fault of the extraction). On the schematic, which the channel
+benches still simulate, bus 1 now carries up to 6 fF less than the others.
+Emitter nets carry labels e1 to e40 in the layout, so the extracted netlist
+keeps the schematic's names for probes.

@@ -128,7 +128,9 @@ against the design as built.
      - A 7 x 7 array with range 4 in the centre cell and nine dummies on the
        edge; the layout script checks that each range's coordinates sum to
        zero.
-     - drawn core (later, on the pending list)
+     - layout/qie_split.py checks each range's sums before it writes the
+       GDS and exits with an error otherwise; `signoff run
+       signoff/core.toml` (DRC, LVS, core_split on the extracted core)
 
 C1 is now covered without the pull-down that caused it to pass before: the
 recovery pull-down acts only with the emitters cut off, and the channel bench
