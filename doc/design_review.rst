@@ -125,9 +125,9 @@ against the design as built.
    * - C3
      - A 6 x 8 core array cannot hold any of the odd-sized ranges in common
        centroid, and DRC, LVS and extraction would all pass it.
-     - A 7 x 7 array with range 4 in the centre cell and nine dummies on the
-       edge; the layout script checks that each range's coordinates sum to
-       zero.
+     - A 7 x 7 array with range 4 in the centre cell, nine dummies among the
+       units and a ring of dummy units around it; the layout script checks
+       that each range's coordinates sum to zero in both axes.
      - layout/qie_split.py checks each range's sums before it writes the
        GDS and exits with an error otherwise; `signoff run
        signoff/core.toml` (DRC, LVS, core_split on the extracted core)
