@@ -160,17 +160,55 @@ passives, and windows from 2.1 us read up to -2.0% there. The recovery
 bench's 30 nA window 2.5 us after a full-scale fall read +1.7% at ss, 3.0 V
 and 125 C and -1.3% at ff, 3.6 V and 125 C with slow passives.
 
-## 6. Layout of the repository
+## 6. Drawn splitter core
+
+`layout/qie_split.py` draws the core of the splitter (qie_split) from the
+kit's PCells with klayout.db, and `make layout` writes it to
+`build/gds/qie_split.gds`, which is built and never committed. The 40
+npn13G2 units fill a 7 x 7 array with nine dummies, range 4 in the centre
+cell, and a ring of dummy units around it. The script checks that each
+range's unit coordinates, taken from the centre, sum to zero in both axes
+before it writes the GDS. The 40 emitter resistors (rhigh 1u/169u) stand in
+one interdigitated block in the units' range order with a dummy at each end,
+beside the two cascode-gate divider resistors. The cascodes are finger
+arrays of 27, 9, 3 and 1 fingers, with each range's clamp and bus padding
+over its own cascode. The script draws its own routing, with the four
+collector nets at 588.6 to 591.0 um of wire.
+
+`signoff run signoff/core.toml` judges the core alone, on the extracted
+netlist of the drawn core (Magic). In the clean-clone `.ci/run` of commit
+4da12d9 it passed DRC and LVS, LVS caught the planted fault that moves one
+range-1 collector onto the range-2 net, and the core bench gave the figures
+below. The core takes 30,236 um2 (109.5 x 276.1 um) with 1,908 fF of
+extracted wiring.
+
+| Row                          | Limit | tt      | slow     | fast   |
+|------------------------------|-------|---------|----------|--------|
+| core_split (extracted core)  | 2 %   | 0.0085  | 0.00056  | 0.389  |
+
+The channel benches still run the schematic of qie_split (pending
+core_in_channel). Magic extracts each bus padding device, whose source and
+drain share the bus, with about 4.5 fF of junction that is not drawn, so its
+netlist shows the buses 16% apart where the drawn ones lie within 0.02% at
+tt (pending core_padding_extract).
+
+The plot shows the drawn core, made by `make plot-layout`
+(`scripts/plot_layout.py`) from the GDS that `make layout` writes.
+
+![drawn splitter core](doc/qie_split_layout.png)
+
+## 7. Layout of the repository
 
 The table lists where each part lives.
 
 | Folder        | Content                                                               |
 |---------------|-----------------------------------------------------------------------|
 | `circuits/`   | one hand-written SPICE subcircuit per block, and the top level        |
+| `layout/`     | klayout.db script that draws the splitter core                        |
 | `rtl/`        | sequencer in SystemVerilog                                            |
 | `syn/`        | Yosys script mapping the sequencer to sg13g2 cells                    |
 | `sim/`        | d_cosim wrapper of the sequencer RTL for the functional benches       |
-| `scripts/`    | netlist conversion, channel plot, crossed-corner table                |
+| `scripts/`    | netlist conversion, channel and layout plots, crossed-corner table    |
 | `benches/`    | ngspice decks, one per row, block benches and the crossed corners     |
 | `measure/`    | figures of the channel benches from their waveforms                   |
 | `signoff/`    | configuration, locked limits and the pending list                     |
