@@ -513,6 +513,17 @@ before. Not kept: a cold start as clean as a warm one would need vf up before
 the release, so the seven-frame wait and the bench lengths stay, and the cost
 of CI was cut with the solver instead (note 3.11).
 
+3.28 A mismatch sample stopped at the release again
+---------------------------------------------------
+With the bus padding of note 4.5 in place, sample 9 of the 20 mismatch runs
+of the gain bench stopped 29 ns after the release at a time step of 1e-20 s,
+with the bias replica's npn13G2 named under KLU and a range-1 unit under
+Sparse (clean-clone `.ci/run` of commit 4da12d9, then a 1.5 us slice of the
+gain bench with `--samples 9`). The other 19 samples and every corner ran.
+A shunt of 1e15 Ohm on every node did not help; Gear integration carried
+all nine samples through the release at about 20% more CPU on that slice,
+and the gain bench now uses it.
+
 4. Splitter core
 ================
 

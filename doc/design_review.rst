@@ -207,8 +207,10 @@ those runs are in the README.
      - CI took 84 minutes at 32 CPU seconds per simulated microsecond.
      - breaks the 45-minute limit
      - One cascode a range, a comparator without its output latch, drivers
-       without lv inverters and the d_cosim ports on single inverters.
-     - CPU time of each bench in the CI log, recorded in the README
+       without lv inverters and the d_cosim ports on single inverters; KLU
+       and a 1e-20 pivot threshold.
+     - CPU time of each bench in the CI log, recorded in the README; the
+       clean-clone `.ci/run` of commit 36e40e8 took 43 minutes 54 seconds
    * - S7
      - The boundaries moved about 13% at the slow corner, because the bus
        and comparator added 3.5% to the bank capacitance.

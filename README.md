@@ -35,11 +35,12 @@ The signal path runs from the sense mirror at iin to the ADC at out.
 Every figure comes from the schematic, with the sequencer as RTL under
 d_cosim behind kit inverters in the functional benches and as its synthesised
 cell netlist in pdcurrent. The figures are those of `signoff run
-signoff/channel.toml` in a clean-clone run of `.ci/run` (commit bd0c9e3),
+signoff/channel.toml` in a clean-clone run of `.ci/run` (commit 36e40e8),
 at the corners of the lock: tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V,
 -40 C, passives and npn13G2 wcs) and fast (ff, 3.6 V, 1.32 V, 125 C, bcs). The
 mismatch column is the worst of the 20 fixed-seed samples at tt. Every row that
-is not met stands in `signoff/pending` with its reason; no block is drawn yet.
+is not met stands in `signoff/pending` with its reason. The splitter core is
+drawn (section 6), but the channel benches still run its schematic.
 
 The table lists each row of the lock and of the project.
 
@@ -48,7 +49,7 @@ The table lists each row of the lock and of the project.
 | channel_typ         | 0 samples        | 0      |        |        |                    | met     |
 | channel             | 0 samples        | 0      | 0      | 0      |                    | met     |
 | range_code          | 0 currents       | 0      | 0      | 0      |                    | met     |
-| gain_ratio          | 2 %              | 0.53   | 0.21   | 0.64   |                    | met     |
+| gain_ratio          | 2 %              | 0.55   | 0.29   | 0.65   |                    | met     |
 | gain_ratio_mismatch | 8 %              |        |        |        | 1.76               | met     |
 | residual            | 0.5 % FS         | 0.28   | 0.18   | 0.41   |                    | met     |
 | charge_loss         | 2 %              | 0.017  | 0.24   | 0.011  |                    | met     |
@@ -57,7 +58,7 @@ The table lists each row of the lock and of the project.
 | wake_valid_clean    | 0 samples        | 0      | 2      | 2      |                    | pending |
 | pedestal_pct        | 10 % FS          | 4.25   | 3.52   | 5.47   |                    | met     |
 | active_power        | 1.6 mW           | 0.549  |        |        |                    | met     |
-| pd_current          | 2 uA             |        |        | 0.151  |                    | met     |
+| pd_current          | 2 uA             |        |        | 0.150  |                    | met     |
 | headroom_cascode    | at least 0 mV    | 121    | 40     | 234    |                    | met     |
 | headroom_vbc        | 300 mV           | 118    | 260    | -9     |                    | met     |
 | headroom_vce        | 1.2 V            | 0.82   | 0.83   | 0.76   |                    | met     |
@@ -81,9 +82,9 @@ reaches vthr, from its fitted line.
 | Range | Nominal boundary | tt       | slow     | fast     |
 |-------|------------------|----------|----------|----------|
 | 1     | 1.48 uA          | 1.47 uA  | 1.62 uA  | 1.32 uA  |
-| 2     | 4.44 uA          | 4.57 uA  | 4.99 uA  | 4.14 uA  |
-| 3     | 13.3 uA          | 13.8 uA  | 15.1 uA  | 12.6 uA  |
-| 4     | 40 uA            | 41.7 uA  | 45.5 uA  | 37.9 uA  |
+| 2     | 4.44 uA          | 4.57 uA  | 5.00 uA  | 4.14 uA  |
+| 3     | 13.3 uA          | 13.9 uA  | 15.1 uA  | 12.6 uA  |
+| 4     | 40 uA            | 41.7 uA  | 45.5 uA  | 38.0 uA  |
 
 The noise figure is an estimate from `.noise`: the range-1 collector current
 noise weighted by the 1 us frame, the bank's reset noise and the buffer's
@@ -102,27 +103,29 @@ the channel bench at typical in the run above (schematic), drawn by
 
 Each bench is a plain ngspice deck on one thread. The table gives the analysis
 time that ngspice reported for each run in the clean-clone `.ci/run` of commit
-bd0c9e3, and its simulated time. Eight runs shared the eight cores with two
-runs of `make crossed`, so the times are about a third above those of a quiet
-machine (the channel bench alone took 516 s at tt).
+36e40e8, and its simulated time. Eight runs shared the eight cores, with the
+core's configuration alongside for its first minute.
 
 | Bench      | Simulated | tt      | slow    | fast    |
 |------------|-----------|---------|---------|---------|
-| channel    | 23.6 us   | 687 s   | 746 s   | 669 s   |
-| codes      | 21.6 us   | 623 s   | 670 s   | 640 s   |
-| gain       | 17.6 us   | 532 s   | 544 s   | 505 s   |
-| linearity  | 32.6 us   | 959 s   | 980 s   | 916 s   |
-| chargeloss | 22.6 us   | 588 s   | 605 s   | 522 s   |
-| wake       | 25.4 us   | 558 s   | 606 s   | 584 s   |
-| power      | 6 us      | 220 s   |         |         |
-| pdcurrent  | 4 us      |         |         | 496 s   |
+| channel    | 23.6 us   | 495 s   | 535 s   | 508 s   |
+| codes      | 21.6 us   | 451 s   | 489 s   | 454 s   |
+| gain       | 17.6 us   | 434 s   | 457 s   | 456 s   |
+| linearity  | 32.6 us   | 720 s   | 755 s   | 740 s   |
+| chargeloss | 22.6 us   | 493 s   | 534 s   | 491 s   |
+| wake       | 25.4 us   | 511 s   | 539 s   | 500 s   |
+| power      | 6 us      | 199 s   |         |         |
+| pdcurrent  | 4 us      |         |         | 203 s   |
 
-The 20 mismatch samples of the gain bench took 494 s to 590 s each. The
-headroom, loop, bufloop and noise benches take seconds each. The slow corner
-now costs about what tt does, since the pivot threshold of 1e-20 keeps Sparse
-from a poor pivot order at -40 C. The whole `.ci/run` took 56 minutes
-(325 CPU minutes) with the crossed runs alongside, against the 45 minutes
-that the project allows. A functional bench holds about 450 PSP devices.
+The 20 mismatch samples of the gain bench took 369 s to 449 s each. The
+headroom, loop, bufloop and noise benches take seconds each. The benches use
+KLU, with the pivot threshold of 1e-20 that keeps the slow corner at the cost
+of tt; the noise and loop benches use Sparse, and the gain bench Gear
+integration (design notes 3.11 and 3.28). The whole `.ci/run` took 43 minutes
+54 seconds (308 CPU minutes), within the 45 minutes that the project allows,
+of which `signoff run signoff/channel.toml` took 43 minutes. In its last
+four minutes the wake bench at the fast corner runs alone, because the wake
+runs come last in the order of the rows. A functional bench holds about 450 PSP devices.
 
 ## 4. Set-up
 
@@ -158,7 +161,9 @@ Two findings stand on the pending list. The input-side wake window from
 3.1 us after a short power-down read -1.0% at ff, 3.6 V and 125 C with slow
 passives, and windows from 2.1 us read up to -2.0% there. The recovery
 bench's 30 nA window 2.5 us after a full-scale fall read +1.7% at ss, 3.0 V
-and 125 C and -1.3% at ff, 3.6 V and 125 C with slow passives.
+and 125 C and -1.3% at ff, 3.6 V and 125 C with slow passives. The crossed
+runs were not repeated after the bus padding of the drawn core changed
+(design note 4.5).
 
 ## 6. Drawn splitter core
 
