@@ -182,7 +182,7 @@ collector nets at 588.6 to 591.0 um of wire.
 
 `signoff run signoff/core.toml` judges the core alone, on the extracted
 netlist of the drawn core (Magic). In the clean-clone `.ci/run` of commit
-4da12d9 it passed DRC and LVS, LVS caught the planted fault that moves one
+36e40e8 it passed DRC and LVS, LVS caught the planted fault that moves one
 range-1 collector onto the range-2 net, and the core bench gave the figures
 below. The core takes 30,236 um2 (109.5 x 276.1 um) with 1,908 fF of
 extracted wiring.
