@@ -9,11 +9,10 @@ interpolated on the sweep and compared with its weight times the sum of the
 four, so the figure is the largest share error of any range at any current.
 """
 
-import math
 import os
 import sys
 
-from .waveform import BadWaveform, fail
+from .waveform import BadWaveform, columns, fail
 
 EMITTER  = "i(vin)"
 BUSES    = [f"i(vb{number})" for number in (1, 2, 3, 4)]
@@ -24,34 +23,7 @@ FLOOR    = 1e-9                                # A
 
 def read(path):
     """{name: list of floats} for the emitter and bus currents, in sweep order."""
-    if not os.path.exists(path):
-        raise BadWaveform(f"{path}: no such file")
-    with open(path) as handle:
-        header = handle.readline().split()
-        if not header:
-            raise BadWaveform(f"{path}: empty file")
-        names = [name.lower() for name in header]
-        missing = [name for name in [EMITTER, *BUSES] if name not in names]
-        if missing:
-            raise BadWaveform(f"{path}: no column {', '.join(missing)} (columns: {' '.join(header)})")
-        columns = {name: [] for name in names}
-        for number, line in enumerate(handle, start=2):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != len(names):
-                raise BadWaveform(f"{path}:{number}: {len(words)} values for {len(names)} columns")
-            try:
-                values = [float(word) for word in words]
-            except ValueError:
-                raise BadWaveform(f"{path}:{number}: not a number in '{line.strip()}'") from None
-            if not all(math.isfinite(value) for value in values):
-                raise BadWaveform(f"{path}:{number}: value not finite")
-            for name, value in zip(names, values):
-                columns[name].append(value)
-    if len(columns[EMITTER]) < 2:
-        raise BadWaveform(f"{path}: fewer than two rows")
-    return {name: columns[name] for name in [EMITTER, *BUSES]}
+    return columns(path, [EMITTER, *BUSES])
 
 
 def at_current(table, target):

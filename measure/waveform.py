@@ -12,8 +12,8 @@ class BadWaveform(Exception):
     """The file is missing, empty or garbled, so no figure can be made."""
 
 
-def read(path, wanted):
-    """{name: list of floats} for time and each wanted vector, in file order."""
+def columns(path, wanted):
+    """{name: list of floats} for each wanted column, in file order."""
     if not os.path.exists(path):
         raise BadWaveform(f"{path}: no such file")
     with open(path) as handle:
@@ -21,10 +21,10 @@ def read(path, wanted):
         if not header:
             raise BadWaveform(f"{path}: empty file")
         names = [name.lower() for name in header]
-        missing = [name for name in ["time", *wanted] if name.lower() not in names]
+        missing = [name for name in wanted if name.lower() not in names]
         if missing:
             raise BadWaveform(f"{path}: no column {', '.join(missing)} (columns: {' '.join(header)})")
-        columns = {name: [] for name in names}
+        found = {name: [] for name in names}
         for number, line in enumerate(handle, start=2):
             words = line.split()
             if not words:
@@ -38,13 +38,19 @@ def read(path, wanted):
             if not all(math.isfinite(value) for value in values):
                 raise BadWaveform(f"{path}:{number}: value not finite")
             for name, value in zip(names, values):
-                columns[name].append(value)
-    time = columns["time"]
-    if len(time) < 2:
+                found[name].append(value)
+    if len(found[names[0]]) < 2:
         raise BadWaveform(f"{path}: fewer than two rows")
+    return {name: found[name.lower()] for name in wanted}
+
+
+def read(path, wanted):
+    """{name: list of floats} for time and each wanted vector, in file order."""
+    table = columns(path, ["time", *wanted])
+    time = table["time"]
     if any(later < earlier for earlier, later in zip(time, time[1:])):
         raise BadWaveform(f"{path}: time runs backwards")
-    return {name: columns[name.lower()] for name in ["time", *wanted]}
+    return table
 
 
 def value_at(time, values, instant):
