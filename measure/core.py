@@ -9,10 +9,10 @@ interpolated on the sweep and compared with its weight times the sum of the
 four, so the figure is the largest share error of any range at any current.
 """
 
-import os
 import sys
 
-from .waveform import BadWaveform, columns, fail
+from . import waveform
+from .waveform import BadWaveform, columns
 
 EMITTER  = "i(vin)"
 BUSES    = [f"i(vb{number})" for number in (1, 2, 3, 4)]
@@ -63,14 +63,7 @@ def evaluate(table):
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "core.dat")
-    try:
-        figures, lines = evaluate(read(path))
-    except BadWaveform as error:
-        fail(str(error))
-    print("\n".join(lines))
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+    waveform.run("core", [EMITTER, *BUSES], evaluate, argv, reader=columns)
 
 
 if __name__ == "__main__":

@@ -99,11 +99,14 @@ def fail(message):
     sys.exit(1)
 
 
-def run(name, vectors, evaluate, argv):
-    """Read NAME.dat (or the file named on the command line), print the lines and figures."""
+def run(name, vectors, evaluate, argv, reader=read):
+    """Read NAME.dat (or the file named on the command line), print the lines and figures.
+
+    reader is read for a transient and columns for a sweep, which has no time.
+    """
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{name}.dat")
     try:
-        figures, lines = evaluate(read(path, vectors))
+        figures, lines = evaluate(reader(path, vectors))
     except BadWaveform as error:
         fail(str(error))
     print("\n".join(lines))
