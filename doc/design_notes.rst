@@ -310,7 +310,11 @@ corner through the release, in 36 s against 68 s with Sparse over the first
 gain without a change of solver. With both, KLU took 12% less CPU than Sparse
 at the typical corner and 14% less at the slow one over the first 6 us of the
 gain bench, with the same held voltages to 10 nV, and the channel
-configuration uses it again.
+configuration uses it again. Two benches failed under it in the first
+clean-clone run and keep Sparse in their decks: the noise bench, because
+ngspice refuses .noise with KLU, and the loop bench, where the planted
+shorted zero resistor lost its operating point at the slow corner, so the
+fault went uncaught (on Sparse it reads 31.0 deg there).
 
 3.12 A recovery comparator stuck on under mismatch
 --------------------------------------------------
