@@ -12,8 +12,9 @@ from measure import channel, codes, readout, waveform
 
 LATE = synthetic.LATE
 LEVELS = [(0, 30e-9), (3.625e-6 + LATE, 1.036e-6), (4.625e-6 + LATE, 5.772e-6), (5.625e-6 + LATE, 36e-6),
-          (6.625e-6 + LATE, 30e-9), (8.625e-6 + LATE, 17.29e-6)]
-STOP = 10.6e-6
+          (7.625e-6 + LATE, 30e-9), (9.625e-6 + LATE, 17.29e-6)]
+STOP = 11.6e-6
+MEMORY = 0.05
 
 
 def figures(columns, module=channel, tmp_path=None):
@@ -23,7 +24,8 @@ def figures(columns, module=channel, tmp_path=None):
 def test_ideal_channel_has_no_error(tmp_path):
     result = figures(synthetic.table(LEVELS, STOP), tmp_path=tmp_path)
     assert result["errors"] == 0
-    assert result["samples"] == len(LEVELS)
+    # 36 uA is held for two frames
+    assert result["samples"] == len(LEVELS) + 1
     # each frame takes in 12.5 ns of the level before: 1.25% of the 30 uA step
     # into 36 uA is about 1.1% of range 4's full scale
     assert result["worst_mantissa_pct"] < 1.5
@@ -56,21 +58,41 @@ def test_slow_recovery_after_full_scale_fall_is_counted(tmp_path):
 
 
 def test_channel_that_never_marks_valid_fails(tmp_path):
-    result = figures(synthetic.table(LEVELS, STOP, hide=99), tmp_path=tmp_path)
-    assert result["errors"] == len(LEVELS)
-    assert result["samples"] == 0
+    with pytest.raises(waveform.BadWaveform):
+        figures(synthetic.table(LEVELS, STOP, hide=99), tmp_path=tmp_path)
+
+
+def test_memory_of_the_first_frame_after_the_largest_rise_and_fall(tmp_path):
+    ideal = figures(synthetic.table(LEVELS, STOP), tmp_path=tmp_path)
+    assert abs(ideal["memory_rise_pct"]) < 0.3
+    assert abs(ideal["memory_fall_pct"]) < 0.3
+    # a bus that keeps 5% of the previous drop: the first 36 uA frame after
+    # 5.77 uA reads 5% of the 0.45 V difference in range 4's drop high, about
+    # +3.8% of full scale, and the first 30 nA frame after 36 uA reads 5% of
+    # range 1's drop at 36 uA low, which the made-up bus does not clamp
+    result = figures(synthetic.table(LEVELS, STOP, memory=MEMORY), tmp_path=tmp_path)
+    rise = MEMORY * (readout.nominal_out(5.772e-6, 4) - readout.nominal_out(36e-6, 4))
+    fall = MEMORY * (readout.nominal_out(30e-9, 1) - readout.nominal_out(36e-6, 1))
+    assert result["memory_rise_pct"] == pytest.approx(100 * rise / readout.FULL_SCALE, rel=0.1)
+    assert result["memory_fall_pct"] == pytest.approx(-100 * fall / readout.FULL_SCALE, rel=0.1)
+
+
+def test_memory_needs_a_settled_reading_at_the_new_level(tmp_path):
+    levels = LEVELS[:4] + [(6.625e-6 + LATE, 30e-9), (8.625e-6 + LATE, 17.29e-6)]
+    with pytest.raises(waveform.BadWaveform):
+        figures(synthetic.table(levels, 10.6e-6), tmp_path=tmp_path)
 
 
 def test_overload_must_read_range_four_beyond_the_top_sample(tmp_path):
-    levels = LEVELS + [(9.625e-6 + LATE, 36e-6), (10.625e-6 + LATE, 45e-6)]
-    assert figures(synthetic.table(levels, 12.6e-6), tmp_path=tmp_path)["errors"] == 0
+    levels = LEVELS + [(10.625e-6 + LATE, 36e-6), (11.625e-6 + LATE, 45e-6)]
+    assert figures(synthetic.table(levels, 13.6e-6), tmp_path=tmp_path)["errors"] == 0
     def third(current):
         return 3 if current > 40e-6 else readout.expected_range(current)
-    assert figures(synthetic.table(levels, 12.6e-6, pick=third), tmp_path=tmp_path)["errors"] == 1
+    assert figures(synthetic.table(levels, 13.6e-6, pick=third), tmp_path=tmp_path)["errors"] == 1
     def short(current, number):
         # an overload that reads less swing than 36 uA, though inside 15% of nominal
         return readout.nominal_out(min(current, 30e-6), number)
-    assert figures(synthetic.table(levels, 12.6e-6, out=short), tmp_path=tmp_path)["errors"] == 1
+    assert figures(synthetic.table(levels, 13.6e-6, out=short), tmp_path=tmp_path)["errors"] == 1
 
 
 def test_transfer_follows_the_corner_capacitance(tmp_path):
