@@ -31,7 +31,7 @@ vbuf   ibb      0 {vdd-1}
 * counted as emitter current.
 
 vsink  insink   0 0.30
-xbias  ibias vcm vthr insink vcas vclamp vlo vf ibo ibb pd pd_b vdd 0 qie_bias
+xbias  ibias vcm vthr insink vcas vclamp vlo vf ibo ibb pd pd_b start vdd 0 qie_bias
 
 * ==============================================================================
 * Core

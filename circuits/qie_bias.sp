@@ -2,7 +2,7 @@
 * qie_bias.sp    bias currents and reference levels of the input
 * ---------------------------------------------------------------
 
-.subckt qie_bias ibias vcm vthr in vcas vclamp vlo vf ib_ota ib_buf pd pd_b vdd vss
+.subckt qie_bias ibias vcm vthr in vcas vclamp vlo vf ib_ota ib_buf pd pd_b start vdd vss
 
 * ---------------------------------------------------------------
 * Master mirror
@@ -90,20 +90,55 @@ xmv2   e0     e0     vs     vdd sg13_hv_pmos w=2u   l=2u  as=0.68p  ad=0.68p  ps
 xmve   e0     ibias  vss    vss sg13_hv_nmos w=0.3u l=8.3u as=0.10p ad=0.10p  ps=1.28u  pd=1.28u
 
 * four-fold units at 9 nA each, the unit density at zero input
-* self-heating off, as in the splitter units
+* self-heating off, as in the splitter units. The resistors drop only
+* 0.5 mV and are narrow: drawn 4 um wide they loaded e0 so much that it
+* settled with a time constant of 1.25 us after the start-up.
 xqv1   vb0    vb0    ev1    vss npn13G2 Nx=4 selft=0
 xqv2   vb0    vb0    ev2    vss npn13G2 Nx=4 selft=0
 xqv3   vb0    vb0    ev3    vss npn13G2 Nx=4 selft=0
 xqv4   vb0    vb0    ev4    vss npn13G2 Nx=4 selft=0
-xrv1   ev1    e0     vss    rhigh w=4u l=169u
-xrv2   ev2    e0     vss    rhigh w=4u l=169u
-xrv3   ev3    e0     vss    rhigh w=4u l=169u
-xrv4   ev4    e0     vss    rhigh w=4u l=169u
+xrv1   ev1    e0     vss    rhigh w=1u l=39.6u
+xrv2   ev2    e0     vss    rhigh w=1u l=39.6u
+xrv3   ev3    e0     vss    rhigh w=1u l=39.6u
+xrv4   ev4    e0     vss    rhigh w=1u l=39.6u
 
 * follower replica at the density of the OTA follower, then the
 * clamp diode
 xmvf   vf     vf     vb0    vss sg13_hv_nmos w=0.5u l=3.5u as=0.17p ad=0.17p  ps=1.68u  pd=1.68u
 xmvg   vlo    vlo    vf     vss sg13_hv_nmos w=1u   l=4u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 xmvp   vlo    pv     vdd    vdd sg13_hv_pmos w=0.5u l=4u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+
+* ---------------------------------------------------------------
+* Start-up after power-up
+* ---------------------------------------------------------------
+* A ramp on 0.22 pF, charged at 0.5 uA from ibias, times the start-up
+* once per power-up. start holds e0 at vcm and sets the zero capacitor
+* preset in qie_ota to 5 uA until the ramp passes about 2.4 V (1.3 us
+* at tt). boost adds 0.5 uA to the replica stack until it passes about
+* 0.8 V (0.5 us). start then pulls the ramp to vdd, so nothing draws
+* current once it has ended. The cap must start discharged, which
+* needs vdd off for longer than its junction leakage takes.
+xmtn   ramp_n ibias  ramp_s vss sg13_hv_nmos w=1u   l=4u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmtw   ramp_s start  vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmtd   ramp_n ramp_n vdd    vdd sg13_hv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmtm   ramp   ramp_n vdd    vdd sg13_hv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xcramp ramp   vss    cap_cmim w=12u l=12u
+xmtl   ramp   start  vdd    vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+
+* boost ends first: a weak PMOS puts the trip near 0.8 V
+xmbi1  boost  ramp   vdd    vdd sg13_hv_pmos w=0.5u l=4u   as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+xmbi2  boost  ramp   vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmbi3  boost_b boost vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmbi4  boost_b boost vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+
+* start ends last: a weak NMOS puts the trip near 2.4 V
+xmsi1  start  ramp   vdd    vdd sg13_hv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmsi2  start  ramp   vss    vss sg13_hv_nmos w=0.5u l=4u   as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+
+* replica stack charged at 0.5 uA with e0 held at vcm. Charged from its
+* own 36 nA branches, vf took about 3.5 us (tt) to 8 us (slow) to come up.
+xmsb   boost_s ramp_n vdd   vdd sg13_hv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmsw   vlo    boost_b boost_s vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmse   e0     start  vcm    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 .ends qie_bias

@@ -2,7 +2,7 @@
 * qie_ota.sp    input OTA driving the splitter common base
 * ---------------------------------------------------------------
 
-.subckt qie_ota in vcm base vlo vf vcas ib_ota pd pd_b vdd vss
+.subckt qie_ota in vcm base vlo vf vcas ib_ota ibias start cold pd pd_b vdd vss
 
 * ---------------------------------------------------------------
 * Bias
@@ -134,8 +134,12 @@ xmkr   ks     yk     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=
 * above it. The follower runs all the time and only its output is
 * switched, because a tail switched with ks drew channel charge from
 * vf, which carries only 36 nA, and moved the preset by up to 100 mV.
-xmki   kn     ks     vdd    vdd sg13_hv_pmos w=0.3u l=1u   as=0.10p ad=0.10p ps=1.28u  pd=1.28u
+* kn = not (ks or pre): the transmission gate also closes for the cold
+* preset
+xmki   kn     ks     kq     vdd sg13_hv_pmos w=0.3u l=1u   as=0.10p ad=0.10p ps=1.28u  pd=1.28u
+xmkq   kq     pre    vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmkj   kn     ks     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmkg   kn     pre    vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 * follower at 5 uA
 xmzt   zs     nb     vss    vss sg13_hv_nmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 xmza   zd     vf     zs     vss sg13_hv_nmos w=10u  l=1u   as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
@@ -148,5 +152,28 @@ xmkp   kp     kn     vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=
 xmkn   kp     kn     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmzs   z      kn     zo     vdd sg13_hv_pmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 xmzn   z      kp     zo     vss sg13_hv_nmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+
+* ---------------------------------------------------------------
+* Cold preset of the zero capacitor
+* ---------------------------------------------------------------
+* From power-up until the warm latch first sets, z is held on the
+* follower of vf through power-down, so that the first release starts
+* near the loop's level. Later power-downs leave the island floating,
+* because the replica lies some 10 mV from the loop's own level.
+xmwa   pre_b  cold   vdd    vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+xmwb   pre_b  pd     vdd    vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+xmwc   pre_b  cold   pc     vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmwe   pc     pd     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmwf   pre    pre_b  vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmwg   pre    pre_b  vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+
+* follower tail in power-down: 5 uA while start is high, which slews
+* the 2.5 pF at 2 V/us, and 0.5 uA after it, which is drawn through
+* every cold power-down. With 0.2 uA z lay 59 mV high 1.5 us after
+* power-up at tt, against 46 mV with 0.5 uA.
+xmzw   zs     pre    zw     vss sg13_hv_nmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+xmzh   zw     ibias  vss    vss sg13_hv_nmos w=1u   l=4u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmzk   zk     ibias  vss    vss sg13_hv_nmos w=10u  l=4u   as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+xmzv   zw     start  zk     vss sg13_hv_nmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 
 .ends qie_ota

@@ -2,7 +2,7 @@
 * qie_sleep.sp    sleep latch, logic rail header and reset
 * ---------------------------------------------------------------
 
-.subckt qie_sleep pd pda warmed rst_n warm pdh pdh_b vddl vdd vddd vss
+.subckt qie_sleep pd pda warmed rst_n warm wh_b pdh pdh_b vddl vdd vddd vss
 
 * ---------------------------------------------------------------
 * pd and pda shifters
@@ -76,10 +76,10 @@ xrh_n4   rst_n    hold_c   vss      vss   sg13_hv_nmos w=0.5u l=0.45u as=0.24p a
 * warm latch
 * ---------------------------------------------------------------
 * Always on. It comes up cold with vdd and is set for good once the
-* sequencer has run eight frames, so valid waits longer only after the
-* first release from power-up, when the zero capacitor starts discharged.
-* pdh holds the shifter's high side low while the rail is off, because
-* its power-up state is otherwise open.
+* sequencer reports warmed after its first frames. While it is cold,
+* wh_b keeps the zero capacitor preset in qie_ota acting through
+* power-down. pdh holds the shifter's high side low while the rail is
+* off, because its power-up state is otherwise open.
 xwd_n1   wd_hb    warmed   vss      vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xwd_n2   wd_h     vddl     warmed   vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xwd_p1   wd_hb    wd_h     vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u

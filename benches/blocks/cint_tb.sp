@@ -36,7 +36,7 @@ vpdb     pd_b    0   {vdd}
 * current discharges bus1 in their place.
 vin      in      0   0.30
 vbase    base    0   0
-xbias    ibias vcm vthr in vcas vclamp vlo vf ib_ota ibb pd pd_b vdd vss qie_bias
+xbias    ibias vcm vthr in vcas vclamp vlo vf ib_ota ibb pd pd_b start vdd vss qie_bias
 xsplit   in base vcas vclamp bus1 bus2 bus3 bus4 vdd vss qie_split
 iint     bus1    0   1.5u
 vbus2    bus2    0   2.45
