@@ -90,17 +90,17 @@ xmv2   e0     e0     vs     vdd sg13_hv_pmos w=2u   l=2u  as=0.68p  ad=0.68p  ps
 xmve   e0     ibias  vss    vss sg13_hv_nmos w=0.3u l=8.3u as=0.10p ad=0.10p  ps=1.28u  pd=1.28u
 
 * four-fold units at 9 nA each, the unit density at zero input
-* self-heating off, as in the splitter units. The resistors drop only
-* 0.5 mV and are narrow: drawn 4 um wide they loaded e0 so much that it
-* settled with a time constant of 1.25 us after the start-up.
+* self-heating off, as in the splitter units. The resistors are wide for
+* their flicker noise, which reaches the loop through vlo, although
+* their load on e0 slows it after the start-up.
 xqv1   vb0    vb0    ev1    vss npn13G2 Nx=4 selft=0
 xqv2   vb0    vb0    ev2    vss npn13G2 Nx=4 selft=0
 xqv3   vb0    vb0    ev3    vss npn13G2 Nx=4 selft=0
 xqv4   vb0    vb0    ev4    vss npn13G2 Nx=4 selft=0
-xrv1   ev1    e0     vss    rhigh w=1u l=39.6u
-xrv2   ev2    e0     vss    rhigh w=1u l=39.6u
-xrv3   ev3    e0     vss    rhigh w=1u l=39.6u
-xrv4   ev4    e0     vss    rhigh w=1u l=39.6u
+xrv1   ev1    e0     vss    rhigh w=4u l=169u
+xrv2   ev2    e0     vss    rhigh w=4u l=169u
+xrv3   ev3    e0     vss    rhigh w=4u l=169u
+xrv4   ev4    e0     vss    rhigh w=4u l=169u
 
 * follower replica at the density of the OTA follower, then the
 * clamp diode

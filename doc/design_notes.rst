@@ -134,6 +134,108 @@ current. The least margin became 121, 40 and 234 mV at the typical, slow and
 fast corners, with Vbc at most 260 mV and Vce at most 0.83 V
 (`signoff sim signoff/channel.toml headroom`, schematic).
 
+1.17 The clamp reference took 7 to 10 us to come up
+---------------------------------------------------
+With pd held high from power-up, vf stood at 0.67 V (typical), 0.50 V (slow)
+and 0.77 V (fast) 1.5 us after the supplies reached their levels, against
+1.58, 1.82 and 1.21 V settled, and came within 10 mV only after about 8, 10
+and 7 us. e0 is charged only by the difference between its matched 72 nA
+source and sink until the units conduct, and the stack above it by its own
+36 nA branch. A ramp on 0.22 pF, charged at 0.5 uA from ibias, now times a
+start-up once per power-up in qie_bias. It adds 0.5 uA to the stack for
+about 0.4 us and holds e0 at vcm until start falls, 1.14, 1.06 and 1.20 us
+after the supplies, and then pulls itself to vdd so that it draws nothing
+more. The figures before the fix come from an input-side deck with pd held
+high and the supplies of the cold-start bench, run with ngspice on the
+schematic at the three corners of the lock.
+
+1.18 Narrow replica resistors raised the noise
+----------------------------------------------
+After the start-up e0 moves from vcm to its own level (16, 29 and 7 mV below
+it at the typical, slow and fast corners) with a time constant of about
+1.25 us, because the four 4u/169u rhigh bodies load it. Resistors of the same
+value drawn 1u/39.6u cut that to about 0.5 us and left vf 7 mV high 1.5 us
+after the supplies at the typical corner instead of 50 mV, with the settled
+levels within 0.1 mV (same deck as note 1.17). Their flicker noise reaches
+the loop through vlo and the lower clamp, and the noise estimate rose from
+0.524 fC to 0.535 fC at the typical corner (`signoff sim
+signoff/channel.toml noise --corner tt`, schematic), so the wide resistors
+stay and t_PU pays for the slower e0.
+
+1.19 The zero capacitor preset followed the replica's overshoot
+---------------------------------------------------------------
+The cold preset holds z on the follower of vf through power-down until the
+warm latch first sets. The follower slews the 2.5 pF at 5 uA while start is
+high and holds it at 0.5 uA after that. vf overshoots while the stack is
+boosted, and z followed it. With e0 released at 0.75 us, before the 5 uA
+phase ended, z lay 107 mV (typical) and 59 mV (fast) above the loop's own
+level at a t_PU of 1.5 us, and the window from 3.1 us after the first
+release read +6.1% and +2.1%. e0 is now held until start falls. With a
+0.2 uA hold current z lay 59 mV high at the typical corner against 46 mV
+with 0.5 uA (narrow resistors of note 1.18 in both).
+
+The table gives the window from 3.1 us and the one from 3.25 us after the
+first release, which frame 4 integrates at the earliest and latest clock
+phase, on the cold-start block bench (`benches/blocks/coldstart_tb.sp` at
+the corners of the lock, schematic, t_PU set with `--at tpu=...`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - t_PU
+     - tt
+     - slow
+     - fast
+   * - 1.5 us
+     - +1.45%, +1.39%
+     - -0.10%, -0.33%
+     - +0.85%, +1.22%
+   * - 2.0 us
+     - +0.64%, +0.66%
+     - -0.25%, -0.26%
+     - +0.52%, +0.86%
+   * - 2.5 us
+     - +0.29%, +0.34%
+     - -0.20%, -0.20%
+     - +0.30%, +0.62%
+
+The slow corner is clean at 1.5 us and the typical and fast corners need
+about 2.0 us, which leaves 0.14% at the fast corner, so t_PU is 2.5 us. At
+2.5 us vf lies 6.2, 8.4 and 2.8 mV and vlo 7.4, 9.2 and 3.5 mV above their
+settled levels, and z lies 16, -18 and 25 mV from the loop's own level. After
+the warm release of the same bench the two windows read within 0.21%.
+
+The preset's 0.5 uA is drawn through every power-down before the first warm
+run, and the pdcurrent bench, which holds pd high from power-up, measures
+it: 0.555 uA at the fast corner, 0.554 uA from vdd and 0.0004 uA from
+vddd, against 0.150 uA without the preset (`signoff sim signoff/channel.toml pdcurrent --corner fast`,
+schematic, sequencer on cells). The start-up itself has ended 1.2 us after
+the supplies, before the bench measures from 2 us. On the input-side wake
+bench, whose first release comes only 0.5 us after the supplies, the cold
+windows from 3.1 and 4.1 us read -1.4% and -0.7%, against +84% and +23%
+before, and its warm releases read as before, within 0.39% from 2.1 us
+(`benches/blocks/wake_tb.sp` at tt, schematic).
+
+In the channel at the typical corner (`signoff sim signoff/channel.toml wake
+--corner tt`, schematic, with the narrow resistors of note 1.18 and the
+sequencer's warm input held high, so that it marked the first release like
+the others) the first valid sample after the first release read -1.43% and
+failed, and the next one -0.10%. The sequencer still marks the frame that
+integrates from 2.1 us after a release and reads it at the end of state 13,
+so the window of frame 4 from 3.1 us is its second valid sample. The warm
+releases read +0.42% and -0.15% in their first valid samples (wake 4.03 us).
+
+1.20 Removing the warm output stopped the pdcurrent bench
+---------------------------------------------------------
+With the lv warm output of qie_sleep and its driver removed, the sequencer's
+warm input was left open, and with it held by a tie cell instead, the
+pdcurrent bench stopped at 39 ns with a time step too small, with the bias
+replica's npn13G2 named (`signoff sim signoff/channel.toml pdcurrent
+--corner fast`). With the output kept it runs through. The output stays
+until the sequencer no longer reads it, so the first release from power-up
+is still marked from the eighth frame, and the pdcurrent bench must be run
+again once the output goes.
+
 2. Read-out
 ===========
 
