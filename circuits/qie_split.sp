@@ -119,26 +119,10 @@ xrg1   vcas vcg  vss rhigh w=0.5u l=203u
 xrg2   vcg  base vss rhigh w=0.5u l=473u
 
 * ---------------------------------------------------------------
-* Bus padding
-* ---------------------------------------------------------------
-* Off NMOS with drain and source both on the bus make up the drain and
-* overlap capacitance that the smaller cascodes lack. With the source at
-* vss they leaked up to 0.27 nA into a bus at the fast corner, against
-* range 4's 0.75 nA at 30 nA. The widths equalise the four buses of the
-* extracted core, where range 1's 27 drain strips couple to their gates,
-* to 0.02% in split_tb at the typical corner. That figure gives each
-* padding source its drain's junction, because Magic hands a device whose
-* source and drain share a net the whole metal1 area of that net as source
-* junction, about 4.5 fF too much on each padded bus.
-xmp2   bus2 vss  bus2 vss sg13_hv_nmos w=10.88u l=1u ng=1  as=3.699p ad=3.699p ps=22.44u pd=22.44u
-xmp3   bus3 vss  bus3 vss sg13_hv_nmos w=14.6u  l=1u ng=1  as=4.964p ad=4.964p ps=29.88u pd=29.88u
-xmp4   bus4 vss  bus4 vss sg13_hv_nmos w=15.8u  l=1u ng=1  as=5.372p ad=5.372p ps=32.28u pd=32.28u
-
-* ---------------------------------------------------------------
 * Floor clamps
 * ---------------------------------------------------------------
 * 20u/0.5u leaks 0.4 nA at 1.85 V at the fast corner with the floor
-* that qie_bias sets. All four are alike to keep the bus loads equal.
+* that qie_bias sets. All four are alike.
 xmk1   vdd vclamp bus1 vss sg13_hv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmk2   vdd vclamp bus2 vss sg13_hv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmk3   vdd vclamp bus3 vss sg13_hv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u

@@ -428,8 +428,7 @@ for number in range(1, 5):
     via(2, TRUNK_X[number - 1], top_track_y[number - 1])
 
 CASCODE_FINGERS = [27, 9, 3, 1]
-PADDING = {2: "10.88u", 3: "14.6u", 4: "15.8u"}
-SLOT = 9.0               # least width a range takes: clamp, padding and ties
+SLOT = 4.4               # least width a range takes: clamp and ties
 cascode_y = array_top + 5.1
 cascode_x = []
 x = array_left + 1.0
@@ -458,7 +457,7 @@ tie_y = cascode_y + 2.6
 stub_y = cascode_y + 4.0
 vclamp_y = stub_y + 0.75
 clamp_y = vclamp_y + 0.45
-row_height = max([20.0] + [float(width[:-1]) for width in PADDING.values()])
+row_height = 20.0        # clamp width
 vdd_y = clamp_y + row_height + 0.7
 vss_y = clamp_y + row_height + 1.6
 ptap_x = []
@@ -498,15 +497,13 @@ for number, (fingers, x0) in enumerate(zip(CASCODE_FINGERS, cascode_x), start=1)
           "c%d" % number)
     via(2, source_x, top_track_y[number - 1])
 
-    # drain straight up to the clamp and padding of its own range
+    # drain straight up to the clamp of its own range
     drain_x = drains[len(drains) // 2]
     vwire("metal3", drain_x, cascode_y + 0.5, stub_y + 0.15, bus)
     via(2, drain_x, stub_y)
 
-    # clamp and padding centred on the riser, with a tie on each side
+    # clamp centred on the riser, with a tie on each side
     cluster = 0.6 + 1.0 + 1.18 + 1.0 + 0.6
-    if number in PADDING:
-        cluster += 1.0 + 1.68 + 1.0 + 0.6
     x = drain_x - cluster / 2
     if clamp_left is None:
         clamp_left = x
@@ -531,28 +528,6 @@ for number, (fingers, x0) in enumerate(zip(CASCODE_FINGERS, cascode_x), start=1)
     ptap_x.append(x)
     x += 0.6 + 1.0
 
-    if number in PADDING:
-        width = PADDING[number]
-        length = float(width[:-1])
-        place("nmosHV", {"w": width, "l": "1u", "ng": "1"}, x, clamp_y)   # xmp widths
-        source_x = x + 0.15
-        gate_x = x + 0.84
-        drain_x_pad = x + 1.53
-        # drain and source both on the bus, so no channel current reaches it
-        for strip_x in (source_x, drain_x_pad):
-            vwire("metal1", strip_x, stub_y, clamp_y, bus, width=0.16)
-            via(1, strip_x, stub_y)
-            stub.append(strip_x)
-
-        # gate up to vss
-        box("gatpoly", gate_x - 0.5, clamp_y + length, gate_x + 0.5, clamp_y + length + 0.75)
-        contacts(gate_x - 0.15, clamp_y + length + 0.3, gate_x + 0.15, clamp_y + length + 0.6)
-        box("metal1", gate_x - 0.2, clamp_y + length + 0.25, gate_x + 0.2,
-            clamp_y + length + 0.65)
-        vwire("metal1", gate_x, clamp_y + length + 0.25, vss_y + 0.2, width=0.4)
-        via(1, gate_x, vss_y)
-        x += 1.68 + 1.0
-        ptap_x.append(x)
     hwire("metal2", min(stub) - 0.2, max(stub) + 0.2, stub_y, bus, width=0.4)
     label("metal2", bus, drain_x - 0.2, stub_y - 0.2, drain_x + 0.2, stub_y + 0.2)
 
