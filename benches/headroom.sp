@@ -61,28 +61,55 @@ xota   in vcm base vlo vf vcas ib_ota pd pd_b vdd 0 qie_ota
 xsplit in base vcas vclamp bus1 bus2 bus3 bus4 vdd 0 qie_split
 
 * ==============================================================================
+* Vdsat copies of the cascodes
+* ==============================================================================
+* The extracted core is renumbered and split into 1u/1u fingers, so its
+* devices cannot be probed. One finger of the same size per range has its
+* terminals follow the core's nodes through voltage-controlled sources, so
+* it takes no current from the core, and gives the model's vdss there.
+
+eg1    g1      0 xsplit.vcg 0 1
+ed1    d1      0 bus1 0 1
+es1    s1      0 xsplit.c1 0 1
+xcopy1 d1 g1 s1 0 sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+eg2    g2      0 xsplit.vcg 0 1
+ed2    d2      0 bus2 0 1
+es2    s2      0 xsplit.c2 0 1
+xcopy2 d2 g2 s2 0 sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+eg3    g3      0 xsplit.vcg 0 1
+ed3    d3      0 bus3 0 1
+es3    s3      0 xsplit.c3 0 1
+xcopy3 d3 g3 s3 0 sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+eg4    g4      0 xsplit.vcg 0 1
+ed4    d4      0 bus4 0 1
+es4    s4      0 xsplit.c4 0 1
+xcopy4 d4 g4 s4 0 sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ==============================================================================
 * Margins at 30 nA (9.0 us) and 36 uA (10.5 us)
 * ==============================================================================
-* Vdsat is the PSP model's own vdss of each cascode. Vbc is taken from the
-* shared base to each range's collector, and Vce from each collector to the
-* emitters of its range.
+* Vds is taken from each bus to its collector node and Vdsat from the copy of
+* its cascode. Vbc is taken from the shared base to each range's collector,
+* and Vce from each collector to the emitters of its range.
 
 .control
 set num_threads=1
 save v(base) v(in) v(vcas) v(vclamp) v(bus1) v(bus2) v(bus3) v(bus4)
-+ v(xsplit.c1) v(xsplit.c2) v(xsplit.c3) v(xsplit.c4)
++ v(xsplit.c1) v(xsplit.c2) v(xsplit.c3) v(xsplit.c4) v(xsplit.vcg)
 + v(xsplit.e1) v(xsplit.e27) v(xsplit.e28) v(xsplit.e36) v(xsplit.e37)
 + v(xsplit.e39) v(xsplit.e40)
-+ @n.xsplit.xmc1.nsg13_hv_nmos[vds] @n.xsplit.xmc1.nsg13_hv_nmos[vdss]
-+ @n.xsplit.xmc2.nsg13_hv_nmos[vds] @n.xsplit.xmc2.nsg13_hv_nmos[vdss]
-+ @n.xsplit.xmc3.nsg13_hv_nmos[vds] @n.xsplit.xmc3.nsg13_hv_nmos[vdss]
-+ @n.xsplit.xmc4.nsg13_hv_nmos[vds] @n.xsplit.xmc4.nsg13_hv_nmos[vdss]
++ @n.xcopy1.nsg13_hv_nmos[vdss] @n.xcopy2.nsg13_hv_nmos[vdss]
++ @n.xcopy3.nsg13_hv_nmos[vdss] @n.xcopy4.nsg13_hv_nmos[vdss]
 tran 2n 10.5u
 
 * The emitters of a range differ only by their resistor mismatch, so the
 * first and last unit of each range stand for it.
 foreach range 1 2 3 4
   let vbc$range = v(base) - v(xsplit.c$range)
+  let vds$range = v(bus$range) - v(xsplit.c$range)
 end
 let vce_1 = v(xsplit.c1) - v(xsplit.e1)
 let vce_27 = v(xsplit.c1) - v(xsplit.e27)
@@ -99,8 +126,8 @@ let margin_lo = 1e6
 let margin_hi = 1e6
 foreach when 9.0u 10.5u
   foreach range 1 2 3 4
-    meas tran vds find @n.xsplit.xmc{$range}.nsg13_hv_nmos[vds] at=$when
-    meas tran vdss find @n.xsplit.xmc{$range}.nsg13_hv_nmos[vdss] at=$when
+    meas tran vds find vds$range at=$when
+    meas tran vdss find @n.xcopy{$range}.nsg13_hv_nmos[vdss] at=$when
     if 1000*(vds - vdss) < cascode_margin_mv
       let cascode_margin_mv = 1000*(vds - vdss)
     end
@@ -133,6 +160,8 @@ meas tran base_lo find v(base) at=9.0u
 meas tran base_hi find v(base) at=10.5u
 meas tran in_lo find v(in) at=9.0u
 meas tran in_hi find v(in) at=10.5u
+meas tran vcg_lo find v(xsplit.vcg) at=9.0u
+meas tran vcg_hi find v(xsplit.vcg) at=10.5u
 echo
 echo "cascode_margin_mv = $&cascode_margin_mv"
 echo "cascode_margin_30n_mv = $&margin_lo"
@@ -142,5 +171,7 @@ echo "vce_max_v = $&vce_max_v"
 echo "floor_min_v = $&floor_min_v"
 echo "base_30n_v = $&base_lo"
 echo "base_36u_v = $&base_hi"
+echo "vcg_30n_v = $&vcg_lo"
+echo "vcg_36u_v = $&vcg_hi"
 .endc
 .end
