@@ -76,7 +76,8 @@ $(VENV_OK): requirements.txt
 # Main bench at typical
 # ==============================================================================
 
-sim: seq $(VENV_OK)
+# The channel benches simulate the core's extracted layout, so it is drawn first.
+sim: seq layout $(VENV_OK)
 	signoff sim signoff/channel.toml channel --corner tt | tee build/channel_tt.log
 	$(PYTHON) scripts/plot_channel.py build/signoff build/channel_tt.png
 
@@ -90,7 +91,8 @@ pytest: $(VENV_OK)
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each into its own log, which is
-# printed once both have ended; the core's runs take about a minute.
+# printed once both have ended; the core's runs take about a minute. Both
+# simulate the core's extracted layout, so it is drawn first.
 signoff: seq layout
 	status=0; pids=""; \
 	for config in $(CONFIGS); do \

@@ -62,7 +62,8 @@ xdrv bank samp_a samp_b strobe pre rst_a rst_b sel0 sel1 sel2 sel3 sel4 sel5
 
 xdecap vrst vss cap_cmim w=70u l=70u
 
-* estimated wire loads: control lines run past all four ranges
+* Estimated wire loads. Control lines run past all four ranges. The nets of
+* the drawn core (buses, base, in) carry their extracted wiring instead.
 cw_ia   ia    vss 25f
 cw_iab  ia_b  vss 25f
 cw_ib   ib    vss 25f
@@ -74,12 +75,6 @@ cw_sab  sa_b  vss 20f
 cw_sb   sb    vss 20f
 cw_sbb  sb_b  vss 20f
 cw_st   st    vss 20f
-cw_bus1 bus1  vss 8f
-cw_bus2 bus2  vss 8f
-cw_bus3 bus3  vss 8f
-cw_bus4 bus4  vss 8f
-cw_base base  vss 15f
-cw_in   iin   vss 15f
 cw_out  out   vss 10f
 
 .ends qie_channel
