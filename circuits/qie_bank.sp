@@ -7,11 +7,13 @@
 * ---------------------------------------------------------------
 * bank capacitors
 * ---------------------------------------------------------------
-* 32.85 um square gives 1.624 pF at cap_typ. The bus, the switch
-* junctions and the comparator and mux gates add 46 fF, which makes the
-* whole integrating capacitance 1.670 pF at tt in cint_tb.
-xca      ha     vss    cap_cmim w=32.85u l=32.85u
-xcb      hb     vss    cap_cmim w=32.85u l=32.85u
+* The held capacitance sets full scale, because the bus is never reset.
+* 32.93 um square gives 1.632 pF at cap_typ, and the switch junctions and
+* the comparator and mux gates on the held node make it 1.636 pF at tt
+* (cint_tb on the extracted core). Every range has the same bank, with
+* neither trim nor padding for its bus.
+xca      ha     vss    cap_cmim w=32.93u l=32.93u
+xcb      hb     vss    cap_cmim w=32.93u l=32.93u
 
 * ---------------------------------------------------------------
 * integrate switches

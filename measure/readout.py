@@ -19,7 +19,7 @@ from . import waveform
 FRAME         = 1e-6                     # s
 STATE         = FRAME / 16
 READ_DELAY    = 14 * STATE               # frame start to valid falling
-C_BANK        = 1.67e-12                 # F
+C_BANK        = 1.6735e-12               # F, bank and range-1 bus at tt (cint_tb, extracted core)
 V_RESET       = 2.45                     # V
 FULL_SCALE    = 0.60                     # V, vrst - vthr
 WEIGHTS       = (27 / 40, 9 / 40, 3 / 40, 1 / 40)
@@ -31,8 +31,8 @@ SAMPLE_LEAD   = 2e-9                     # s, out is read this long before valid
 LEAD          = 0.1e-6                   # s, a step this close to a frame boundary belongs to that frame
 CAL_CHARGE    = 0.5e-12                  # C, 1 uA for 0.5 us into the bench's bank-size cap_cmim
 CAL_AT        = 0.7e-6                   # s, when the bench's cap_cmim holds that charge
-C_CAL_TT      = 1.6239e-12               # F, that cap_cmim at the typical corner
-C_BUS         = 33e-15                   # F, range bus: cascode drain, clamp, padding, wire
+C_CAL_TT      = 1.6318e-12               # F, that cap_cmim at tt, 32.93 um square by the kit's model card
+C_BUS         = 37.7e-15                 # F, range-1 bus at tt from its share at the swap (cint_tb, extracted core)
 
 
 @dataclasses.dataclass

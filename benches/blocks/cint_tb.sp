@@ -1,4 +1,4 @@
-* cint_tb: whole capacitance that a range bus discharges
+* cint_tb: held and bus capacitance of range 1
 * ---------------------------------------------------------------
 * cint_tb.sp    integrating capacitance from a known charge
 * ---------------------------------------------------------------
@@ -32,8 +32,8 @@ vpdb     pd_b    0   {vdd}
 * Splitter as the bus load
 * ---------------------------------------------------------------
 * The units are cut off (base at 0 V, in held at vcm), so only the
-* cascode drains, clamp sources and padding load the buses. A known
-* current discharges bus1 in their place.
+* cascode drains and clamp sources load the buses. A known current
+* discharges bus1 in their place.
 vin      in      0   0.30
 vbase    base    0   0
 xbias    ibias vcm vthr in vcas vclamp vlo vf ib_ota ibb pd pd_b vdd vss qie_bias
@@ -42,8 +42,6 @@ iint     bus1    0   1.5u
 vbus2    bus2    0   2.45
 vbus3    bus3    0   2.45
 vbus4    bus4    0   2.45
-* wire estimate of the top level
-cwbus    bus1    0   8f
 
 * ---------------------------------------------------------------
 * Switch controls
@@ -79,6 +77,10 @@ xmux     ha hb vrst vrst vrst vrst vrst vrst
 * ---------------------------------------------------------------
 * Capacitance from the time taken for 0.5 V of each bank's swing
 * ---------------------------------------------------------------
+* The bus share m comes from the swap: B connects at vrst to a bus
+* left at A's final level, and starts from vrst - m (vrst - A). B's
+* start is its discharge line taken back to the middle of its
+* switch edge. The held part, (1 - m) of the whole, sets full scale.
 .control
 set num_threads=1
 save v(ha) v(hb) v(bus1)
@@ -87,17 +89,26 @@ meas tran ta1 when v(ha)=2.40 fall=1
 meas tran ta2 when v(ha)=1.90 fall=1
 meas tran tb1 when v(hb)=2.40 fall=1 from=801n
 meas tran tb2 when v(hb)=1.90 fall=1 from=801n
+meas tran va_end find v(ha) at=805n
+meas tran vrst_b find v(hb) at=795n
 let cint_a = 1.5e-6*(ta2 - ta1)/0.5
 let cint_b = 1.5e-6*(tb2 - tb1)/0.5
+let vb_start = 2.40 + 0.5*(tb1 - 800.65e-9)/(tb2 - tb1)
+let share = (vrst_b - vb_start)/(vrst_b - va_end)
 let cint_a_pf = 1e12*cint_a
 let cint_b_pf = 1e12*cint_b
 let cint_pf = 1e12*(cint_a + cint_b)/2
-let fs_charge_pc = cint_pf*0.6
+let cbus_ff = 1e15*share*cint_b
+let cheld_pf = cint_pf*(1 - share)
+let fs_charge_pc = cheld_pf*0.6
 let boundary1_ua = fs_charge_pc*40/27
 let boundary4_ua = fs_charge_pc*40
 echo "cint_a_pf = $&cint_a_pf"
 echo "cint_b_pf = $&cint_b_pf"
 echo "cint_pf = $&cint_pf"
+echo "bus_share = $&share"
+echo "cbus_ff = $&cbus_ff"
+echo "cheld_pf = $&cheld_pf"
 echo "fs_charge_pc = $&fs_charge_pc"
 echo "boundary1_ua = $&boundary1_ua"
 echo "boundary4_ua = $&boundary4_ua"
