@@ -6,12 +6,6 @@
 * scale, which fills the eight frames after the release from power-up while
 * the input loop settles from its discharged zero capacitor.
 
-* Gear integration: with the trapezoidal rule one of the 20 mismatch samples
-* stopped 29 ns after the release, at a time step of 1e-20 s in the bias
-* replica's npn13G2, with KLU and with Sparse alike. Gear costs about 20%
-* more CPU here.
-.option method=gear
-
 .include $ROOT/benches/common/fixture.sp
 .include $ROOT/circuits/qie_channel.sp
 .include $ROOT/sim/qie_seq_cosim.sp
