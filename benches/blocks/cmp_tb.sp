@@ -47,8 +47,8 @@ vhb      hb_s    0   pwl(0n {vthr-0.030} 330n {vthr-0.030} 335n {vthr+0.030}
 + 6335n {vthr+0.020} 6930n {vthr+0.020} 6935n {vthr+0.030})
 rha      ha_s    ha  20k
 rhb      hb_s    hb  20k
-xca      ha      vss cap_cmim w=32.85u l=32.85u
-xcb      hb      vss cap_cmim w=32.85u l=32.85u
+xca      ha      vss cap_cmim w=32.93u l=32.93u
+xcb      hb      vss cap_cmim w=32.93u l=32.93u
 
 * ---------------------------------------------------------------
 * sequencer outputs through kit buffers

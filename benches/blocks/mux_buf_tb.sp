@@ -64,14 +64,14 @@ vm6b   m6_b   0      {vdd}
 * ---------------------------------------------------------------
 * Held banks
 * ---------------------------------------------------------------
-xh1a   h1a    0      cap_cmim w=32.85u l=32.85u
-xh1b   h1b    0      cap_cmim w=32.85u l=32.85u
-xh2a   h2a    0      cap_cmim w=32.85u l=32.85u
-xh2b   h2b    0      cap_cmim w=32.85u l=32.85u
-xh3a   h3a    0      cap_cmim w=32.85u l=32.85u
-xh3b   h3b    0      cap_cmim w=32.85u l=32.85u
-xh4a   h4a    0      cap_cmim w=32.85u l=32.85u
-xh4b   h4b    0      cap_cmim w=32.85u l=32.85u
+xh1a   h1a    0      cap_cmim w=32.93u l=32.93u
+xh1b   h1b    0      cap_cmim w=32.93u l=32.93u
+xh2a   h2a    0      cap_cmim w=32.93u l=32.93u
+xh2b   h2b    0      cap_cmim w=32.93u l=32.93u
+xh3a   h3a    0      cap_cmim w=32.93u l=32.93u
+xh3b   h3b    0      cap_cmim w=32.93u l=32.93u
+xh4a   h4a    0      cap_cmim w=32.93u l=32.93u
+xh4b   h4b    0      cap_cmim w=32.93u l=32.93u
 
 * Held levels are set through 10 GOhm, because a cap behind open gates
 * has no DC path and the operating point fails; the settle_err in a frame is a few uV.
