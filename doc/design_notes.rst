@@ -6,8 +6,8 @@
 Design notes of the channel
 ======================================
 
-Each note gives a failure seen in simulation, its cause and its fix. All come
-from schematic runs.
+Each note gives a failure seen in simulation, its cause and its fix. Notes
+up to 4.5 come from schematic runs, and each later one names its run.
 
 1. Input side
 =============
@@ -582,3 +582,74 @@ share a net the whole metal1 area of that net as its source junction, about
 benches still simulate, bus 1 now carries up to 6 fF less than the others.
 Emitter nets carry labels e1 to e40 in the layout, so the extracted netlist
 keeps the schematic's names for probes.
+
+4.6 Bus padding removed
+-----------------------
+Since the range bus is never reset, a range swings by Q / C_held in steady
+state and in a walk of equal steps, and its bus only adds a memory of the
+frame before. The padding of notes 4.1 and 4.5 therefore equalised nothing
+that the gains depend on, leaked at 125 C and was extracted with junction
+that is not drawn. xmp2 to xmp4 are gone from the schematic and the layout,
+the clamp slots are 4.4 um instead of 9 um, and every range keeps the same
+bank. `signoff run signoff/core.toml` then passed DRC, LVS and the planted
+fault, with core_split at 0.0019% (tt), 0.00007% (slow) and 0.068% (fast) on
+the extracted core, against 0.389% at fast with the padding.
+
+4.7 The headroom bench lost its probes
+--------------------------------------
+The headroom bench read vds and vdss of each merged cascode by instance name
+(@n.xsplit.xmc1 to xmc4). The extracted core has no such devices, since its
+devices are renumbered and each cascode is a row of separate 1u/1u fingers.
+The bench now takes Vds from each bus to its collector node and Vdsat from a
+bench-only 1u/1u finger per range. Its gate, drain and source follow
+xsplit.vcg, the bus and the collector node through voltage-controlled
+sources, so it takes no current from the core and sits at the same bias as
+each finger. On the extracted core (`signoff sim signoff/channel.toml
+headroom`) the least margin is 121.6 mV at tt, 40.1 mV at slow and 233.5 mV
+at fast, as on the schematic in the last clean-clone run (121, 40, 234).
+
+4.8 Range 1's boundary lay 5% low with the old bank
+---------------------------------------------------
+On the extracted core with the 32.85 um bank, the gain bench at tt (`signoff
+sim signoff/channel.toml gain --corner tt`, Gear) printed full scales of
+1.466, 4.553, 13.80 and 41.61 uA. The bench reads each held bank when the
+sample is taken, after the mux bus, precharged to vrst, has shared its
+charge, so every printed full scale lies 4.1% above the current at which the
+comparator trips. Read from the same run in state 2, before the mux closes,
+the boundaries were 1.406, 4.373, 13.26 and 39.98 uA. Range 1 lay 5.0% low
+because its 61 nA pedestal is 4% of its span, and C_held was 1.628 pF at tt
+(cint_tb, extracted core). A 32.93 um bank gives C_held 1.636 pF, and the
+gain bench at tt (trapezoidal rule, extracted core) then prints 1.473,
+4.574, 13.87 and 41.80 uA, with 1.413, 4.394, 13.32 and 40.17 uA in state 2.
+Both readings lie within 5% of nominal, with about 0.5% to spare at range 1
+in state 2 and at range 4 in the printed figure. The printed full scales are
+not the boundaries that the codes bench meets, which lie about 4% lower.
+
+4.9 The extracted units run with self-heating
+---------------------------------------------
+The schematic switches self-heating off on every unit (note 3.8), but an
+instance parameter does not reach the extracted netlist: its 81 npn13G2,
+41 dummies at zero current among them, take the kit's default selft=1. At a
+microwatt a unit the heating stays well under a millikelvin. Every channel
+run on the extracted core that the README lists ran through with it, the
+dummies included, but the zero-current NaN of note 3.8 may come back there.
+
+4.10 Range 1's bus is 2.3% of the held capacitance
+--------------------------------------------------
+cint_tb on the extracted core gives range 1's bus 37.7 fF at tt, 2.3% of
+C_held, from the share that the fresh bank takes at the swap (38.1 fF at
+slow and 36.9 fF at fast). The bus carries 27 cascode drain strips with
+their gate overlap, the 20u clamp's source junction, four bank switches and
+8.3 fF of wire. It is memory only, which the gain bench's equal steps
+cancel, but the architecture (section 4) keeps every bus under 2% of C_held.
+Not fixed in this build.
+
+4.11 The gain bench back on the trapezoidal rule
+------------------------------------------------
+With the padding gone and the extracted core in the channel, the gain bench
+ran through under the trapezoidal rule at tt, slow and fast, and in mismatch
+samples 1 to 9 at tt, sample 9 included (`signoff sim signoff/channel.toml
+gain --corner tt --samples 9`, then `--corner slow,fast`). At tt it took
+52,823 Newton iterations and 14,679 time points, against 62,058 and 16,961
+under Gear, so Gear (note 3.28) is dropped. Samples 10 to 20 were not run
+under the trapezoidal rule before the change.

@@ -40,7 +40,8 @@ at the corners of the lock: tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V,
 -40 C, passives and npn13G2 wcs) and fast (ff, 3.6 V, 1.32 V, 125 C, bcs). The
 mismatch column is the worst of the 20 fixed-seed samples at tt. Every row that
 is not met stands in `signoff/pending` with its reason. The splitter core is
-drawn (section 6), but the channel benches still run its schematic.
+drawn, and its extracted netlist has since replaced its schematic in every
+channel bench. The rows measured on it so far are in section 6.
 
 The table lists each row of the lock and of the project.
 
@@ -120,8 +121,9 @@ core's configuration alongside for its first minute.
 The 20 mismatch samples of the gain bench took 369 s to 449 s each. The
 headroom, loop, bufloop and noise benches take seconds each. The benches use
 KLU, with the pivot threshold of 1e-20 that keeps the slow corner at the cost
-of tt; the noise and loop benches use Sparse, and the gain bench Gear
-integration (design notes 3.11 and 3.28). The whole `.ci/run` took 43 minutes
+of tt; the noise and loop benches use Sparse (design note 3.11). The gain
+bench ran on Gear integration in that run (design note 3.28) and is back on
+the trapezoidal rule since (design note 4.11). The whole `.ci/run` took 43 minutes
 54 seconds (308 CPU minutes), within the 45 minutes that the project allows,
 of which `signoff run signoff/channel.toml` took 43 minutes. In its last
 four minutes the wake bench at the fast corner runs alone, because the wake
@@ -162,8 +164,8 @@ Two findings stand on the pending list. The input-side wake window from
 passives, and windows from 2.1 us read up to -2.0% there. The recovery
 bench's 30 nA window 2.5 us after a full-scale fall read +1.7% at ss, 3.0 V
 and 125 C and -1.3% at ff, 3.6 V and 125 C with slow passives. The crossed
-runs were not repeated after the bus padding of the drawn core changed
-(design note 4.5).
+runs were not repeated after the bus padding was removed (design note
+4.6).
 
 ## 6. Drawn splitter core
 
@@ -176,29 +178,70 @@ range's unit coordinates, taken from the centre, sum to zero in both axes
 before it writes the GDS. The 40 emitter resistors (rhigh 1u/169u) stand in
 one interdigitated block in the units' range order with a dummy at each end,
 beside the two cascode-gate divider resistors. The cascodes are finger
-arrays of 27, 9, 3 and 1 fingers, with each range's clamp and bus padding
-over its own cascode. The script draws its own routing, with the four
-collector nets at 588.6 to 591.0 um of wire.
+arrays of 27, 9, 3 and 1 fingers, with each range's clamp over its own
+cascode. The buses carry no padding, because a range swings by the charge
+over its held capacitance whatever its bus holds (design note 4.6). The
+script draws its own routing, with the four collector nets at 579.5 to
+581.9 um of wire.
 
 `signoff run signoff/core.toml` judges the core alone, on the extracted
-netlist of the drawn core (Magic). In the clean-clone `.ci/run` of commit
-36e40e8 it passed DRC and LVS, LVS caught the planted fault that moves one
-range-1 collector onto the range-2 net, and the core bench gave the figures
-below. The core takes 30,236 um2 (109.5 x 276.1 um) with 1,908 fF of
-extracted wiring.
+netlist of the drawn core (Magic). In the run of commit b0294c5 it passed
+DRC and LVS, LVS caught the planted fault that moves one range-1 collector
+onto the range-2 net, and the core bench gave the figures below. The core
+takes 27,706 um2 (100.3 x 276.1 um) with 1,893 fF of extracted wiring.
 
 | Row                          | Limit | tt      | slow     | fast   |
 |------------------------------|-------|---------|----------|--------|
-| core_split (extracted core)  | 2 %   | 0.0085  | 0.00056  | 0.389  |
+| core_split (extracted core)  | 2 %   | 0.0019  | 0.00007  | 0.068  |
 
-The channel benches still run the schematic of qie_split (pending
-core_in_channel). Magic extracts each bus padding device, whose source and
-drain share the bus, with about 4.5 fF of junction that is not drawn, so its
-netlist shows the buses 16% apart where the drawn ones lie within 0.02% at
-tt (pending core_padding_extract).
+The extracted netlist of the core stands in for its schematic in every
+channel bench, through the layout key of qie_split in
+`signoff/channel.toml`, and the estimated wire loads of its nets are gone
+from the top level. The rows below were measured on it with `signoff sim
+signoff/channel.toml BENCH --corner CORNER` at commit b0294c5. The other rows
+of section 2 have not been run on the extracted core yet.
+
+| Row                 | Limit            | tt     | slow   | fast   | mismatch, 9 at tt |
+|---------------------|------------------|--------|--------|--------|-------------------|
+| gain_ratio          | 2 %              | 0.59   | 0.10   | 0.67   |                   |
+| gain_ratio_mismatch | 8 %              |        |        |        | 1.68              |
+| headroom_cascode    | at least 0 mV    | 121.6  | 40.1   | 233.5  |                   |
+| headroom_vbc        | 300 mV           | 118.1  | 260.5  | -9.0   |                   |
+| headroom_vce        | 1.2 V            | 0.821  | 0.829  | 0.755  |                   |
+
+The mismatch column holds samples 1 to 9 of the fixed-seed run (`--samples
+9`), whose gain errors lay between 0.35% and 1.68%. The bank capacitor is
+32.93 um square, which gives a held capacitance of 1.636 pF at tt
+(`benches/blocks/cint_tb.sp` on the extracted core). The gain bench prints
+where each range's held bank reaches vthr when the sample is read, after the
+mux bus has shared its charge. The comparators decide before the mux
+closes, so the boundaries that the codes see lie about 4% lower. The table
+gives both, the second read from the same runs in state 2 (design note 4.8).
+
+| Range | Nominal | tt, printed | tt, state 2 | slow, printed | fast, printed | fast, state 2 |
+|-------|---------|-------------|-------------|---------------|---------------|---------------|
+| 1     | 1.48 uA | 1.473 uA    | 1.413 uA    | 1.622 uA      | 1.321 uA      | 1.261 uA      |
+| 2     | 4.44 uA | 4.574 uA    | 4.394 uA    | 4.997 uA      | 4.142 uA      | 3.960 uA      |
+| 3     | 13.3 uA | 13.87 uA    | 13.32 uA    | 15.12 uA      | 12.59 uA      | 12.04 uA      |
+| 4     | 40 uA   | 41.80 uA    | 40.17 uA    | 45.53 uA      | 37.98 uA      | 36.34 uA      |
+
+Each run's analysis time, as ngspice's rusage gives it, is in the table
+below. Other runs shared the eight cores of the machine, so times of
+one bench vary by up to 30% with the load. The gain bench now runs on the
+trapezoidal rule (design note 4.11), with 15% fewer Newton iterations than
+under Gear. The headroom runs take about 20 s each and print no rusage.
+
+| Run                                   | Corner | Analysis time | Newton iterations |
+|---------------------------------------|--------|---------------|-------------------|
+| gain at 2babe24, 32.85 um bank, Gear  | tt     | 340 s         | 62,058            |
+| gain                                  | tt     | 344 s         | 52,823            |
+| gain                                  | slow   | 270 s         | 56,884            |
+| gain                                  | fast   | 244 s         | 52,763            |
+| gain, mismatch samples 1 to 9         | tt     | 258 s to 342 s, 2,647 s in all | 52,365 to 52,823 |
 
 The plot shows the drawn core, made by `make plot-layout`
-(`scripts/plot_layout.py`) from the GDS that `make layout` writes.
+(`scripts/plot_layout.py`) from the GDS that `make layout` writes at commit
+b0294c5.
 
 ![drawn splitter core](doc/qie_split_layout.png)
 
