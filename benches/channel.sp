@@ -3,8 +3,8 @@
 * One frame a level at 0.7 and 1.3 times each boundary, in rising steps at
 * the frame boundaries, then 36 uA for two frames, a full-scale fall in the
 * middle of a frame, which the second full frame after it judges, a
-* full-scale rise and a 45 uA overload. The first level fills the eight
-* frames after the release from power-up, while the input loop settles.
+* full-scale rise and a 45 uA overload. The first level fills the three
+* frames after the release that are never marked valid, and the fourth.
 
 .include $ROOT/benches/common/fixture.sp
 .include $ROOT/circuits/qie_channel.sp
@@ -12,32 +12,32 @@
 .include sg13g2_stdcell.spice
 .include $ROOT/benches/common/calcap.sp
 
-* Power-down released once, at 0.4925 us, so that the reset hold (19 ns
-* fast to 59 ns slow) ends between the same two clock edges at every corner
-* and frames start at 0.625 us + k us.
-vpd pd_src 0 pwl(0 {vddd} 0.4925u {vddd} 0.4945u 0)
+* power-down released once, after the power-up hold
+vpd pd_src 0 pwl(0 {vddd} {release} {vddd} {release+2n} 0)
 
 * input levels, up with the supplies by 120 ns, then stepped 12.5 ns after
 * the frame boundaries, once the banks have swapped, with 5 ns edges
 isrc isense 0 pwl(
-+ 0        0
-+ 120n     30n
-+ 9.6375u 30n      9.6425u 1.036u
-+ 10.6375u 1.036u   10.6425u 1.924u
-+ 11.6375u 1.924u   11.6425u 3.108u
-+ 12.6375u 3.108u   12.6425u 5.772u
-+ 13.6375u 5.772u   13.6425u 9.31u
-+ 14.6375u 9.31u    14.6425u 17.29u
-+ 15.6375u 17.29u   15.6425u 36u
-+ 17.1375u 36u     17.1425u 30n
-+ 20.6375u 30n     20.6425u 36u
-+ 21.6375u 36u     21.6425u 45u )
++ 0                 0
++ 120n              30n
++ {frame0+4.0125u}  30n      {frame0+4.0175u}  1.036u
++ {frame0+5.0125u}  1.036u   {frame0+5.0175u}  1.924u
++ {frame0+6.0125u}  1.924u   {frame0+6.0175u}  3.108u
++ {frame0+7.0125u}  3.108u   {frame0+7.0175u}  5.772u
++ {frame0+8.0125u}  5.772u   {frame0+8.0175u}  9.31u
++ {frame0+9.0125u}  9.31u    {frame0+9.0175u}  17.29u
++ {frame0+10.0125u} 17.29u   {frame0+10.0175u} 36u
++ {frame0+12.5125u} 36u      {frame0+12.5175u} 30n
++ {frame0+15.0125u} 30n      {frame0+15.0175u} 36u
++ {frame0+16.0125u} 36u      {frame0+16.0175u} 45u )
+
+.tran 10n {frame0+17.6u}
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd) v(cal)
-tran 10n 23.6u
+run
 wrdata channel.dat v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd) v(cal)
 rusage totiter time
 .endc

@@ -1,9 +1,9 @@
 * chargeloss: 100 ns pulse inside a frame and across a bank swap
 * ------------------------------------------------------------------------------
-* 10 uA for 100 ns in the middle of a frame, then centred on the frame boundary
-* at 16.625 us, with zero input otherwise. The first pulse comes nine frames
-* after the release from power-up, once the input loop has settled; the
-* valid samples before it give the pedestal that the sums subtract.
+* 10 uA for 100 ns in the middle of the sixth frame after the release, then
+* centred on the boundary between the twelfth and thirteenth, with zero input
+* otherwise. The fourth and fifth frames, the first marked valid, give the
+* pedestal that the sums subtract.
 
 .include $ROOT/benches/common/fixture.sp
 .include $ROOT/circuits/qie_channel.sp
@@ -11,21 +11,22 @@
 .include sg13g2_stdcell.spice
 .include $ROOT/benches/common/calcap.sp
 
-* Power-down released once, at 0.4925 us, so that the reset hold (19 ns
-* fast to 59 ns slow) ends between the same two clock edges at every corner
-* and frames start at 0.625 us + k us.
-vpd pd_src 0 pwl(0 {vddd} 0.4925u {vddd} 0.4945u 0)
+* power-down released once, after the power-up hold
+vpd pd_src 0 pwl(0 {vddd} {release} {vddd} {release+2n} 0)
 
 * two pulses, 5 ns edges
-isrc isense 0 pwl(0 0 10.075u 0 10.080u 10u 10.175u 10u 10.180u 0
-+ 16.575u 0 16.580u 10u 16.675u 10u 16.680u 0)
+isrc isense 0 pwl(0 0
++ {frame0+5.45u}  0   {frame0+5.455u}  10u {frame0+5.55u}   10u {frame0+5.555u}  0
++ {frame0+11.95u} 0   {frame0+11.955u} 10u {frame0+12.05u}  10u {frame0+12.055u} 0)
+
+.tran 10n {frame0+17.6u}
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd)
 + v(xchan.bank) v(xchan.h1a) v(xchan.h1b) v(cal)
-tran 10n 22.6u
+run
 wrdata chargeloss.dat v(out) v(valid) v(code0) v(code1) i(vsense) v(vddd)
 + v(xchan.bank) v(xchan.h1a) v(xchan.h1b) v(cal)
 rusage totiter time

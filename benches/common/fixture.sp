@@ -5,6 +5,19 @@
 * (vpd pd_src 0 ...) and the sequencer view.
 
 * ==============================================================================
+* Power-up hold
+* ==============================================================================
+* The macro powers up asleep, and pd stays high for t_pu after the supplies
+* are up at 120 ns, as the datasheet asks of the chip. The first release
+* comes at the first instant after that where the reset hold (19 ns fast to
+* 59 ns slow) ends between the same two clock edges at every corner, and the
+* sequencer starts its first frame 132.5 ns after the release.
+
+.param t_pu    = 2.5u
+.param release = {0.4925u + 62.5n*ceil((120n + t_pu - 0.4925u)/62.5n)}
+.param frame0  = {release + 132.5n}
+
+* ==============================================================================
 * Supplies and references
 * ==============================================================================
 * The analog supply, references and bias ramp up from zero between 20 ns and
