@@ -31,15 +31,21 @@ ibias  ib_buf 0      pulse(5u 0 4.1u 2n 2n 1u 10u)
 * ---------------------------------------------------------------
 * Sequence, one frame a selected held cap
 * ---------------------------------------------------------------
-* The ADC short opens 5 ns before valid rises and closes 5 ns after it
-* falls, so that out is never shorted through both switches.
+* The gate closes half a state into state 3 and opens half a state into
+* state 8, valid is high in states 4 to 7. The ADC short opens 5 ns before
+* valid rises and closes 5 ns after it falls, so that out is never shorted
+* through both switches.
+.param gate  = 310.5n
+.param track = 248n
+.param dark  = 258n
+
 vpre   pre_s  0      pulse({vdd} 0 185.5n 2n 2n 810.5n 1u)
-vsel0  sel0_s 0      pulse(0 {vdd} 218.75n 2n 2n 685.5n 10u)
-vsel3  sel3_s 0      pulse(0 {vdd} 1218.75n 2n 2n 685.5n 10u)
-vsel4  sel4_s 0      pulse(0 {vdd} 2218.75n 2n 2n 685.5n 10u)
-vsel7  sel7_s 0      pulse(0 {vdd} 3218.75n 2n 2n 685.5n 10u)
-vval   val_s  0      pulse(0 {vdd} 250n  2n 2n 623n 1u)
-vdis   dis_s  0      pulse({vdd} 0 245n  2n 2n 633n 1u)
+vsel0  sel0_s 0      pulse(0 {vdd} 218.75n 2n 2n {gate} 10u)
+vsel3  sel3_s 0      pulse(0 {vdd} 1218.75n 2n 2n {gate} 10u)
+vsel4  sel4_s 0      pulse(0 {vdd} 2218.75n 2n 2n {gate} 10u)
+vsel7  sel7_s 0      pulse(0 {vdd} 3218.75n 2n 2n {gate} 10u)
+vval   val_s  0      pulse(0 {vdd} 250n  2n 2n {track} 1u)
+vdis   dis_s  0      pulse({vdd} 0 245n  2n 2n {dark} 1u)
 vpds   pd_s   0      pulse(0 {vdd} 4.1u  2n 2n 1u 10u)
 
 xdpre  pre_s  pre    pre_b  vdrv 0 drive
@@ -74,7 +80,8 @@ xh4a   h4a    0      cap_cmim w=32.85u l=32.85u
 xh4b   h4b    0      cap_cmim w=32.85u l=32.85u
 
 * Held levels are set through 10 GOhm, because a cap behind open gates
-* has no DC path and the operating point fails; the settle_err in a frame is a few uV.
+* has no DC path and the operating point fails. They move a few uV
+* between the sample and the settled reference.
 vlev1  lev1   0      1.50
 vlev2  lev2   0      1.90
 vlev3  lev3   0      2.40
@@ -107,17 +114,51 @@ xcadc  adc    0      cap_cmim w=36.5u l=36.5u
 .control
 set num_threads=1
 save v(out) v(adc) v(mbus) v(h1a) v(h2b) v(h3a) v(h4b) i(vsup) i(vref)
-tran 0.2n 4.6u
 
-* Settling is taken against the ADC level at the end of valid (872 ns)
-* and the error is its change over the last 200 ns.
+* ---------------------------------------------------------------
+* Read-out as sequenced
+* ---------------------------------------------------------------
+tran 0.2n 4.6u
+set sequenced = $curplot
+
+* ---------------------------------------------------------------
+* Settled reference
+* ---------------------------------------------------------------
+* The same frames with valid and the gate held to the end of state 13,
+* as the first build sequenced them. The ADC level 374 ns after the
+* sample instant is the settled level, and its change over the last
+* 200 ns shows how far it is from settled itself.
+alterparam gate  = 685.5n
+alterparam track = 623n
+alterparam dark  = 633n
+reset
+tran 0.2n 4.6u
+let final = vector(4)
+let drift = vector(4)
+foreach frame 0 1 2 3
+  let tf = $frame*1u + 872n
+  let tg = tf - 200n
+  meas tran af find v(adc) at=$&tf
+  meas tran ag find v(adc) at=$&tg
+  let final[$frame] = af
+  let drift[$frame] = af - ag
+end
+set reference = $curplot
+setplot $sequenced
+
+* ---------------------------------------------------------------
+* Samples
+* ---------------------------------------------------------------
+* Each sample is read 2 ns before valid starts to fall, as the channel's
+* measurements read out.
 let vh    = vector(4)
 let vbus  = vector(4)
 let vadc  = vector(4)
 let tset  = vector(4)
-let error = vector(4)
-let bpre  = vector(4)
 let vhe   = vector(4)
+let bpre  = vector(4)
+let final = {$reference}.final
+let drift = {$reference}.drift
 foreach frame 0 1 2 3
   if $frame = 0
     set hnode = h1a
@@ -133,8 +174,7 @@ foreach frame 0 1 2 3
   end
   let t0 = $frame*1u
   let tb = t0 + 200n
-  let te = t0 + 872n
-  let tm = t0 + 672n
+  let te = t0 + 498n
   let tv = t0 + 250n
   let ts = t0 + 216n
   meas tran hb find v($hnode) at=$&tb
@@ -142,9 +182,8 @@ foreach frame 0 1 2 3
   meas tran bs find v(mbus) at=$&ts
   meas tran be find v(mbus) at=$&te
   meas tran ae find v(adc) at=$&te
-  meas tran am find v(adc) at=$&tm
-  let lo = ae - 0.6m
-  let hi = ae + 0.6m
+  let lo = final[$frame] - 0.3m
+  let hi = final[$frame] + 0.3m
   let tlo = tv
   let thi = tv
   meas tran tlo when v(adc)=$&lo cross=last from=$&tv to=$&te
@@ -158,7 +197,6 @@ foreach frame 0 1 2 3
   let vbus[$frame]  = be
   let vadc[$frame]  = ae
   let tset[$frame]  = tup - tv
-  let error[$frame] = ae - am
   let vhe[$frame]   = he
   let bpre[$frame]  = bs
 end
@@ -173,19 +211,21 @@ let gain   = (vadc[2] - vadc[0])/(vh[2] - vh[0])
 let line1  = vadc[0] + gain*(vh[1] - vh[0])
 let resid_pct = 100*abs(vadc[1] - line1)/0.6
 
+let settle_pct    = 100*vecmax(abs(vadc - final))/0.6
+let drift_pct     = 100*vecmax(abs(drift))/0.6
 let settle_ns     = 1e9*vecmax(tset)
-let settle_err_mv = 1e3*vecmax(abs(error))
 let buf_err_mv    = 1e3*vecmax(abs(vadc - vbus))
 let inj_mv        = 1e3*vecmax(abs(inj))
 let inj_pct       = 100*vecmax(abs(inj))/0.6
 
 meas tran idd_avg avg i(vsup) from=0.1u to=4.0u
-meas tran idd_pd  avg i(vsup) from=4.4u to=4.6u
+meas tran idd_pd  avg i(vsup) from=4.52u to=4.6u
 let idd_ua = -1e6*idd_avg
 let ipd_na = -1e9*idd_pd
 
+echo "settle_pct = $&settle_pct"
+echo "drift_pct = $&drift_pct"
 echo "settle_ns = $&settle_ns"
-echo "settle_err_mv = $&settle_err_mv"
 echo "buf_err_mv = $&buf_err_mv"
 echo "inj_mv = $&inj_mv"
 echo "inj_pct = $&inj_pct"
@@ -195,12 +235,14 @@ echo "resid_pct = $&resid_pct"
 echo "idd_ua = $&idd_ua"
 echo "ipd_na = $&ipd_na"
 foreach frame 0 1 2 3
-  let held   = vh[$frame]
-  let before = bpre[$frame]
-  let sample = vadc[$frame]
+  let held    = vh[$frame]
+  let before  = bpre[$frame]
+  let sample  = vadc[$frame]
+  let settled = final[$frame]
+  let error   = 1e3*(vadc[$frame] - final[$frame])
   let tsample = 1e9*tset[$frame]
-  let charge = 1e3*inj[$frame]
-  echo "frame $frame held $&held bus $&before adc $&sample settle_ns $&tsample inj_mv $&charge"
+  let charge  = 1e3*inj[$frame]
+  echo "frame $frame held $&held bus $&before adc $&sample settled $&settled error_mv $&error settle_ns $&tsample inj_mv $&charge"
 end
 .endc
 .end
