@@ -18,7 +18,7 @@ from . import waveform
 
 FRAME         = 1e-6                     # s
 STATE         = FRAME / 16
-READ_DELAY    = 14 * STATE               # frame start to valid falling
+READ_DELAY    = 8 * STATE                # frame start to valid falling
 C_BANK        = 1.67e-12                 # F
 V_RESET       = 2.45                     # V
 FULL_SCALE    = 0.60                     # V, vrst - vthr

@@ -119,7 +119,7 @@ module qie_seq (
                 if (wake_frames != 4'd8)
                     wake_frames <= wake_frames + 4'd1;
             end
-            valid_q <= (next_count >= 4'd4) && (next_count <= 4'd13) && (wake_frames >= first_valid);
+            valid_q <= (next_count >= 4'd4) && (next_count <= 4'd7) && (wake_frames >= first_valid);
             reset_q <= (next_count == 4'd15);
         end
     end
@@ -138,12 +138,12 @@ module qie_seq (
     end
 
     // Mux enable on the falling edge, half a state after precharge ends in
-    // state 3, and open again half a state into state 14.
+    // state 3, and open again half a state into state 8, after valid falls.
     always @(negedge clk or negedge rst_n)
         if (!rst_n)
             mux_enable <= 1'b0;
         else
-            mux_enable <= run && (count >= 4'd3) && (count <= 4'd13);
+            mux_enable <= run && (count >= 4'd3) && (count <= 4'd7);
 
     // ==========================================================================
     // Outputs
@@ -154,7 +154,7 @@ module qie_seq (
     logic [3:0] range_hot;
 
     assign held_a = bank_q;        // bank high: B integrates, A is held
-    assign window = run && (count >= 4'd3) && (count <= 4'd14);
+    assign window = run && (count >= 4'd3) && (count <= 4'd8);
 
     always_comb begin
         case (code_q)

@@ -52,7 +52,7 @@ def table(levels, stop, out=ideal_out, pick=ideal_range, hide=2, extra=None, mem
         reading = {other: readout.V_RESET - drops[other] - memory * previous[other] for other in (1, 2, 3, 4)}
         previous = drops
         level = reading[number]
-        high, low = start + 4 * readout.STATE, start + 14 * readout.STATE
+        high, low = start + 4 * readout.STATE, start + readout.READ_DELAY
         code_from, code_to = start + 3 * readout.STATE, start + 19 * readout.STATE
         held = "a" if frame % 2 else "b"
         for index, instant in enumerate(time):

@@ -83,20 +83,20 @@ def wake_table(lag, bump, releases=RELEASES):
 def test_wake_finds_the_first_settled_sample(tmp_path):
     result = evaluate(wake, wake_table(0, 0), tmp_path)
     assert result["bad_samples"] == 0
-    # the synthetic channel's read-outs end at 0.5 us past each whole microsecond:
-    # 0.49 us after the second release and 0.15 us after the third
-    assert result["wake_us"] == pytest.approx(0.49, abs=0.01)
-    assert result["wake3_us"] == pytest.approx(0.154, abs=0.01)
+    # the synthetic channel's read-outs end at 0.125 us past each whole microsecond:
+    # 0.115 us after the second release and 0.779 us after the third
+    assert result["wake_us"] == pytest.approx(0.779, abs=0.01)
+    assert result["wake2_us"] == pytest.approx(0.115, abs=0.01)
     # the pedestal is 27/40 of 90 nA for 1 us on 1.67 pF, 36.4 mV or 6.06% of 0.6 V
     assert result["pedestal_pct"] == pytest.approx(6.06, abs=0.02)
 
 
 def test_wake_counts_unsettled_valid_samples_and_waits_for_a_good_one(tmp_path):
     late = evaluate(wake, wake_table(2.5e-6, 0.002), tmp_path)
-    # three samples after each of the second and third releases are 2 mV off
-    assert late["bad_samples"] == 6
-    assert late["wake_us"] == pytest.approx(3.49, abs=0.01)
-    assert late["wake3_us"] == pytest.approx(3.154, abs=0.01)
+    # three samples after the second release and two after the third are 2 mV off
+    assert late["bad_samples"] == 5
+    assert late["wake_us"] == pytest.approx(3.115, abs=0.01)
+    assert late["wake3_us"] == pytest.approx(2.779, abs=0.01)
 
 
 def test_wake_without_a_second_release_fails(tmp_path):
@@ -119,7 +119,7 @@ def test_wake_takes_each_bank_against_its_own_settled_pedestal(held_high, sign, 
     result = evaluate(wake, offset_bank(wake_table(0, 0), held_high, 0.015 * 0.0364), tmp_path)
     assert result["bad_samples"] == 0
     assert result["bank_split_pct"] == pytest.approx(sign * 1.5, abs=0.1)
-    assert result["wake_us"] == pytest.approx(0.49, abs=0.01)
+    assert result["wake_us"] == pytest.approx(0.779, abs=0.01)
 
 
 @pytest.mark.parametrize("held_high", [True, False])
