@@ -44,7 +44,7 @@ xbuf mbus out out ib_buf pdh pdh_b vdd vss qie_buf
 * Logic and drivers
 * ==============================================================================
 
-xseq clk pd rst_n warm cmp1 cmp2 cmp3 cmp4 code0 code1 valid bank samp_a
+xseq clk pd rst_n cmp1 cmp2 cmp3 cmp4 code0 code1 valid bank samp_a
 +    samp_b strobe pre rst_a rst_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pda
 +    warmed vddl vss qie_seq
 

@@ -7,7 +7,6 @@ module qie_seq (
     input  logic clk,
     input  logic pd,
     input  logic rst_n,
-    input  logic warm,
     input  logic cmp1,
     input  logic cmp2,
     input  logic cmp3,
@@ -64,8 +63,7 @@ module qie_seq (
     logic [3:0] state;
     logic [3:0] count;
     logic [3:0] next_count;
-    logic [3:0] wake_frames;
-    logic [3:0] first_valid;
+    logic [2:0] wake_frames;
     logic       frame_end;
     logic       valid_q;
     logic       reset_q;
@@ -78,10 +76,10 @@ module qie_seq (
         gray_to_binary = {gray[3], ^gray[3:2], ^gray[3:1], ^gray[3:0]};
     endfunction
 
-    // After a release the first frames are not marked valid while the input
-    // loop settles: two after a power-down, whose zero capacitor kept its
-    // level, and seven after power-up, when it starts discharged.
-    assign first_valid = warm ? 4'd3 : 4'd8;
+    // The first three frames after every release are never marked valid,
+    // while the input loop settles. Frame 4 is the first, read out in the
+    // fifth.
+    localparam logic [2:0] FIRST_VALID = 3'd4;
 
     assign count      = gray_to_binary(state);
     assign next_count = count + 4'd1;
@@ -93,7 +91,7 @@ module qie_seq (
             state       <= S0;
             bank_q      <= 1'b0;
             code_q      <= 2'b00;
-            wake_frames <= 4'd0;
+            wake_frames <= 3'd0;
             valid_q     <= 1'b0;
             reset_q     <= 1'b0;
         end else if (!run) begin
@@ -102,7 +100,7 @@ module qie_seq (
                 state       <= S0;
                 bank_q      <= 1'b0;
                 code_q      <= 2'b00;
-                wake_frames <= 4'd0;
+                wake_frames <= 3'd0;
                 valid_q     <= 1'b0;
                 reset_q     <= 1'b0;
             end
@@ -116,10 +114,10 @@ module qie_seq (
                 code_q <= range_gray;
             if (frame_end) begin
                 bank_q <= ~bank_q;
-                if (wake_frames != 4'd8)
-                    wake_frames <= wake_frames + 4'd1;
+                if (wake_frames != FIRST_VALID)
+                    wake_frames <= wake_frames + 3'd1;
             end
-            valid_q <= (next_count >= 4'd4) && (next_count <= 4'd7) && (wake_frames >= first_valid);
+            valid_q <= (next_count >= 4'd4) && (next_count <= 4'd7) && (wake_frames == FIRST_VALID);
             reset_q <= (next_count == 4'd15);
         end
     end
@@ -176,7 +174,7 @@ module qie_seq (
     assign rst_a  = ~run | (reset_q & held_a);
     assign rst_b  = ~run | (reset_q & ~held_a);
     assign pda    = ~run;
-    assign warmed = run & (wake_frames == 4'd8);
+    assign warmed = run & (wake_frames == FIRST_VALID);
 
     assign sel0 = mux_enable & window & range_hot[0] &  held_a;
     assign sel1 = mux_enable & window & range_hot[0] & ~held_a;

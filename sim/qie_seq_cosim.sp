@@ -7,7 +7,7 @@
 * rail. Inputs go straight to their bridges, because a kit buffer only
 * added a cell's delay and devices to every run.
 
-.subckt qie_seq clk pd rst_n warm cmp1 cmp2 cmp3 cmp4 code0 code1 valid bank
+.subckt qie_seq clk pd rst_n cmp1 cmp2 cmp3 cmp4 code0 code1 valid bank
 + samp_a samp_b strobe pre rst_a rst_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + pda warmed vddl vss
 
@@ -16,8 +16,8 @@
 .model to_volts dac_bridge (out_low={vddd} out_high=0 out_undef={0.5*vddd} t_rise=50p t_fall=50p)
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/qie_seq_cosim.vvp"]
 
-ain [clk pd rst_n warm cmp1 cmp2 cmp3 cmp4] [dclk dpd drst dwarm dc1 dc2 dc3 dc4] to_logic
-artl [dclk dpd drst dwarm dc1 dc2 dc3 dc4]
+ain [clk pd rst_n cmp1 cmp2 cmp3 cmp4] [dclk dpd drst dc1 dc2 dc3 dc4] to_logic
+artl [dclk dpd drst dc1 dc2 dc3 dc4]
 + [dcode0 dcode1 dvalid dbank dsa dsb dst dpre dra drb ds0 ds1 ds2 ds3 ds4 ds5 ds6 ds7 dpda dwd]
 + sequencer_rtl
 aout [dcode0 dcode1 dvalid dbank dsa dsb dst dpre dra drb ds0 ds1 ds2 ds3 ds4 ds5 ds6 ds7 dpda dwd]

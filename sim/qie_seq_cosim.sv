@@ -7,7 +7,6 @@ module qie_seq_cosim (
     input  wire clk,
     input  wire pd,
     input  wire rst_n,
-    input  wire warm,
     input  wire cmp1,
     input  wire cmp2,
     input  wire cmp3,
