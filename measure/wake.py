@@ -3,31 +3,43 @@
 # ------------------------------------------------------------------------------
 """Time from each release of pd to the first sample with a settled pedestal.
 
-The pedestal is vrst less out. Banks A and B may hold slightly different
-pedestals for good, so each bank has its own settled pedestal: the mean of
-its samples taken 7.9 us or more after the first release, which follows the
-power-down from power-up. A sample is clean when its pedestal lies within
-1% of the settled pedestal of the bank that it was read from. The wake
-figure is the later of the other releases, at the falling edge of valid that
-carries their first clean sample. Every sample marked valid after any
-release must be clean, so the samples before it are counted as bad ones.
+The pedestal is vrst less out, and every sample is judged against the settled
+pedestal of the bank that it was read from, because banks A and B may hold
+slightly different pedestals for good. That settled pedestal is the mean of the
+samples that the last release reads 5 us or more after it, at least three a
+bank. A sample is clean when it reads range 1 and its pedestal lies within 1%
+of that mean. The wake figure is the latest of the releases at the falling edge
+of valid that carries their first clean sample. Every sample marked valid must
+be clean, and one that carries a frame integrated before its release is bad.
+A release with no clean sample leaves the wake figure unprinted.
 """
 
 import sys
 
 from . import readout, waveform
 
-VECTORS = ["v(out)", "v(valid)", "v(code0)", "v(code1)", "i(vsense)", "v(vddd)", "v(vrst)", "v(pd)", "v(xchan.bank)"]
+VECTORS = ["v(out)", "v(valid)", "v(code0)", "v(code1)", "i(vsense)", "v(vddd)", "v(vrst)", "v(pd)",
+           "v(xchan.bank)", "v(xchan.rst_n)", "v(xchan.pre)"]
+RELEASES      = 3
 SHARE         = 0.01
-SETTLED_AFTER = 7.9e-6
+SETTLED_AFTER = 5e-6             # s after the last release
+REFERENCE     = 3                # samples a bank, at least
+
+
+def first_after(instants, start, stop):
+    """The first instant in (start, stop], or None."""
+    return next((instant for instant in instants if start < instant <= stop), None)
 
 
 def evaluate(table):
     time = table["time"]
     supply = max(table["v(vddd)"])
     releases = waveform.crossings(time, table["v(pd)"], supply / 2, rising=False)
-    if len(releases) < 2:
-        raise waveform.BadWaveform(f"pd is released {len(releases)} times, and the figure needs a release after power-down")
+    if len(releases) != RELEASES:
+        raise waveform.BadWaveform(f"pd is released {len(releases)} times, not {RELEASES}")
+    ends = releases[1:] + [time[-1]]
+    resets = waveform.crossings(time, table["v(xchan.rst_n)"], supply / 2, rising=True)
+    frames = waveform.crossings(time, table["v(xchan.pre)"], supply / 2, rising=True)
     taken = readout.samples(table, supply)
 
     def pedestal(sample):
@@ -36,41 +48,66 @@ def evaluate(table):
     def bank(sample):
         return readout.held_side(table, sample.time, supply).upper()
 
-    def own(release):
-        later = [other for other in releases if other > release] + [time[-1]]
-        return [sample for sample in taken if release < sample.time <= later[0]]
+    def own(number):
+        return [sample for sample in taken if releases[number] < sample.time <= ends[number]]
 
-    settled = {}
+    # ==========================================================================
+    # Settled pedestal of each bank
+    # ==========================================================================
+
+    settled, spread, lines = {}, {}, []
+    late = [sample for sample in own(RELEASES - 1) if sample.time >= releases[-1] + SETTLED_AFTER]
     for side in "AB":
-        reference = [pedestal(sample) for sample in own(releases[0])
-                     if sample.time >= releases[0] + SETTLED_AFTER and bank(sample) == side]
-        if not reference:
-            raise waveform.BadWaveform(f"no sample of bank {side} 7.9 us after the first release to take its settled pedestal from")
+        reference = [pedestal(sample) for sample in late if bank(sample) == side]
+        if len(reference) < REFERENCE:
+            raise waveform.BadWaveform(f"{len(reference)} samples of bank {side} 5 us or more after the last release,"
+                                       f" and its settled pedestal needs {REFERENCE}")
         settled[side] = sum(reference) / len(reference)
         if settled[side] <= 0:
             raise waveform.BadWaveform(f"settled pedestal {settled[side]:.4f} V of bank {side} is not positive")
+        spread[side] = (max(reference) - min(reference)) / settled[side]
+        lines.append(f"* settled pedestal {1e3 * settled[side]:.3f} mV on bank {side} from {len(reference)} samples,"
+                     f" spread {100 * spread[side]:.3f}%")
 
-    mean = (settled["A"] + settled["B"]) / 2
-    times, bad = [], 0
-    lines = [f"* settled pedestal {1e3 * settled['A']:.3f} mV on bank A, {1e3 * settled['B']:.3f} mV on bank B"]
-    for number, release in enumerate(releases, start=1):
-        first = None
-        for sample in own(release):
+    # ==========================================================================
+    # Releases
+    # ==========================================================================
+
+    times, starts, bad = {}, [], 0
+    early = [sample for sample in taken if sample.time <= releases[0]]
+    for sample in early:
+        lines.append(f"* sample at {1e6 * sample.time:.3f} us before the first release  BAD")
+    bad += len(early)
+    for number, release in enumerate(releases):
+        reset = first_after(resets, release, ends[number])
+        start = first_after(frames, release, ends[number])
+        if reset is None or start is None:
+            raise waveform.BadWaveform(f"release {number + 1} at {1e6 * release:.4f} us is followed by no"
+                                       f" {'reset release' if reset is None else 'frame start'}")
+        starts.append(start - release)
+        lines.append(f"* release {number + 1} at {1e6 * release:.4f} us  reset hold ends after {1e9 * (reset - release):.1f} ns"
+                     f"  first frame starts after {1e9 * (start - release):.1f} ns")
+        for sample in own(number):
             side = bank(sample)
             off = (pedestal(sample) - settled[side]) / settled[side]
-            good = abs(off) <= SHARE
+            frame = round((sample.start - start) / readout.FRAME) + 1
+            good = abs(off) <= SHARE and sample.range == 1 and sample.start >= start - readout.EDGE_SLACK
             bad += not good
-            lines.append(f"* release {number}  sample at {1e6 * (sample.time - release):.3f} us  bank {side}"
-                         f"  pedestal off {100 * off:+.2f}%" + ("" if good else "  BAD"))
-            if good and first is None:
-                first = sample.time - release
-        if first is None:
-            raise waveform.BadWaveform(f"no clean sample after release {number}")
-        times.append(first)
-    figures = {"wake_us": 1e6 * max(times[1:]), "bad_samples": bad,
-               "pedestal_pct": 100 * mean / readout.FULL_SCALE, "settled_pedestal_mv": 1e3 * mean,
-               "bank_split_pct": 100 * (settled["A"] - settled["B"]) / mean}
-    figures |= {f"wake{number}_us": 1e6 * value for number, value in enumerate(times, start=1)}
+            lines.append(f"* release {number + 1}  frame {frame:2d} read at {1e6 * (sample.time - release):.3f} us  bank {side}"
+                         f"  range {sample.range}  pedestal {1e3 * pedestal(sample):.3f} mV  off {100 * off:+.3f}%"
+                         + ("" if good else "  BAD"))
+            if good and number not in times:
+                times[number] = sample.time - release
+        if number not in times:
+            lines.append(f"* release {number + 1}: no clean sample up to {1e6 * (ends[number] - release):.3f} us after it")
+
+    mean = (settled["A"] + settled["B"]) / 2
+    figures = {"bad_samples": bad, "pedestal_pct": 100 * mean / readout.FULL_SCALE, "settled_pedestal_mv": 1e3 * mean,
+               "bank_split_pct": 100 * (settled["A"] - settled["B"]) / mean,
+               "reference_spread_pct": 100 * max(spread.values()), "frame_start_ns": 1e9 * max(starts)}
+    if len(times) == RELEASES:
+        figures["wake_us"] = 1e6 * max(times.values())
+    figures |= {f"wake{number + 1}_us": 1e6 * value for number, value in sorted(times.items())}
     return figures, lines
 
 

@@ -80,3 +80,56 @@ def write(path, columns):
         for row in zip(*columns.values()):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
     return str(path)
+
+
+def wake_table(releases, requests, stop, delays, settled=(0.0364, 0.0364), offset=None, ranges=None):
+    """Zero input, pd released at each release and requested again at each request.
+
+    Each release starts its first frame after its delay, runs until the end of
+    the frame in which its request comes, and marks frames 4 on valid. The
+    sample of frame k (counted from 1) after release n (from 1), read from bank
+    A or B, holds settled[0 or 1] times 1 + offset(n, k, side) of pedestal and
+    reads range ranges(n, k).
+    """
+    offset = offset or (lambda number, frame, side: 0.0)
+    ranges = ranges or (lambda number, frame: 1)
+    count = int(round(stop / STEP)) + 1
+    time = [index * STEP for index in range(count)]
+    columns = {name: [0.0] * count for name in ("v(valid)", "v(code0)", "v(code1)", "v(xchan.bank)",
+                                                "v(xchan.pre)", "v(xchan.rst_n)", "v(pd)")}
+    volts = [readout.V_RESET] * count
+
+    def fill(name, start, end, value):
+        for index in range(max(0, int(round(start / STEP))), min(count, int(round(end / STEP)))):
+            columns[name][index] = value
+
+    fill("v(pd)", 0, stop + STEP, SUPPLY)
+    bounds = list(releases[1:]) + [stop]
+    for number, (release, delay) in enumerate(zip(releases, delays), start=1):
+        request = next((instant for instant in requests if release < instant < bounds[number - 1]), None)
+        fill("v(pd)", release, request if request else stop + STEP, 0.0)
+        first = release + delay
+        frame = 0
+        while first + (frame + 1) * readout.FRAME <= stop + readout.FRAME:
+            start = first + frame * readout.FRAME
+            if request and start > request:
+                break
+            fill("v(xchan.rst_n)", release + 30e-9, start + readout.FRAME, SUPPLY)
+            fill("v(xchan.pre)", start, start + 3 * readout.STATE, SUPPLY)
+            if frame % 2:
+                fill("v(xchan.bank)", start, start + readout.FRAME, SUPPLY)
+            if frame >= 1:
+                side = "A" if frame % 2 else "B"
+                level = settled["AB".index(side)] * (1 + offset(number, frame, side))
+                bits = GRAY[ranges(number, frame)]
+                for index in range(int(round((start + 3 * readout.STATE) / STEP)), min(count, int(round((start + readout.FRAME) / STEP)))):
+                    volts[index] = readout.V_RESET - level
+                fill("v(code1)", start + 3 * readout.STATE, start + readout.FRAME, SUPPLY * bits[0])
+                fill("v(code0)", start + 3 * readout.STATE, start + readout.FRAME, SUPPLY * bits[1])
+            if frame >= 4:
+                fill("v(valid)", start + 4 * readout.STATE, start + readout.READ_DELAY, SUPPLY)
+            frame += 1
+    return {"time": time, "v(out)": volts, **{name: columns[name] for name in ("v(valid)", "v(code0)", "v(code1)")},
+            "i(vsense)": [0.0] * count, "v(vddd)": [SUPPLY] * count, "v(vrst)": [readout.V_RESET] * count,
+            "v(pd)": columns["v(pd)"], "v(xchan.bank)": columns["v(xchan.bank)"],
+            "v(xchan.rst_n)": columns["v(xchan.rst_n)"], "v(xchan.pre)": columns["v(xchan.pre)"]}

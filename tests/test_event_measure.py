@@ -61,78 +61,125 @@ def test_missing_pulse_fails(tmp_path):
         evaluate(chargeloss, synthetic.table(PULSES[:3], 22.6e-6), tmp_path)
 
 
-RELEASES = (0.51e-6, 14.01e-6, 20.346e-6)
-REQUESTS = (10.1e-6, 19.9e-6)
+# ==============================================================================
+# Wake-up
+# ==============================================================================
+# Releases, requests and first-frame delays as on the wake bench at t_pu = 1.5 us.
+
+RELEASES = (1.6798e-6, 7.7968e-6, 13.1223e-6)
+REQUESTS = (6.4298e-6, 12.5468e-6)
+DELAYS   = (0.133e-6, 0.141e-6, 0.128e-6)
+STOP     = 23.77e-6
+PEDESTAL = 0.0364                       # V, 27/40 of 90 nA for 1 us on 1.67 pF
 
 
-def wake_table(lag, bump, releases=RELEASES):
-    """Zero input; the pedestal is bump volts high for lag seconds after each release."""
-    def extra(time):
-        def low(instant):
-            return any(release < instant and not any(release < request < instant for request in REQUESTS)
-                       for release in releases)
-        return {"v(vrst)": [readout.V_RESET] * len(time), "v(pd)": [0.0 if low(t) else synthetic.SUPPLY for t in time]}
-
-    columns = synthetic.table([(0, 0.0)], 25.4e-6, hide=2, extra=extra)
-    for index, instant in enumerate(columns["time"]):
-        if any(release < instant < release + lag for release in releases):
-            columns["v(out)"][index] -= bump
-    return columns
+def wake_result(tmp_path, releases=RELEASES, delays=DELAYS, stop=STOP, **options):
+    columns = synthetic.wake_table(releases, REQUESTS, stop, delays, **options)
+    return evaluate(wake, columns, tmp_path)
 
 
-def test_wake_finds_the_first_settled_sample(tmp_path):
-    result = evaluate(wake, wake_table(0, 0), tmp_path)
+def off_on(release, frame, share, side=None):
+    """An offset of one sample, or of every sample of one bank with frame None."""
+    return lambda number, which, bank: share if number == release and which == frame or frame is None and bank == side else 0.0
+
+
+def test_wake_reads_frame_4_of_every_release(tmp_path):
+    result = wake_result(tmp_path)
     assert result["bad_samples"] == 0
-    # the synthetic channel's read-outs end at 0.125 us past each whole microsecond:
-    # 0.115 us after the second release and 0.779 us after the third
-    assert result["wake_us"] == pytest.approx(0.779, abs=0.01)
-    assert result["wake2_us"] == pytest.approx(0.115, abs=0.01)
-    # the pedestal is 27/40 of 90 nA for 1 us on 1.67 pF, 36.4 mV or 6.06% of 0.6 V
-    assert result["pedestal_pct"] == pytest.approx(6.06, abs=0.02)
+    # frame 4 is read 4.5 us after the first frame starts
+    assert result["wake1_us"] == pytest.approx(4.633, abs=0.006)
+    assert result["wake2_us"] == pytest.approx(4.641, abs=0.006)
+    assert result["wake3_us"] == pytest.approx(4.628, abs=0.006)
+    assert result["wake_us"] == pytest.approx(4.641, abs=0.006)
+    assert result["frame_start_ns"] == pytest.approx(141, abs=6)
+    assert result["pedestal_pct"] == pytest.approx(100 * PEDESTAL / 0.6, abs=0.005)
+    assert result["settled_pedestal_mv"] == pytest.approx(36.4, abs=0.01)
 
 
-def test_wake_counts_unsettled_valid_samples_and_waits_for_a_good_one(tmp_path):
-    late = evaluate(wake, wake_table(2.5e-6, 0.002), tmp_path)
-    # three samples after the second release and two after the third are 2 mV off
-    assert late["bad_samples"] == 5
-    assert late["wake_us"] == pytest.approx(3.115, abs=0.01)
-    assert late["wake3_us"] == pytest.approx(2.779, abs=0.01)
+@pytest.mark.parametrize("delays", [(0.145e-6, 0.120e-6, 0.128e-6), (0.128e-6, 0.120e-6, 0.145e-6)])
+def test_wake_takes_the_latest_release(delays, tmp_path):
+    assert wake_result(tmp_path, delays=delays)["wake_us"] == pytest.approx(4.645, abs=0.004)
 
 
-def test_wake_without_a_second_release_fails(tmp_path):
+@pytest.mark.parametrize("share", [0.02, -0.02])
+def test_unsettled_frame_4_is_bad_and_leaves_no_wake_figure(share, tmp_path):
+    # the second release reads only frame 4 before its request acts
+    result = wake_result(tmp_path, offset=off_on(2, 4, share))
+    assert result["bad_samples"] == 1
+    assert "wake2_us" not in result and "wake_us" not in result
+    assert result["wake1_us"] == pytest.approx(4.633, abs=0.006)
+
+
+def test_wake_waits_for_the_first_clean_sample(tmp_path):
+    # frame 4 of the last release 1.5% high, so frame 5 is its first clean one
+    result = wake_result(tmp_path, offset=off_on(3, 4, 0.015))
+    assert result["bad_samples"] == 1
+    assert result["wake3_us"] == pytest.approx(5.628, abs=0.006)
+    assert result["wake_us"] == pytest.approx(5.628, abs=0.006)
+
+
+def test_frame_4_never_enters_the_settled_pedestal(tmp_path):
+    # every release's frame 4 reads 1.2% high; in a mean with the later samples of
+    # its bank it would pull the reference up far enough to pass
+    result = wake_result(tmp_path, offset=lambda number, frame, side: 0.012 if frame == 4 else 0.0)
+    assert result["bad_samples"] == 3
+    assert "wake_us" not in result
+    assert result["wake3_us"] == pytest.approx(5.628, abs=0.006)
+
+
+def test_sample_within_one_percent_is_clean(tmp_path):
+    result = wake_result(tmp_path, offset=off_on(1, 4, -0.009))
+    assert result["bad_samples"] == 0
+    assert result["wake_us"] == pytest.approx(4.641, abs=0.006)
+
+
+def test_sample_outside_range_1_is_bad(tmp_path):
+    result = wake_result(tmp_path, ranges=lambda number, frame: 2 if number == 1 else 1)
+    assert result["bad_samples"] == 1
+    assert "wake_us" not in result
+
+
+@pytest.mark.parametrize("side, sign", [("A", 1), ("B", -1)])
+def test_each_bank_has_its_own_settled_pedestal(side, sign, tmp_path):
+    # one bank holds 1.5% more pedestal for good, which is no wake error
+    result = wake_result(tmp_path, offset=off_on(None, None, 0.015, side))
+    assert result["bad_samples"] == 0
+    assert result["bank_split_pct"] == pytest.approx(sign * 1.5, abs=0.05)
+
+
+@pytest.mark.parametrize("side", ["A", "B"])
+def test_reference_spread_is_the_wider_bank(side, tmp_path):
+    # frame 9 is read from bank A and frame 10 from bank B
+    frame = 9 if side == "A" else 10
+    result = wake_result(tmp_path, offset=off_on(3, frame, 0.006))
+    # 0.6% on one of three samples moves their mean by 0.2%
+    assert result["reference_spread_pct"] == pytest.approx(0.6 / 1.002, abs=0.01)
+    assert result["bad_samples"] == 0
+
+
+def test_wake_with_two_releases_fails(tmp_path):
     with pytest.raises(waveform.BadWaveform):
-        evaluate(wake, wake_table(0, 0, releases=RELEASES[:1]), tmp_path)
+        wake_result(tmp_path, releases=RELEASES[:2], delays=DELAYS[:2], stop=13e-6)
 
 
-def offset_bank(columns, held_high, volts, until=None):
-    """Raise the pedestal of the samples read from one bank by volts, up to until."""
-    for index, instant in enumerate(columns["time"]):
-        high = columns["v(xchan.bank)"][index] > synthetic.SUPPLY / 2
-        if high == held_high and (until is None or any(r < instant < r + until for r in RELEASES)):
-            columns["v(out)"][index] -= volts
-    return columns
+def test_wake_with_a_short_reference_fails(tmp_path):
+    # the last release reads only up to frame 8, two samples a bank from 5 us
+    with pytest.raises(waveform.BadWaveform):
+        wake_result(tmp_path, stop=21.8e-6)
 
 
-@pytest.mark.parametrize("held_high, sign", [(True, 1), (False, -1)])
-def test_wake_takes_each_bank_against_its_own_settled_pedestal(held_high, sign, tmp_path):
-    # bank A (bank high) or bank B holds 1.5% more pedestal for good, which is no wake error
-    result = evaluate(wake, offset_bank(wake_table(0, 0), held_high, 0.015 * 0.0364), tmp_path)
-    assert result["bad_samples"] == 0
-    assert result["bank_split_pct"] == pytest.approx(sign * 1.5, abs=0.1)
-    assert result["wake_us"] == pytest.approx(0.779, abs=0.01)
-
-
-@pytest.mark.parametrize("held_high", [True, False])
-def test_wake_error_on_one_bank_is_found(held_high, tmp_path):
-    # 2% high for 2.5 us after each release, on one bank only
-    result = evaluate(wake, offset_bank(wake_table(0, 0), held_high, 0.02 * 0.0364, until=2.5e-6), tmp_path)
-    # three samples follow each of the second and third releases within 2.5 us, and
-    # one or two of them come from the offset bank
-    assert 2 <= result["bad_samples"] <= 4
-
-
-def test_wake_without_the_bank_signal_fails(tmp_path):
-    columns = wake_table(0, 0)
-    del columns["v(xchan.bank)"]
+@pytest.mark.parametrize("column", ["v(xchan.bank)", "v(xchan.rst_n)", "v(vrst)"])
+def test_wake_without_a_column_fails(column, tmp_path):
+    columns = synthetic.wake_table(RELEASES, REQUESTS, STOP, DELAYS)
+    del columns[column]
     with pytest.raises(waveform.BadWaveform):
         evaluate(wake, columns, tmp_path)
+
+
+def test_wake_with_a_garbled_line_fails(tmp_path):
+    path = synthetic.write(tmp_path / "bench.dat", synthetic.wake_table(RELEASES, REQUESTS, STOP, DELAYS))
+    lines = open(path).read().splitlines()
+    lines[2000] = lines[2000].replace("e", "x", 1)
+    open(path, "w").write("\n".join(lines) + "\n")
+    with pytest.raises(waveform.BadWaveform):
+        waveform.read(path, wake.VECTORS)
