@@ -7,7 +7,10 @@ The nominal transfer uses the bank capacitance of the bench's corner. A
 mantissa may lie 15% of full scale from it, except after a fall from the top
 of the input range to its bottom, where it must lie within 1% of full scale of
 the settled reading at that current. An overload above the input range must
-read range 4 with a mantissa beyond that of the 36 uA sample. A stretch of
+read range 4 with a mantissa beyond that of the 36 uA sample. The settled
+reading at the bottom of the range comes from the last two samples of each
+stretch there, because the first samples after the release from power-up may
+not be settled yet. A stretch of
 input with no counted sample is an error too, so a channel that never marks a
 sample valid cannot pass.
 """
@@ -22,6 +25,7 @@ LOW_INPUT          = 100e-9   # A
 HIGH_INPUT         = 30e-6    # A
 TOP_INPUT          = 36e-6    # A, top of the input range
 OVERLOAD           = 40e-6    # A, above this a sample is an overload
+SETTLED            = 2        # last samples of a stretch that give its settled reading
 
 VECTORS = ["v(out)", "v(valid)", "v(code0)", "v(code1)", "i(vsense)", "v(vddd)", "v(cal)"]
 
@@ -36,7 +40,10 @@ def evaluate(table):
         return readout.nominal_out(sample.current, sample.range, bank)
 
     recovering = {index for index in range(1, len(spans)) if means[index] <= LOW_INPUT and means[index - 1] >= HIGH_INPUT}
-    references = [sample for sample in counted if segment_of(sample) not in recovering and means[segment_of(sample)] <= LOW_INPUT]
+    references = []
+    for index, mean in enumerate(means):
+        if index not in recovering and mean <= LOW_INPUT:
+            references += [sample for sample in counted if segment_of(sample) == index][-SETTLED:]
     # offset of the settled bottom-of-range reading from the nominal transfer
     settled_offset = (sum(reference.out - nominal(reference) for reference in references) / len(references)) if references else None
     tops = [sample for sample in counted if abs(sample.current - TOP_INPUT) <= 0.02 * TOP_INPUT]

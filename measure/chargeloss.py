@@ -14,6 +14,9 @@ The range bus carries its share of a frame's drop into the next bank at the
 swap, so a sum over frames counts that share again, as a DC input does in
 every frame. The sums are therefore read with the capacitance that stays with
 the bank, the whole capacitance of the corner less the bus.
+
+The pedestal comes from the last two samples before the first pulse, because
+the first samples after the release from power-up may not be settled yet.
 """
 
 import sys
@@ -23,6 +26,7 @@ from . import readout, waveform
 VECTORS = ["v(out)", "v(valid)", "v(code0)", "v(code1)", "i(vsense)", "v(vddd)",
            "v(xchan.bank)", "v(xchan.h1a)", "v(xchan.h1b)", "v(cal)"]
 FOLLOWING = 6
+SETTLED   = 2                       # samples before the first pulse for the pedestal
 HELD_AT   = 0.1e-6                  # s after the frame's end, inside state 1
 PULSE     = 1e-6                    # A, a pulse is input above this
 
@@ -44,9 +48,9 @@ def evaluate(table):
         raise waveform.BadWaveform(f"{len(starts)} input pulses found where two were applied")
     bank = readout.capacitance(table) - readout.C_BUS
     taken = readout.samples(table, supply)
-    before = [sample for sample in taken if sample.start + readout.FRAME <= starts[0]]
-    if not before:
-        raise waveform.BadWaveform("no sample before the first pulse to take the pedestal from")
+    before = [sample for sample in taken if sample.start + readout.FRAME <= starts[0]][-SETTLED:]
+    if len(before) < SETTLED:
+        raise waveform.BadWaveform(f"{len(before)} samples before the first pulse to take the pedestal from, not {SETTLED}")
     pedestal = sum(held(table, sample, supply) for sample in before) / len(before)
 
     sums, applied = [], []

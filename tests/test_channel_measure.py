@@ -55,6 +55,19 @@ def test_slow_recovery_after_full_scale_fall_is_counted(tmp_path):
     assert result["worst_mantissa_pct"] == pytest.approx(2.0, abs=0.3)
 
 
+def test_unsettled_first_samples_do_not_move_the_settled_reading(tmp_path):
+    # a first level four samples long, whose first two read 3% of full scale high,
+    # as after a cold start; the recovery after the fall is judged against the last two
+    levels = [(0, 30e-9)] + [(start + 3e-6, amps) for start, amps in LEVELS[1:]]
+    columns = synthetic.table(levels, STOP + 3e-6)
+    for index, instant in enumerate(columns["time"]):
+        if synthetic.FIRST + 3e-6 <= instant < synthetic.FIRST + 5e-6 + 3 * readout.STATE:
+            columns["v(out)"][index] += 0.03 * readout.FULL_SCALE
+    result = figures(columns, tmp_path=tmp_path)
+    assert result["errors"] == 0
+    assert result["worst_mantissa_pct"] == pytest.approx(3.0, abs=0.3)
+
+
 def test_channel_that_never_marks_valid_fails(tmp_path):
     result = figures(synthetic.table(LEVELS, STOP, hide=99), tmp_path=tmp_path)
     assert result["errors"] == len(LEVELS)

@@ -56,6 +56,16 @@ def test_pulse_read_twice_or_half_is_found(share, tmp_path):
     assert result["pulse_charge_pct"] == pytest.approx(100 * abs(share), abs=3)
 
 
+def test_unsettled_early_samples_do_not_move_the_pedestal(tmp_path):
+    # the first frames after the release read 20 mV more pedestal, as after a cold start
+    columns = synthetic.table(PULSES, 22.6e-6, memory=MEMORY)
+    for start in (3.625e-6, 4.625e-6, 5.625e-6):
+        shift_held(columns, start, -0.02)
+    result = evaluate(chargeloss, columns, tmp_path)
+    assert result["pulse_charge_pct"] < 0.5
+    assert result["loss_pct"] < 0.1
+
+
 def test_missing_pulse_fails(tmp_path):
     with pytest.raises(waveform.BadWaveform):
         evaluate(chargeloss, synthetic.table(PULSES[:3], 22.6e-6), tmp_path)
