@@ -212,6 +212,20 @@ lifted the nodes within 0.3 ns. The channel passed, because its capture edge
 comes before the strobe falls. Precharge devices of 0.3u/6u hold the output
 for 4.0 ns at ff, 3.6 V and -40 C and add 0.1 to 0.2 ns of decision time.
 
+2.11 The buffer bench read the valid edge as power-down current
+---------------------------------------------------------------
+With the sample at the end of state 7 the ADC switch of the mux and buffer
+bench opens at 4.5 us, inside the window from 4.4 to 4.6 us where the bench
+averages the supply current after power-down, and the junction charge of the
+switch read as -31.6 nA at the typical corner. The window now starts at
+4.52 us, once the ADC's discharge switch has closed, and reads 0.13 nA there.
+On the same bench (`signoff sim signoff/channel.toml mux_buf`, schematic) the
+ADC level comes within 0.3 mV of its settled value 127, 137 and 122 ns after
+the discharged 2 pF load connects at the typical, slow and fast corners. At
+the sample instant it lies within 5 uV of a second run whose valid stays high
+to the end of state 13 (readout_settling 0.0002%, 0.0002% and 0.0008% of full
+scale), so the buffer keeps its 88 uA.
+
 3. Channel
 ==========
 
@@ -527,6 +541,51 @@ gain bench with `--samples 9`). The other 19 samples and every corner ran.
 A shunt of 1e15 Ohm on every node did not help; Gear integration carried
 all nine samples through the release at about 20% more CPU on that slice,
 and the gain bench now uses it.
+
+3.29 The first release after power-up reads frame 4 far off
+-----------------------------------------------------------
+Without the eight-frame wait, the wake bench (`signoff sim
+signoff/channel.toml wake`, schematic) reads the sample of frame 4 after the
+release from power-up 116% above the settled pedestal at the typical corner,
+158% at the slow one and 40% at the fast one, while frame 4 after the other
+two releases lies within 0.4% at every corner. At that release, 1.5 us after
+the supplies, the zero capacitor and the OTA output still sit near 20 mV
+against 1.2 to 1.85 V in operation, and vf stands at 0.69 V (typical), 0.53 V
+(slow) and 0.79 V (fast) against 1.58, 1.78 and 1.22 V, because its 36 nA
+branch charges it from zero (note 3.27). The cold-start preset of the
+architecture, section 6, is the fix and is not built yet, so wake and
+wake_valid_clean stay pending. Until it lands, every functional bench also
+marks frames 4 to 7 of its first level valid while the input loop settles.
+
+3.30 The wake bench needs 24.3 us
+---------------------------------
+The wake bench must read frame 4 after each of three releases, the first
+t_pu after the supplies, and each bank's settled pedestal needs three samples
+read after frame 4 of a release that is not the cold one, six frames more. A
+request acts only at the end of its frame, 0.5 us after the sample that it
+follows. With t_pu at 1.5 us this adds up to 22.75 us before any power-down
+between the first two releases, so the 23 us planned for the bench leaves no
+room for a settled power-down. The bench takes 1.5 us of power-down and runs
+24.27 us. Every node that moves in power-down has settled within 1 mV by the
+second release except two that follow leakage: at the slow corner vf still
+rises about 0.5 mV per 100 ns (1.8157 V after 1.0 us, 1.8179 V at the
+release), and at the fast corner the range-1 collector node still falls about
+3 mV per 100 ns (0.5602 V to 0.5472 V). The samples from 5 us after the last
+release give the settled pedestals with a spread of 0.06%, 0.01% and 0.43% at
+the typical, slow and fast corners. The largest is bank A at the fast corner,
+whose sample of frame 5 reads 0.4% above those of frames 7 and 9.
+
+3.31 Cold-start samples entered the settled references
+------------------------------------------------------
+Once valid marks frame 4 after the release from power-up, the charge-loss
+bench took its pedestal, and the channel bench its settled reading at 30 nA,
+from every sample of the first level, frames 4 to 9, of which the first are
+up to 30 mV off (note 3.29). On the charge-loss bench at the typical corner
+(`signoff sim signoff/channel.toml chargeloss --corner tt`, schematic) the
+pedestal of all six samples read pulse_charge 7.06%. Both benches now take
+them from the last two samples of that level, frames 8 and 9, the ones that
+the eight-frame wait left, and the same run then reads pulse_charge 0.105%
+and charge_loss 0.017%.
 
 4. Splitter core
 ================

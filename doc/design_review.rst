@@ -137,9 +137,8 @@ recovery pull-down acts only with the emitters cut off, and the channel bench
 judges the 30 nA frame that starts 1.5 us after the full-scale fall against
 1% of full scale. A frame that starts 1.0 us after such a fall is still off by
 about 3% of full scale, which design note 3.19 records. For C2 the sequencer
-marks the third read-out after a release from power-down as the first valid
-one, and the eighth after the release from power-up, and the wake bench
-counts every valid sample.
+marks the fourth frame after every release as the first valid one, the release
+from power-up included, and the wake bench counts every valid sample.
 
 3. Second review, after the first build
 =======================================
@@ -180,8 +179,8 @@ those runs are in the README.
        banks started at 0 V and dragged the collectors down.
      - breaks wake, saturates the splitter
      - The reset switches of both banks are held on through power-down and
-       from power-up by the shifters' power-down levels; valid waits eight
-       frames after the release from power-up.
+       from power-up by the shifters' power-down levels; valid marks no
+       frame before the fourth after any release.
      - wake bench (every valid sample counted); headroom bench
    * - S4
      - The first clean sample came at 5.98 us at typical, because the zero
@@ -226,3 +225,35 @@ those runs are in the README.
      - none
      - Taken into the benches as described.
      - wake bench; gain_ratio_mismatch at typical
+
+4. Third review, after the corners build
+========================================
+
+The plan was revised after the corners build and read again by hand. The table
+holds the findings whose fixes are built so far, with the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T3
+     - From the plan's figures, frame 4 after a release could read 1.1% off
+       at the fast corner, and a wake bench with one settled sample a bank
+       had read it 0.79% off there.
+     - erodes wake
+     - The wake bench releases pd three times at three clock phases, prints
+       every sample's offset and takes each bank's settled pedestal from the
+       mean of three samples read 5 us or more after the last release, with
+       their spread.
+     - wake and wake_valid_clean at every corner
+   * - T7
+     - The buffer must settle into the 2 pF load within 0.25 us of its
+       connection, kick included, once the sample moves to the end of state 7.
+     - none
+     - Checked on the mux and buffer bench against a settled reference run.
+     - readout_settling at every corner (mux_buf bench)

@@ -26,7 +26,7 @@ The signal path runs from the sense mirror at iin to the ADC at out.
                                               [ qie_cmp x4 ]             [ qie_mux 8:1 ]--[ qie_buf ]--> out (2 pF)
                                                    | cmp1..4                     ^ m0..m7
    clk --> [ qie_seq (sg13g2 cells on vddl) ] -----+--> [ qie_drv: level shifters, non-overlap ] --> switches
-                     | code1, code0, valid     ^ rst_n, warm    | pdh (held while asleep)
+                     | code1, code0, valid     ^ rst_n  v warmed  | pdh (held while asleep)
    pd  --> [ qie_sleep: sleep latch, vddl header, reset hold, warm latch ] --> pdh, pdh_b to the analog blocks
 ```
 
@@ -59,6 +59,7 @@ The table lists each row of the lock and of the project.
 | pedestal_pct        | 10 % FS          | 4.25   | 3.52   | 5.47   |                    | met     |
 | active_power        | 1.6 mW           | 0.549  |        |        |                    | met     |
 | pd_current          | 2 uA             |        |        | 0.150  |                    | met     |
+| readout_settling    | 0.05 % FS        | 0.0002 | 0.0002 | 0.0008 |                    | met     |
 | headroom_cascode    | at least 0 mV    | 121    | 40     | 234    |                    | met     |
 | headroom_vbc        | 300 mV           | 118    | 260    | -9     |                    | met     |
 | headroom_vce        | 1.2 V            | 0.82   | 0.83   | 0.76   |                    | met     |
@@ -67,6 +68,10 @@ The table lists each row of the lock and of the project.
 | noise (stretch)     | 0.5 fC           | 0.52   | 0.46   | 0.62   |                    | printed |
 | model_agreement     | 1 %              | no bench |      |        |                    | pending |
 | logic_bench, logic_reset, flow_* |     | no bench |      |        |                    | pending |
+
+The row readout_settling is newer than that run. Its figures come from
+`signoff sim signoff/channel.toml mux_buf` at each corner (schematic), with
+the sample at the end of state 7.
 
 The wake bench compares each sample with the settled pedestal of the bank
 that it was read from. Banks A and B settle 1.5% apart at slow and 0.5% at
@@ -88,10 +93,11 @@ reaches vthr, from its fitted line.
 
 The noise figure is an estimate from `.noise`: the range-1 collector current
 noise weighted by the 1 us frame, the bank's reset noise and the buffer's
-output noise, referred to the input. After the release from power-up the
-sequencer marks no sample valid for eight frames, while the input loop
-settles from its discharged zero capacitor; after a power-down it marks the
-third frame.
+output noise, referred to the input. After every release of pd, the first
+after power-up included, the sequencer marks no sample valid before that of
+the fourth frame, which the ADC takes at the end of state 7 of the fifth. The
+figures above were taken with the sample at the end of state 13 and a wait of
+eight frames after the release from power-up.
 
 The plot shows code and mantissa of every sample against input current, from
 the channel bench at typical in the run above (schematic), drawn by
