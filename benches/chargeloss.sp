@@ -3,7 +3,7 @@
 * 10 uA for 100 ns in the middle of a frame, then centred on the frame boundary
 * at 16.625 us, with zero input otherwise. The first pulse comes nine frames
 * after the release from power-up, once the input loop has settled; the
-* valid samples before it give the pedestal that the sums subtract.
+* last two valid samples before it give the pedestal that the sums subtract.
 
 .include $ROOT/benches/common/fixture.sp
 .include $ROOT/circuits/qie_channel.sp
