@@ -223,8 +223,9 @@ On the same bench (`signoff sim signoff/channel.toml mux_buf`, schematic) the
 ADC level comes within 0.3 mV of its settled value 127, 137 and 122 ns after
 the discharged 2 pF load connects at the typical, slow and fast corners. At
 the sample instant it lies within 5 uV of a second run whose valid stays high
-to the end of state 13 (readout_settling 0.0002%, 0.0002% and 0.0008% of full
-scale), so the buffer keeps its 88 uA.
+to the end of state 13, and readout_settling, which adds that run's own
+change over its last 200 ns, reads 0.0002%, 0.0002% and 0.0012% of full
+scale. The buffer keeps its 88 uA.
 
 3. Channel
 ==========
@@ -589,7 +590,9 @@ and charge_loss 0.017%. On the channel bench at the typical corner the old
 reference put the two samples at 30 nA after the full-scale fall 1.59% and
 1.54% of full scale off, against 1% allowed; from frames 8 and 9 they read
 0.09% and 0.04%, and the bench counts no error. The sample of frame 4 reads
-5.7% of full scale off the nominal transfer there, inside the 15% band.
+5.7% of full scale off the nominal transfer there, inside the 15% band. At
+the slow and fast corners the channel bench counts no error with either
+reference.
 
 4. Splitter core
 ================

@@ -211,7 +211,9 @@ let gain   = (vadc[2] - vadc[0])/(vh[2] - vh[0])
 let line1  = vadc[0] + gain*(vh[1] - vh[0])
 let resid_pct = 100*abs(vadc[1] - line1)/0.6
 
-let settle_pct    = 100*vecmax(abs(vadc - final))/0.6
+* The reference's own change over its last 200 ns is added, so that the
+* figure bounds the settling error from above.
+let settle_pct    = 100*vecmax(abs(vadc - final) + abs(drift))/0.6
 let drift_pct     = 100*vecmax(abs(drift))/0.6
 let settle_ns     = 1e9*vecmax(tset)
 let buf_err_mv    = 1e3*vecmax(abs(vadc - vbus))

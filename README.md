@@ -59,7 +59,7 @@ The table lists each row of the lock and of the project.
 | pedestal_pct        | 10 % FS          | 4.25   | 3.52   | 5.47   |                    | met     |
 | active_power        | 1.6 mW           | 0.549  |        |        |                    | met     |
 | pd_current          | 2 uA             |        |        | 0.150  |                    | met     |
-| readout_settling    | 0.05 % FS        | 0.0002 | 0.0002 | 0.0008 |                    | met     |
+| readout_settling    | 0.05 % FS        | 0.0002 | 0.0002 | 0.0012 |                    | met     |
 | headroom_cascode    | at least 0 mV    | 121    | 40     | 234    |                    | met     |
 | headroom_vbc        | 300 mV           | 118    | 260    | -9     |                    | met     |
 | headroom_vce        | 1.2 V            | 0.82   | 0.83   | 0.76   |                    | met     |
