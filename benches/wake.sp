@@ -6,6 +6,9 @@
 * for ten frames, and its samples from 5 us on give each bank's settled
 * pedestal.
 
+* power-up wait before the first release
+.param t_pu = 1.5u
+
 .include $ROOT/benches/common/fixture.sp
 .include $ROOT/circuits/qie_channel.sp
 .include $ROOT/sim/qie_seq_cosim.sp
@@ -21,7 +24,6 @@
 * the release. A request acts at the end of its frame, so the first two come
 * just after the sample of frame 4 is read.
 
-.param t_pu   = 1.5u
 .param period = 62.5n
 .param rel1   = {0.3n + period*ceil((120n + t_pu + 8n - 0.3n)/period) - 8n}
 .param req1   = {rel1 + 4.75u}
