@@ -586,7 +586,8 @@ up to 30 mV off (note 3.29). On the charge-loss bench at the typical corner
 pedestal of all six samples read pulse_charge 7.06%. Both benches now take
 them from the last two samples of that level, frames 8 and 9, the ones that
 the eight-frame wait left, and the same run then reads pulse_charge 0.105%
-and charge_loss 0.017%. On the channel bench at the typical corner the old
+and charge_loss 0.017%. At the slow and fast corners pulse_charge read 1.00%
+and 5.86% with the old pedestal and reads 0.28% and 0.23% with the new one. On the channel bench at the typical corner the old
 reference put the two samples at 30 nA after the full-scale fall 1.59% and
 1.54% of full scale off, against 1% allowed; from frames 8 and 9 they read
 0.09% and 0.04%, and the bench counts no error. The sample of frame 4 reads
