@@ -567,14 +567,17 @@ request acts only at the end of its frame, 0.5 us after the sample that it
 follows. With t_pu at 1.5 us this adds up to 22.75 us before any power-down
 between the first two releases, so the 23 us planned for the bench leaves no
 room for a settled power-down. The bench takes 1.5 us of power-down and runs
-24.27 us. Every node that moves in power-down has settled within 1 mV by the
-second release except two that follow leakage: at the slow corner vf still
-rises about 0.5 mV per 100 ns (1.8157 V after 1.0 us, 1.8179 V at the
-release), and at the fast corner the range-1 collector node still falls about
-3 mV per 100 ns (0.5602 V to 0.5472 V). The samples from 5 us after the last
-release give the settled pedestals with a spread of 0.06%, 0.01% and 0.43% at
-the typical, slow and fast corners. The largest is bank A at the fast corner,
-whose sample of frame 5 reads 0.4% above those of frames 7 and 9.
+24.27 us. Most nodes that move in power-down settle within 1 mV in its first
+0.5 us, but the clamp reference (vf, vlo) and, at the fast corner, the
+collector nodes still move at the second release. At the slow corner vf
+rises about 0.4 mV per 100 ns there (1.8157 V after 1.0 us, 1.8179 V at the
+release), at the fast corner it falls about 1 mV per 100 ns (1.2240 V to
+1.2192 V) and the range-1 collector node about 3 mV per 100 ns (0.5602 V to
+0.5472 V). A power-down long enough for them to settle does not fit in the
+bench. The samples from 5 us after the last release give the settled
+pedestals with a spread of 0.06%, 0.01% and 0.43% at the typical, slow and
+fast corners. The largest is bank A at the fast corner, whose sample of
+frame 5 reads 0.4% above those of frames 7 and 9.
 
 3.31 Cold-start samples entered the settled references
 ------------------------------------------------------
@@ -587,13 +590,14 @@ pedestal of all six samples read pulse_charge 7.06%. Both benches now take
 them from the last two samples of that level, frames 8 and 9, the ones that
 the eight-frame wait left, and the same run then reads pulse_charge 0.105%
 and charge_loss 0.017%. At the slow and fast corners pulse_charge read 1.00%
-and 5.86% with the old pedestal and reads 0.28% and 0.23% with the new one. On the channel bench at the typical corner the old
-reference put the two samples at 30 nA after the full-scale fall 1.59% and
-1.54% of full scale off, against 1% allowed; from frames 8 and 9 they read
-0.09% and 0.04%, and the bench counts no error. The sample of frame 4 reads
-5.7% of full scale off the nominal transfer there, inside the 15% band. At
-the slow and fast corners the channel bench counts no error with either
-reference.
+and 5.86% with the old pedestal and reads 0.28% and 0.23% with the new one.
+
+On the channel bench at the typical corner the old reference put the two
+samples at 30 nA after the full-scale fall 1.59% and 1.54% of full scale
+off, against 1% allowed. From frames 8 and 9 they read 0.09% and 0.04%, and
+the bench counts no error. The sample of frame 4 reads 5.7% of full scale off
+the nominal transfer there, inside the 15% band. At the slow and fast corners
+the channel bench counts no error with either reference.
 
 4. Splitter core
 ================
