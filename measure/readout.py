@@ -18,7 +18,7 @@ from . import waveform
 
 FRAME         = 1e-6                     # s
 STATE         = FRAME / 16
-READ_DELAY    = 14 * STATE               # frame start to valid falling
+READ_DELAY    = 8 * STATE                # frame start to valid falling
 C_BANK        = 1.6735e-12               # F, bank and range-1 bus at tt (cint_tb, extracted core)
 V_RESET       = 2.45                     # V
 FULL_SCALE    = 0.60                     # V, vrst - vthr
