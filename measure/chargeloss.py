@@ -27,13 +27,12 @@ VECTORS = ["v(out)", "v(valid)", "v(code0)", "v(code1)", "i(vsense)", "v(vddd)",
            "v(xchan.bank)", "v(xchan.h1a)", "v(xchan.h1b)", "v(cal)"]
 FOLLOWING = 6
 SETTLED   = 2                       # samples before the first pulse for the pedestal
-HELD_AT   = 0.1e-6                  # s after the frame's end, inside state 1
 PULSE     = 1e-6                    # A, a pulse is input above this
 
 
 def held(table, sample, supply):
     """Range 1's held bank after the sample's frame."""
-    return readout.held_bank(table, 1, sample.start + readout.FRAME + HELD_AT, supply)
+    return readout.held_after(table, 1, sample, supply)
 
 
 def evaluate(table):

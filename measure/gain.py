@@ -5,9 +5,10 @@
 
 Each range is walked in two equal rising steps, one frame a level, to near
 55% and 80% of its nominal full scale. The slope comes from those two levels,
-read on the range's own held bank. Both follow a step of the same size, so the
-bus memory and any offset of the frame window cancel in their difference, and
-the two frames lie on opposite banks. Divided by the range's weight, the slope
+read on the range's own held bank in state 1 of the next frame, before the
+mux connects it, as the comparators see it. Both follow a step of the same
+size, so the bus memory and any offset of the frame window cancel in their
+difference, and the two frames lie on opposite banks. Divided by the range's weight, the slope
 should be the same for all four. Each range's full-scale current is where its
 line reaches vthr.
 """
@@ -50,8 +51,8 @@ def slopes(table):
         rise_upper = upper.current - readout.previous_level(table, upper)
         if rise_upper <= 0 or abs(rise_middle / rise_upper - 1) > STEP_MATCH:
             raise waveform.BadWaveform(f"range {number}: the judged levels follow steps of {rise_middle * 1e6:.4f} and {rise_upper * 1e6:.4f} uA, not equal rises")
-        volts_middle = readout.held_bank(table, number, middle.time - readout.SAMPLE_LEAD, supply)
-        volts_upper = readout.held_bank(table, number, upper.time - readout.SAMPLE_LEAD, supply)
+        volts_middle = readout.held_after(table, number, middle, supply)
+        volts_upper = readout.held_after(table, number, upper, supply)
         slope = (volts_middle - volts_upper) / (upper.current - middle.current)
         if slope <= 0:
             raise waveform.BadWaveform(f"range {number}: the held bank does not fall with input")

@@ -28,6 +28,7 @@ PEDESTAL      = 90e-9                    # A, bias sink plus 0.3 V on 10 MOhm
 GRAY_TO_RANGE = {(0, 0): 1, (0, 1): 2, (1, 1): 3, (1, 0): 4}
 EDGE_SLACK    = 20e-9                    # s, source and clock edges
 SAMPLE_LEAD   = 2e-9                     # s, out is read this long before valid falls
+HELD_READ     = 0.1e-6                   # s after a frame's end, in state 1, before the mux connects
 LEAD          = 0.1e-6                   # s, a step this close to a frame boundary belongs to that frame
 CAL_CHARGE    = 0.5e-12                  # C, 1 uA for 0.5 us into the bench's bank-size cap_cmim
 CAL_AT        = 0.7e-6                   # s, when the bench's cap_cmim holds that charge
@@ -123,6 +124,11 @@ def held_bank(table, number, instant, supply):
     """Voltage of a range's held bank at an instant."""
     side = held_side(table, instant, supply)
     return waveform.value_at(table["time"], table[f"v(xchan.h{number}{side})"], instant)
+
+
+def held_after(table, number, sample, supply):
+    """A range's held bank once the sample's frame has ended, as the comparators see it."""
+    return held_bank(table, number, sample.start + FRAME + HELD_READ, supply)
 
 
 def previous_level(table, sample):
