@@ -2,7 +2,14 @@
 * ------------------------------------------------------------------------------
 * Zero input, pd high from the start and the clock running. The synthesised
 * sequencer runs on the kit's transistors behind the gated rail, so its
-* leakage comes from the cells through the off header.
+* leakage comes from the cells through the off header. The macro has not run
+* yet, so the cold preset of the zero capacitor draws its hold current; the
+* start-up burst after power-up has ended by 1.2 us, before the window.
+
+* Gear integration: on the trapezoidal rule the run stopped at 39 ns, in the
+* supply ramp, with a bias npn13G2 in trouble, once the warm latch's lv
+* output had gone (design note 3.33).
+.option method=gear
 
 .include $ROOT/benches/common/fixture.sp
 .include $ROOT/circuits/qie_channel.sp
@@ -14,8 +21,7 @@ isrc isense 0 0
 
 * The time step is held to 2 ns. With no limit ngspice stopped at a time
 * step of 1e-20 s with a bias npn13G2 in trouble at 37 ns, in the supply
-* ramp. With Sparse even 1 ns stopped at 40 ns and the bench needed 0.5 ns
-* (twice the CPU of 2 ns with KLU, for the same current to 1 nA).
+* ramp.
 
 .control
 set num_threads=1

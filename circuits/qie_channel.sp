@@ -49,7 +49,7 @@ xseq clk pd rst_n cmp1 cmp2 cmp3 cmp4 code0 code1 valid bank samp_a
 +    samp_b strobe pre rst_a rst_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pda
 +    warmed vddl vss qie_seq
 
-xsleep pd pda warmed rst_n warm cold pdh pdh_b vddl vdd vddd vss qie_sleep
+xsleep pd pda warmed rst_n cold pdh pdh_b vddl vdd vddd vss qie_sleep
 
 xdrv bank samp_a samp_b strobe pre rst_a rst_b sel0 sel1 sel2 sel3 sel4 sel5
 +    sel6 sel7 ia ia_b ib ib_b ra_b rb_b sa sa_b sb sb_b st pre_b

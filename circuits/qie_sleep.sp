@@ -2,7 +2,7 @@
 * qie_sleep.sp    sleep latch, logic rail header and reset
 * ---------------------------------------------------------------
 
-.subckt qie_sleep pd pda warmed rst_n warm wh_b pdh pdh_b vddl vdd vddd vss
+.subckt qie_sleep pd pda warmed rst_n wh_b pdh pdh_b vddl vdd vddd vss
 
 * ---------------------------------------------------------------
 * pd and pda shifters
@@ -95,9 +95,5 @@ xwl_n2   wh_b     wh       vss      vss  sg13_hv_nmos w=0.5u l=1.0u  as=0.24p ad
 xwl_set  wh_b     wd_h     vss      vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xwl_cb   wh_b     vdd      cap_cmim w=5u l=5u
 xwl_c    wh       vss      cap_cmim w=5u l=5u
-
-* to the rail: warm is high when wh_b is low
-xwo_n    warm     wh_b     vss      vss  sg13_hv_nmos w=0.5u l=0.45u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xwo_p    warm     wh_b     vddl     vddl sg13_hv_pmos w=1u   l=0.4u  as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
 .ends qie_sleep

@@ -34,7 +34,7 @@ cseq     vddl    vss     1p
 * ---------------------------------------------------------------
 * blocks under test
 * ---------------------------------------------------------------
-xsleep   pd pda 0 rst_n warm cold pdh pdh_b vddl vdd vddd vss qie_sleep
+xsleep   pd pda 0 rst_n cold pdh pdh_b vddl vdd vddd vss qie_sleep
 xdrv low low low low low high high low low low low low low low low
 + ia ia_b ib ib_b ra_b rb_b sa sa_b sb sb_b st pre_b m0 m0_b m1 m1_b m2 m2_b
 + m3 m3_b m4 m4_b m5 m5_b m6 m6_b m7 m7_b pdh vdd vddl vss qie_drv
