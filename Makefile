@@ -115,7 +115,7 @@ signoff: seq layout
 # benches run side by side, the corners of one bench one after another.
 # scripts/crossed_table.py collects the figures into doc/crossed_corners.rst.
 
-CROSSED_BENCHES := input recovery wake_input pulldown split cint bank cmp drv sleep mux_buf headroom loop bufloop
+CROSSED_BENCHES := input recovery wake_input coldstart pulldown split cint bank cmp drv sleep mux_buf headroom loop bufloop
 CROSSED_CORNERS := $(shell awk '/^\[\[/ { corner = ($$0 == "[[corner]]") } corner && /^name/ { gsub(/"/, "", $$3); print $$3 }' benches/crossed.toml)
 
 crossed: $(CROSSED_BENCHES:%=build/crossed/%.done)

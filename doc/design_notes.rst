@@ -234,7 +234,8 @@ replica's npn13G2 named (`signoff sim signoff/channel.toml pdcurrent
 --corner fast`). With the output kept it runs through. The output stays
 until the sequencer no longer reads it, so the first release from power-up
 is still marked from the eighth frame, and the pdcurrent bench must be run
-again once the output goes.
+again once the output goes. It has gone since, and the bench runs on Gear
+integration (note 3.33).
 
 2. Read-out
 ===========
@@ -655,10 +656,10 @@ two releases lies within 0.4% at every corner. At that release, 1.5 us after
 the supplies, the zero capacitor and the OTA output still sit near 20 mV
 against 1.2 to 1.85 V in operation, and vf stands at 0.69 V (typical), 0.53 V
 (slow) and 0.79 V (fast) against 1.58, 1.78 and 1.22 V, because its 36 nA
-branch charges it from zero (note 3.27). The cold-start preset of the
-architecture, section 6, is the fix and is not built yet, so wake and
-wake_valid_clean stay pending. Until it lands, every functional bench also
-marks frames 4 to 7 of its first level valid while the input loop settles.
+branch charges it from zero (note 3.27). The start-up path and the cold
+preset of notes 1.17 to 1.19, with the power-up hold t_PU of 2.5 us, are the
+fix. With them the wake bench reads the sample of frame 4 after the release
+from power-up within 1% at every corner (section 3 of the README).
 
 3.30 The wake bench needs 24.3 us
 ---------------------------------
@@ -700,6 +701,83 @@ off, against 1% allowed. From frames 8 and 9 they read 0.09% and 0.04%, and
 the bench counts no error. The sample of frame 4 reads 5.7% of full scale off
 the nominal transfer there, inside the 15% band. At the slow and fast corners
 the channel bench counts no error with either reference.
+
+3.32 The power bench runs the cell netlist beside the RTL
+---------------------------------------------------------
+On the gated rail the cell netlist stopped ngspice as the rail rose after
+the release (note 3.26). The power bench now takes the way that the
+architecture, section 7, leaves for that case. The RTL under d_cosim drives
+the channel, and the synthesised netlist runs beside it on a rail tied to
+vddd from the start, fed by the channel's clock, pd, reset and comparator
+outputs, with each output loaded by the gate of a 4u/0.45u sg13_hv NMOS,
+about a driver's shifter input. Its current is drawn from vddd and counted
+with it. With the cells in the deck the operating point failed under KLU and
+under Sparse, so the run starts from zero with the supplies' ramp (uic).
+From there KLU stopped at 6 ns, Sparse with 1e13 Ohm shunts at a clock edge
+at 2.19 us, and the same with Gear at 1.47 us. Sparse with 1e12 Ohm shunts
+and 50 iterations a time point ran through, at 0.5575 mW at the typical
+corner, of which 0.0087 mW is the cell netlist, in 995 s of analysis for
+6 us (`signoff sim signoff/channel.toml power --corner tt`, schematic
+channel before the extracted core, release at 0.51 us). The cells' own
+output stage is counted twice, because the RTL's kit inverters on vddl stand
+in for it in the channel; at 0.01 mW for the whole netlist this is well
+inside the rounding of the row.
+
+3.33 The pdcurrent bench stopped in the supply ramp
+---------------------------------------------------
+With the sequencer's warm input gone and the extracted core in place, the
+pdcurrent bench stopped at 38.9 ns, as vdd passed 0.7 V, with a time step of
+2.5e-21 s and a splitter unit named, as note 1.20 had found with the warm
+output removed. Taking out the warm output, which no longer drove anything,
+moved the stop to the bias replica's npn13G2 at the same instant. A step
+limit of 1 ns (136 s of analysis), 0.5 ns (209 s), Gear at 2 ns (100 s)
+and Sparse from zero all ran through and read 0.555 uA to within 4 nA at the
+fast corner (`signoff sim signoff/channel.toml pdcurrent --corner fast`), so
+the bench runs on Gear at 2 ns.
+
+3.34 The operating point failed at the slow corner
+--------------------------------------------------
+After the cold-start circuits and the state-7 sample came together, every
+channel bench at the slow corner failed its operating point, with the
+extracted core and with the schematic alike. The matrix was singular at the
+warm latch node (cold), and with that node changed, at the start-up ramp in
+qie_bias and inside the clamp level's rppd. At -40 C with vdd still at zero
+these nodes hang on off devices alone. The same design with the old
+sequencer, whose warm input loaded that net through its bridge, found its
+operating point, so the margin was a matter of chance. Shunts of 1e15 Ohm
+did not help, and 1e13 Ohm shunts on every node did (`signoff sim
+signoff/channel.toml codes --corner slow`, extracted core). They draw 0.2 pA
+at 2 V, which moves a held bank by 0.1 mV in a millisecond and the floating
+zero capacitor by 0.06 mV, and they are set in the channel configuration.
+The warm output of qie_sleep, which no longer drove anything, was removed.
+
+3.35 The channel bench stopped at the release at the slow corner
+----------------------------------------------------------------
+On the trapezoidal rule, with the shunts of note 3.34, the channel bench at
+the slow corner stopped 55 ns after the release, as the reset hold ended,
+with a time step of 1.25e-20 s and a range-2 unit of the extracted core
+named. The extracted units run with self-heating (note 4.9), which the kit's
+model handles poorly at zero current and when cold. 50 iterations a time
+point did not help, and Gear carried the bench through (same command at the
+slow corner). The other functional benches had passed that release on the
+trapezoidal rule, but every channel bench now runs on Gear, set in the
+channel configuration, because a stop in CI fails the whole run.
+
+3.36 The zero capacitor through a long power-down
+-------------------------------------------------
+The cold-start bench showed z 4.9 mV away after 10 us of power-down at the
+typical corner, which would be far from the hold that the architecture
+assumes if it were a leak. A variant of that bench with a 40 us warm
+power-down (`benches/blocks/coldstart_tb.sp` with the second release moved,
+run outside the project at tt and fast, schematic) shows a step at entry
+and no drift after it. At the typical corner z lies 4.69 mV below its
+operating level 0.2 us after entry, 4.88 mV after 3 us and 4.90 mV after
+39 us. At the fast corner it lies 1.25, 1.00 and 1.25 mV above it after 0.2,
+3 and 39 us, a drift of about 6 uV a microsecond at 125 C, or some 6 mV in a
+millisecond, which by the table of note 1.19 would move frame 4 by about
+0.15%; a millisecond of power-down was not simulated. After the 40 us the
+windows that frame 4 integrates read +0.002% and +0.04% at the typical
+corner and +0.04% and +0.24% at the fast one.
 
 4. Splitter core
 ================
@@ -825,4 +903,5 @@ samples 1 to 9 at tt, sample 9 included (`signoff sim signoff/channel.toml
 gain --corner tt --samples 9`, then `--corner slow,fast`). At tt it took
 52,823 Newton iterations and 14,679 time points, against 62,058 and 16,961
 under Gear, so Gear (note 3.28) is dropped. Samples 10 to 20 were not run
-under the trapezoidal rule before the change.
+under the trapezoidal rule before the change. Gear came back for every
+channel bench with note 3.35.
