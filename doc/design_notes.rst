@@ -779,6 +779,50 @@ millisecond, which by the table of note 1.19 would move frame 4 by about
 windows that frame 4 integrates read +0.002% and +0.04% at the typical
 corner and +0.04% and +0.24% at the fast one.
 
+3.37 The first frame after a step
+---------------------------------
+The channel bench prints the memory of the first frame after its largest
+rise (30 nA to 36 uA, read on range 4) and its largest fall (36 uA to 30 nA
+in the middle of a frame, the first full frame after it on range 1), against
+the settled reading at the same input. On the extracted core it read +3.3%,
++2.4% and +4.2% of full scale after the rise and -8.2%, -7.8% and -3.3%
+after the fall at the typical, slow and fast corners (`make signoff` at
+commit 6a5a234). A positive figure is a frame that read less charge than
+the settled one. Each range's cascode runs in weak inversion, so its Vgs
+moves by n Vt ln(I2 / I1) with the current, about 84 mV for range 1 between
+30 nA and 1 uA, and the collector node with it. On a rise the node falls and
+its capacitance, 27 collectors and 580 um of extracted wire in range 1,
+gives up its charge to the emitter current instead of the bus, so the first
+frame reads low; on a fall the cascode must lift the node again from the
+bus. The bus itself, 38 fF or 2.3% of the held capacitance in range 1, adds
+its share of the change in swing. The memory scales with the range's weight
+apart from the wire, so equal steps cancel it in the gain and linearity
+benches. The sample that feels it most in the channel bench is the first at
+1.036 uA after 30 nA, judged on its first frame against the 15% band: it
+lies 8.5%, 7.3% and 9.7% of full scale from the nominal transfer, so at
+least 5.3% of the band is left and the cascodes stay as they are. After the
+fall, the second full frame, which the bench judges, reads within 0.2% of
+the settled one at every corner.
+
+3.38 Bench lengths and CPU time
+-------------------------------
+Every functional bench now holds pd for t_PU (2.5 us) after the supplies,
+releases it at 2.68 us, where the reset hold ends between the same two clock
+edges at every corner, and starts its first frame 132.5 ns later. The first
+three frames carry the first level and are never marked valid, so each bench
+is four frames of lead-in shorter than with the eight-frame cold wait, less
+the 2.19 us by which the release moved. The channel bench runs 20.4 us
+(23.6 before), codes 18.4 (21.6), gain 14.4 (17.6), linearity 29.4 (32.6),
+chargeloss 20.4 (22.6) and wake 25.3 (25.4, three releases instead of two).
+The power bench, with the cell netlist beside the RTL, runs 6.9 us and is
+the longest single run, 1,074 s of analysis. With the extracted core and
+Gear integration a functional bench takes 11.8 to 15.7 CPU seconds a
+simulated microsecond, against 20 to 25 in the last clean-clone CI, and
+`make signoff` on the eight cores took 35.6 minutes of wall time, 173 CPU
+minutes (commit 6a5a234). Every run but the power bench had ended after
+29 minutes; the power bench comes last in the order of the rows and ran
+alone for its last 13 minutes.
+
 4. Splitter core
 ================
 

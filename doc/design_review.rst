@@ -191,8 +191,8 @@ those runs are in the README.
        in power-down and keep the loop's own level. The clamp reference runs
        through power-down from the ibias diode, and the lower clamp is cut
        at its drain until the output switches close. The rail and reset
-       take 35 ns at typical and 59 ns at slow. The first sample after a
-       release is still 1.2% off at slow and up to 3% off at fast (pending).
+       take 35 ns at typical and 59 ns at slow. The first frame marked valid
+       after a release is the fourth (T3, T4).
      - wake bench at every corner, a release after a settled power-down and
        one a few clocks after the latch set
    * - S5
@@ -214,9 +214,9 @@ those runs are in the README.
      - The boundaries moved about 13% at the slow corner, because the bus
        and comparator added 3.5% to the bank capacitance.
      - erodes range_code
-     - The bank capacitor is 32.85 um square, so the whole capacitance that
-       a bus discharges is 1.670 pF at typical; the channel bench judges
-       against the transfer at the corner's capacitance.
+     - The bank capacitor was sized for a whole capacitance of 1.670 pF at
+       typical, since replaced by the held capacitance of T1; the channel
+       bench judges against the transfer at the corner's capacitance.
      - full-scale current of each range, printed by the gain bench at
        every corner
    * - S8
@@ -230,7 +230,8 @@ those runs are in the README.
 ========================================
 
 The plan was revised after the corners build and read again by hand. The table
-holds the findings whose fixes are built so far, with the run that covers each.
+holds the seven findings, the fix in the design and the run that covers each.
+Figures of those runs are in the README and the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -241,6 +242,26 @@ holds the findings whose fixes are built so far, with the run that covers each.
      - Severity
      - Fix
      - Covered by
+   * - T1
+     - Banks trimmed to equal whole capacitance read ranges 1 and 4 +0.91%
+       and -0.48% off the mean, because in steady state and in equal steps
+       a range swings by its charge over the held capacitance alone.
+     - erodes gain_ratio
+     - The bus padding is gone from the core's schematic and layout. Every
+       range has the same bank, 32.93 um square, for a held capacitance of
+       1.636 pF at typical, which puts the boundaries at typical within 5%
+       of nominal.
+     - gain_ratio at every corner and gain_ratio_mismatch, on the extracted
+       core; core_split; the model's per-range C_held and C_bus come with
+       the model (pending)
+   * - T2
+     - A model with one integrating capacitance a range reads the range-1
+       gain of an equal-step walk about 1.9% low.
+     - breaks model_agreement
+     - The model keeps C_held and C_bus a range and starts each frame from
+       the shared bus voltage.
+     - model_agreement at every corner; the model is not built yet
+       (pending)
    * - T3
      - From the plan's figures, frame 4 after a release could read 1.1% off
        at the fast corner, and a wake bench with one settled sample a bank
@@ -251,9 +272,45 @@ holds the findings whose fixes are built so far, with the run that covers each.
        mean of three samples read 5 us or more after the last release, with
        their spread.
      - wake and wake_valid_clean at every corner
+   * - T4
+     - Without a bit that remembers the first run, the cold preset of the
+       zero capacitor acts in every power-down, where it overwrites the
+       loop's own level with a replica's, or never.
+     - breaks wake or pd_current
+     - The always-on warm latch in qie_sleep is set once the first frame
+       marked valid starts and ends the preset for good. Until then the
+       preset holds z on the follower of vf at 0.5 uA through power-down,
+       after a start-up that brings vf and vlo up within t_PU (2.5 us).
+     - wake and wake_valid_clean at every corner, the first release after
+       power-up included; pd_current at the fast corner, which measures the
+       cold preset; the cold-start block bench
+   * - T5
+     - With t_PU, four unmarked frames and the extracted core, the bench
+       lengths of the plan did not close the 45-minute budget.
+     - cost against the 45-minute limit
+     - Every functional bench has four frames of lead-in less, and the 20
+       mismatch samples stay. A functional bench now costs 11.8 to 15.7 CPU
+       seconds a simulated microsecond on the extracted core, under Gear
+       integration.
+     - CPU time of each bench in the CI log, recorded in the README
+   * - T6
+     - The first frame after a rise from 60 nA to 85% of range 1 read 6%
+       (typical) and 12% (fast) of full scale off the settled frame, where
+       the plan assumed 2% from the bus.
+     - erodes channel
+     - The cause is the cascodes' weak-inversion Vgs moving the collector
+       nodes (design note 3.37). The channel bench prints the memory after
+       its largest rise and fall, and its first sample after the rise from
+       30 nA to 1.036 uA keeps at least 5.3% of the 15% band on the
+       extracted core, so the cascodes are not regulated.
+     - channel at every corner on the extracted core, with memory_rise_pct
+       and memory_fall_pct printed
    * - T7
      - The buffer must settle into the 2 pF load within 0.25 us of its
        connection, kick included, once the sample moves to the end of state 7.
+       The fix of S7 gives way to T1.
      - none
      - Checked on the mux and buffer bench against a settled reference run.
-     - readout_settling at every corner (mux_buf bench)
+       C_held is sized for the boundaries at typical (T1).
+     - readout_settling at every corner (mux_buf bench); the full-scale
+       current of each range printed by the gain bench

@@ -52,7 +52,7 @@ def main(argv):
     bottom.semilogx(currents, [sample.out for sample in taken], "o", markersize=3)
     bottom.set_ylabel("out (V)")
     bottom.set_xlabel("input current (uA)")
-    top.set_title("channel bench, schematic", fontsize=9)
+    top.set_title("channel bench, extracted splitter core", fontsize=9)
     figure.tight_layout()
     figure.savefig(argv[2])
     print(f"wrote {argv[2]} from {source}")

@@ -32,16 +32,19 @@ The signal path runs from the sense mirror at iin to the ADC at out.
 
 ## 2. Results
 
-Every figure comes from the schematic, with the sequencer as RTL under
-d_cosim behind kit inverters in the functional benches and as its synthesised
-cell netlist in pdcurrent. The figures are those of `signoff run
-signoff/channel.toml` in a clean-clone run of `.ci/run` (commit 36e40e8),
-at the corners of the lock: tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V,
--40 C, passives and npn13G2 wcs) and fast (ff, 3.6 V, 1.32 V, 125 C, bcs). The
-mismatch column is the worst of the 20 fixed-seed samples at tt. Every row that
-is not met stands in `signoff/pending` with its reason. The splitter core is
-drawn, and its extracted netlist has since replaced its schematic in every
-channel bench. The rows measured on it so far are in section 6.
+The splitter core (qie_split) is simulated from the extracted netlist of its
+layout in every channel bench and in the mismatch run, and the other blocks
+from their schematics. The sequencer runs as RTL under d_cosim behind kit
+inverters in the functional benches. In the power bench its synthesised
+cell netlist runs on transistors beside that RTL, on a rail of its own held
+at vddd, fed by the same clock, pd, reset and comparator outputs, and its
+supply current is counted with the channel's. In pdcurrent the cell netlist
+is the sequencer, on the gated rail. The figures are those of `signoff run
+signoff/channel.toml` in `make signoff` at commit 6a5a234, at the corners of
+the lock: tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, passives
+and npn13G2 wcs) and fast (ff, 3.6 V, 1.32 V, 125 C, bcs). The mismatch
+column is the worst of the 20 fixed-seed samples at tt. Every row that is
+not met or not built stands in `signoff/pending` with its reason.
 
 The table lists each row of the lock and of the project.
 
@@ -50,58 +53,72 @@ The table lists each row of the lock and of the project.
 | channel_typ         | 0 samples        | 0      |        |        |                    | met     |
 | channel             | 0 samples        | 0      | 0      | 0      |                    | met     |
 | range_code          | 0 currents       | 0      | 0      | 0      |                    | met     |
-| gain_ratio          | 2 %              | 0.55   | 0.29   | 0.65   |                    | met     |
-| gain_ratio_mismatch | 8 %              |        |        |        | 1.76               | met     |
-| residual            | 0.5 % FS         | 0.28   | 0.18   | 0.41   |                    | met     |
-| charge_loss         | 2 %              | 0.017  | 0.24   | 0.011  |                    | met     |
-| pulse_charge        | 2 %              | 0.10   | 0.28   | 0.23   |                    | met     |
-| wake                | 5 us             | 4.03   | 5.05   | 4.99   |                    | pending |
-| wake_valid_clean    | 0 samples        | 0      | 2      | 2      |                    | pending |
-| pedestal_pct        | 10 % FS          | 4.25   | 3.52   | 5.47   |                    | met     |
-| active_power        | 1.6 mW           | 0.549  |        |        |                    | met     |
-| pd_current          | 2 uA             |        |        | 0.150  |                    | met     |
-| readout_settling    | 0.05 % FS        | 0.0002 | 0.0002 | 0.0012 |                    | met     |
-| headroom_cascode    | at least 0 mV    | 121    | 40     | 234    |                    | met     |
+| gain_ratio          | 2 %              | 0.45   | 0.33   | 0.54   |                    | met     |
+| gain_ratio_mismatch | 8 %              |        |        |        | 2.37               | met     |
+| residual            | 0.5 % FS         | 0.28   | 0.22   | 0.42   |                    | met     |
+| charge_loss         | 2 %              | 0.0004 | 0.20   | 0.021  |                    | met     |
+| pulse_charge        | 2 %              | 0.37   | 0.12   | 0.45   |                    | met     |
+| wake                | 5 us             | 4.64   | 4.64   | 4.64   |                    | met     |
+| wake_valid_clean    | 0 samples        | 0      | 0      | 0      |                    | met     |
+| pedestal_pct        | 10 % FS          | 4.22   | 3.50   | 5.44   |                    | met     |
+| active_power        | 1.6 mW           | 0.558  |        |        |                    | met     |
+| pd_current          | 2 uA             |        |        | 0.555  |                    | met     |
+| readout_settling    | 0.05 % FS        | 0.0003 | 0.0002 | 0.0012 |                    | met     |
+| headroom_cascode    | at least 0 mV    | 122    | 40     | 233    |                    | met     |
 | headroom_vbc        | 300 mV           | 118    | 260    | -9     |                    | met     |
 | headroom_vce        | 1.2 V            | 0.82   | 0.83   | 0.76   |                    | met     |
-| input_loop_pm       | 45 deg           | 75.6   | 67.7   | 66.5   |                    | met     |
+| input_loop_pm       | 45 deg           | 74.7   | 67.6   | 66.0   |                    | met     |
 | buffer_pm           | 45 deg           | 74.1   | 76.0   | 72.2   |                    | met     |
-| noise (stretch)     | 0.5 fC           | 0.52   | 0.46   | 0.62   |                    | printed |
+| noise (stretch)     | 0.5 fC           | 0.53   | 0.47   | 0.62   |                    | printed |
 | model_agreement     | 1 %              | no bench |      |        |                    | pending |
 | logic_bench, logic_reset, flow_* |     | no bench |      |        |                    | pending |
 
-The row readout_settling is newer than that run. Its figures come from
-`signoff sim signoff/channel.toml mux_buf` at each corner (schematic), with
-the sample at the end of state 7.
+The macro powers up asleep. pd must stay high for t_PU = 2.5 us after the
+supplies reach their levels, while a start-up path brings the clamp
+reference up and a preset puts the input loop's zero capacitor near its
+operating level. After every release, the first after power-up included,
+the first frame starts within three clock periods, the first three frames
+are never marked valid, and the sample of the fourth is taken at the end of
+state 7 of the fifth. The wake bench releases pd three times, from power-up,
+after 1.5 us of power-down and three clocks after the sleep latch set, at
+three clock phases. The sample of frame 4 came 4.63 to 4.64 us after each
+release and lay within 1% of the settled pedestal of its bank every time.
 
-The wake bench compares each sample with the settled pedestal of the bank
-that it was read from. Banks A and B settle 1.5% apart at slow and 0.5% at
-tt and fast. The first sample after a release, which integrates from 2.1 us
-after it, reads +1.2% at slow and -1.8% to -3.0% at fast, so frame 4 is the
-first clean one there. The active power comes from the RTL view of the
-sequencer, because on its cell netlist ngspice stops as the logic rail comes
-up (pending).
+Active power is 0.550 mW from vdd and 0.008 mW from vddd at tt with 36 uA,
+of which the cell netlist draws 0.008 mW. Power-down current at the fast
+corner is 0.5546 uA from vdd and 0.0003 uA from vddd, with pd high from
+power-up, so it includes the 0.5 uA that the cold preset holds until the
+macro first runs.
 
-The gain bench also prints the input current at which each range's held bank
-reaches vthr, from its fitted line.
+The channel bench also prints the memory of the first frame after its
+largest rise (30 nA to 36 uA) and fall (36 uA to 30 nA) against the settled
+frame at the same input, in % of full scale, and the largest distance of any
+sample from the nominal transfer, whose band is 15% (design note 3.37).
 
-| Range | Nominal boundary | tt       | slow     | fast     |
-|-------|------------------|----------|----------|----------|
-| 1     | 1.48 uA          | 1.47 uA  | 1.62 uA  | 1.32 uA  |
-| 2     | 4.44 uA          | 4.57 uA  | 5.00 uA  | 4.14 uA  |
-| 3     | 13.3 uA          | 13.9 uA  | 15.1 uA  | 12.6 uA  |
-| 4     | 40 uA            | 41.7 uA  | 45.5 uA  | 38.0 uA  |
+| Figure                          | tt     | slow   | fast   |
+|---------------------------------|--------|--------|--------|
+| memory after the largest rise   | +3.3   | +2.4   | +4.2   |
+| memory after the largest fall   | -8.2   | -7.8   | -3.3   |
+| worst sample off nominal        | 8.5    | 7.3    | 9.7    |
 
-The noise figure is an estimate from `.noise`: the range-1 collector current
-noise weighted by the 1 us frame, the bank's reset noise and the buffer's
-output noise, referred to the input. After every release of pd, the first
-after power-up included, the sequencer marks no sample valid before that of
-the fourth frame, which the ADC takes at the end of state 7 of the fifth. The
-figures above were taken with the sample at the end of state 13 and a wait of
-eight frames after the release from power-up.
+The gain bench also prints the input current at which each range's held
+bank reaches vthr, read before the mux connects, as the comparators see it.
+
+| Range | Nominal boundary | tt        | slow      | fast      |
+|-------|------------------|-----------|-----------|-----------|
+| 1     | 1.48 uA          | 1.415 uA  | 1.562 uA  | 1.263 uA  |
+| 2     | 4.44 uA          | 4.400 uA  | 4.824 uA  | 3.965 uA  |
+| 3     | 13.3 uA          | 13.34 uA  | 14.61 uA  | 12.05 uA  |
+| 4     | 40 uA            | 40.23 uA  | 44.03 uA  | 36.39 uA  |
+
+The boundaries at tt lie within 5% of nominal. cap_cmim moves them by about
+10% at the slow and fast corners, and range 1 sits lower by its 61 nA
+pedestal, 4% of its span. The noise figure is an estimate from `.noise`: the
+range-1 collector current noise weighted by the 1 us frame, the bank's reset
+noise and the buffer's output noise, referred to the input.
 
 The plot shows code and mantissa of every sample against input current, from
-the channel bench at typical in the run above (schematic), drawn by
+the channel bench at typical in the run above, drawn by
 `scripts/plot_channel.py` as `make sim` does.
 
 ![channel at typical](doc/channel_tt.png)
@@ -109,31 +126,30 @@ the channel bench at typical in the run above (schematic), drawn by
 ## 3. CPU time
 
 Each bench is a plain ngspice deck on one thread. The table gives the analysis
-time that ngspice reported for each run in the clean-clone `.ci/run` of commit
-36e40e8, and its simulated time. Eight runs shared the eight cores, with the
-core's configuration alongside for its first minute.
+time that ngspice reported for each run in the run above, and its simulated
+time. Eight runs shared the eight cores.
 
 | Bench      | Simulated | tt      | slow    | fast    |
 |------------|-----------|---------|---------|---------|
-| channel    | 23.6 us   | 495 s   | 535 s   | 508 s   |
-| codes      | 21.6 us   | 451 s   | 489 s   | 454 s   |
-| gain       | 17.6 us   | 434 s   | 457 s   | 456 s   |
-| linearity  | 32.6 us   | 720 s   | 755 s   | 740 s   |
-| chargeloss | 22.6 us   | 493 s   | 534 s   | 491 s   |
-| wake       | 25.4 us   | 511 s   | 539 s   | 500 s   |
-| power      | 6 us      | 199 s   |         |         |
-| pdcurrent  | 4 us      |         |         | 203 s   |
+| channel    | 20.4 us   | 267 s   | 284 s   | 278 s   |
+| codes      | 18.4 us   | 242 s   | 255 s   | 234 s   |
+| gain       | 14.4 us   | 170 s   | 187 s   | 181 s   |
+| linearity  | 29.4 us   | 425 s   | 463 s   | 411 s   |
+| chargeloss | 20.4 us   | 271 s   | 295 s   | 266 s   |
+| wake       | 25.3 us   | 319 s   | 325 s   | 321 s   |
+| power      | 6.9 us    | 1074 s  |         |         |
+| pdcurrent  | 4 us      |         |         | 116 s   |
 
-The 20 mismatch samples of the gain bench took 369 s to 449 s each. The
-headroom, loop, bufloop and noise benches take seconds each. The benches use
-KLU, with the pivot threshold of 1e-20 that keeps the slow corner at the cost
-of tt; the noise and loop benches use Sparse (design note 3.11). The gain
-bench ran on Gear integration in that run (design note 3.28) and is back on
-the trapezoidal rule since (design note 4.11). The whole `.ci/run` took 43 minutes
-54 seconds (308 CPU minutes), within the 45 minutes that the project allows,
-of which `signoff run signoff/channel.toml` took 43 minutes. In its last
-four minutes the wake bench at the fast corner runs alone, because the wake
-runs come last in the order of the rows. A functional bench holds about 450 PSP devices.
+The 20 mismatch samples of the gain bench took 168 s to 209 s each. The
+headroom, loop, bufloop, mux_buf and noise benches take seconds each. The
+benches use KLU with a pivot threshold of 1e-20, 1e13 Ohm shunts on every
+node and Gear integration (design notes 3.24, 3.34 and 3.35); the noise and
+loop benches use Sparse (design note 3.11), and the power bench Sparse from
+zero (design note 3.32). `make signoff` took 35.6 minutes (173 CPU
+minutes). Every other run had ended after 29 minutes; the power bench comes
+last in the order of the rows and ran alone for its last 13 minutes. A
+functional bench holds about 450 PSP devices, 36 more with the extracted
+core's cascode fingers.
 
 ## 4. Set-up
 
@@ -191,63 +207,28 @@ script draws its own routing, with the four collector nets at 579.5 to
 581.9 um of wire.
 
 `signoff run signoff/core.toml` judges the core alone, on the extracted
-netlist of the drawn core (Magic). In the run of commit b0294c5 it passed
-DRC and LVS, LVS caught the planted fault that moves one range-1 collector
-onto the range-2 net, and the core bench gave the figures below. The core
-takes 27,706 um2 (100.3 x 276.1 um) with 1,893 fF of extracted wiring.
+netlist of the drawn core (Magic). In `make signoff` at commit 6a5a234 it
+passed DRC and LVS, LVS caught the planted fault that moves one range-1
+collector onto the range-2 net, and the core bench gave the figures below.
+The core takes 27,706 um2 (100.3 x 276.1 um) with 1,893 fF of extracted
+wiring.
 
 | Row                          | Limit | tt      | slow     | fast   |
 |------------------------------|-------|---------|----------|--------|
-| core_split (extracted core)  | 2 %   | 0.0019  | 0.00007  | 0.068  |
+| core_split (extracted core)  | 2 %   | 0.0019  | 0.00006  | 0.068  |
 
 The extracted netlist of the core stands in for its schematic in every
-channel bench, through the layout key of qie_split in
-`signoff/channel.toml`, and the estimated wire loads of its nets are gone
-from the top level. The rows below were measured on it with `signoff sim
-signoff/channel.toml BENCH --corner CORNER` at commit b0294c5. The other rows
-of section 2 have not been run on the extracted core yet.
-
-| Row                 | Limit            | tt     | slow   | fast   | mismatch, 9 at tt |
-|---------------------|------------------|--------|--------|--------|-------------------|
-| gain_ratio          | 2 %              | 0.59   | 0.10   | 0.67   |                   |
-| gain_ratio_mismatch | 8 %              |        |        |        | 1.68              |
-| headroom_cascode    | at least 0 mV    | 121.6  | 40.1   | 233.5  |                   |
-| headroom_vbc        | 300 mV           | 118.1  | 260.5  | -9.0   |                   |
-| headroom_vce        | 1.2 V            | 0.821  | 0.829  | 0.755  |                   |
-
-The mismatch column holds samples 1 to 9 of the fixed-seed run (`--samples
-9`), whose gain errors lay between 0.35% and 1.68%. The bank capacitor is
-32.93 um square, which gives a held capacitance of 1.636 pF at tt
-(`benches/blocks/cint_tb.sp` on the extracted core). The gain bench prints
-where each range's held bank reaches vthr when the sample is read, after the
-mux bus has shared its charge. The comparators decide before the mux
-closes, so the boundaries that the codes see lie about 4% lower. The table
-gives both, the second read from the same runs in state 2 (design note 4.8).
-
-| Range | Nominal | tt, printed | tt, state 2 | slow, printed | fast, printed | fast, state 2 |
-|-------|---------|-------------|-------------|---------------|---------------|---------------|
-| 1     | 1.48 uA | 1.473 uA    | 1.413 uA    | 1.622 uA      | 1.321 uA      | 1.261 uA      |
-| 2     | 4.44 uA | 4.574 uA    | 4.394 uA    | 4.997 uA      | 4.142 uA      | 3.960 uA      |
-| 3     | 13.3 uA | 13.87 uA    | 13.32 uA    | 15.12 uA      | 12.59 uA      | 12.04 uA      |
-| 4     | 40 uA   | 41.80 uA    | 40.17 uA    | 45.53 uA      | 37.98 uA      | 36.34 uA      |
-
-Each run's analysis time, as ngspice's rusage gives it, is in the table
-below. Other runs shared the eight cores of the machine, so times of
-one bench vary by up to 30% with the load. The gain bench now runs on the
-trapezoidal rule (design note 4.11), with 15% fewer Newton iterations than
-under Gear. The headroom runs take about 20 s each and print no rusage.
-
-| Run                                   | Corner | Analysis time | Newton iterations |
-|---------------------------------------|--------|---------------|-------------------|
-| gain at 2babe24, 32.85 um bank, Gear  | tt     | 340 s         | 62,058            |
-| gain                                  | tt     | 344 s         | 52,823            |
-| gain                                  | slow   | 270 s         | 56,884            |
-| gain                                  | fast   | 244 s         | 52,763            |
-| gain, mismatch samples 1 to 9         | tt     | 258 s to 342 s, 2,647 s in all | 52,365 to 52,823 |
+channel bench and in the mismatch run, through the layout key of qie_split
+in `signoff/channel.toml`, and the estimated wire loads of its nets are gone
+from the top level, so the figures of section 2 are those of the extracted
+core. The bank capacitor is 32.93 um square, which gives a held capacitance
+of 1.636 pF at tt (`benches/blocks/cint_tb.sp` on the extracted core); range
+1's bus adds 38 fF, 2.3% of it (design note 4.10). The extraction drops the
+schematic's selft=0 on the npn13G2, so the extracted units run with the
+kit's self-heating (design note 4.9, pending as a fault of the tool).
 
 The plot shows the drawn core, made by `make plot-layout`
-(`scripts/plot_layout.py`) from the GDS that `make layout` writes at commit
-b0294c5.
+(`scripts/plot_layout.py`) from the GDS that `make layout` writes.
 
 ![drawn splitter core](doc/qie_split_layout.png)
 
