@@ -2,10 +2,13 @@
 * ---------------------------------------------------------------
 
 .option method=gear reltol=1e-4
-* 1000 TOhm from every node keeps Newton out of NaN in the bias
-* replica's npn13G2 at 36 uA on a fast, cold die (ff, 3.6 V, -40 C).
-* At 1 TOhm the shunts on the buses moved the zero-input shares by 0.15%.
-.option rshunt=1e15
+* Shunts from every node keep Newton out of NaN in the bias replica's
+* npn13G2 at 36 uA on a fast, cold die (ff, 3.6 V, -40 C). With the
+* start-up path in the bias block the operating point at ss nmos, ff pmos
+* and -40 C failed with 1000 TOhm and runs with 10 TOhm, which moves the
+* zero-input share of range 4 by 0.02%. At 1 TOhm the shunts on the buses
+* moved the zero-input shares by 0.15%.
+.option rshunt=1e13
 .include $ROOT/circuits/qie_bias.sp
 .include $ROOT/circuits/qie_ota.sp
 .include $ROOT/circuits/qie_split.sp
