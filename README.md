@@ -176,18 +176,18 @@ make test
 `make crossed` runs each block bench once at the crossings of process,
 supply, temperature and passives that the specification's ranges allow
 (`benches/crossed.toml`), outside CI, and writes their figures to
-`doc/crossed_corners.rst`. The locked corners stay as they are. In the last
-run (schematic, commit bd0c9e3) the comparator made no wrong decision at any
-crossing, the splitter bench converged at every one, the least cascode
-margin was 33 mV (ss NMOS with ff PMOS), the largest Vbc 251 mV, the loop
-margins lay between 64 and 77 degrees and the pulse charge within 0.33%.
-Two findings stand on the pending list. The input-side wake window from
-3.1 us after a short power-down read -1.0% at ff, 3.6 V and 125 C with slow
-passives, and windows from 2.1 us read up to -2.0% there. The recovery
-bench's 30 nA window 2.5 us after a full-scale fall read +1.7% at ss, 3.0 V
-and 125 C and -1.3% at ff, 3.6 V and 125 C with slow passives. The crossed
-runs were not repeated after the bus padding was removed (design note
-4.6).
+`doc/crossed_corners.rst`. The locked corners stay as they are, and the
+block benches simulate the schematic of the core. In the last run (commit
+91e6d46) every bench ran at every crossing. The comparator made no wrong
+decision, the least cascode margin was 33 mV (ss NMOS with ff PMOS), the
+largest Vbc 251 mV, and the loop margins lay between 64 and 77 degrees. Two
+findings stand on the pending list. At ff, 3.6 V and 125 C with slow
+passives the window from 3.1 us after the first release from power-up reads
+-1.28% of settled on the cold-start bench (-0.73% from 3.25 us), and the
+window from 3.1 us after a short power-down -1.04% on the input-side wake
+bench. The recovery bench's 30 nA window 2.5 us after a full-scale fall reads
++1.65% at ss, 3.0 V and 125 C and -1.31% at ff, 3.6 V and 125 C with slow
+passives.
 
 ## 6. Drawn splitter core
 
