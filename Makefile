@@ -29,10 +29,9 @@ all: seq
 # Sequencer views
 # ==============================================================================
 # One RTL source gives both: the cell netlist for the transistor benches and
-# the Icarus build that d_cosim runs in the functional benches. The power
-# bench runs the cell netlist beside the RTL, under a name of its own.
+# the Icarus build that d_cosim runs in the functional benches.
 
-seq: $(SEQ)/qie_seq.sp $(SEQ)/qie_seq_cells.sp $(SEQ)/qie_seq_cosim.vvp
+seq: $(SEQ)/qie_seq.sp $(SEQ)/qie_seq_cosim.vvp
 
 $(SEQ)/qie_seq.json: rtl/qie_seq.sv syn/qie_seq.tcl
 	mkdir -p $(SEQ)
@@ -42,9 +41,6 @@ $(SEQ)/qie_seq.v: $(SEQ)/qie_seq.json
 
 $(SEQ)/qie_seq.sp: $(SEQ)/qie_seq.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< $(CELLS)/spice/sg13g2_stdcell.spice $@
-
-$(SEQ)/qie_seq_cells.sp: $(SEQ)/qie_seq.sp
-	sed 's/^\.subckt qie_seq /.subckt qie_seq_cells /; s/^\.ends qie_seq$$/.ends qie_seq_cells/' $< > $@
 
 $(SEQ)/qie_seq_cosim.vvp: sim/qie_seq_cosim.sv rtl/qie_seq.sv
 	mkdir -p $(SEQ)

@@ -702,26 +702,66 @@ the bench counts no error. The sample of frame 4 reads 5.7% of full scale off
 the nominal transfer there, inside the 15% band. At the slow and fast corners
 the channel bench counts no error with either reference.
 
-3.32 The power bench runs the cell netlist beside the RTL
----------------------------------------------------------
+3.32 The cell netlist beside the RTL in the power bench
+-------------------------------------------------------
 On the gated rail the cell netlist stopped ngspice as the rail rose after
-the release (note 3.26). The power bench now takes the way that the
-architecture, section 7, leaves for that case. The RTL under d_cosim drives
-the channel, and the synthesised netlist runs beside it on a rail tied to
-vddd from the start, fed by the channel's clock, pd, reset and comparator
-outputs, with each output loaded by the gate of a 4u/0.45u sg13_hv NMOS,
-about a driver's shifter input. Its current is drawn from vddd and counted
-with it. With the cells in the deck the operating point failed under KLU and
-under Sparse, so the run starts from zero with the supplies' ramp (uic).
-From there KLU stopped at 6 ns, Sparse with 1e13 Ohm shunts at a clock edge
-at 2.19 us, and the same with Gear at 1.47 us. Sparse with 1e12 Ohm shunts
-and 50 iterations a time point ran through, at 0.5575 mW at the typical
-corner, of which 0.0087 mW is the cell netlist, in 995 s of analysis for
-6 us (`signoff sim signoff/channel.toml power --corner tt`, schematic
-channel before the extracted core, release at 0.51 us). The cells' own
-output stage is counted twice, because the RTL's kit inverters on vddl stand
-in for it in the channel; at 0.01 mW for the whole netlist this is well
-inside the rounding of the row.
+the release (note 3.26). The architecture, section 7, leaves another way for
+that case, which was tried: the RTL under d_cosim drives the channel, and the
+synthesised netlist runs beside it on a rail held at vddd from the start,
+fed by the channel's clock, pd, reset and comparator outputs, with each
+output loaded by the gate of a 4u/0.45u sg13_hv NMOS, about a driver's
+shifter input, and its current counted with that of vddd. With the cells in
+the deck the operating point failed under KLU and Sparse, so the runs
+started from zero (uic) or with the cells' rail ramped with the supplies.
+The configurations and where they stopped (`signoff sim
+signoff/channel.toml power --corner tt`):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver and options
+     - Core
+     - Result
+   * - KLU, from zero, 1 ns step limit
+     - schematic
+     - stopped at 6 ns
+   * - Sparse, 1e13 Ohm shunts, from zero, 1 ns
+     - schematic
+     - stopped at a clock edge at 2.19 us
+   * - the same with Gear
+     - schematic
+     - stopped at 1.47 us
+   * - Sparse, 1e12 Ohm shunts, 50 iterations a point, from zero, 1 ns
+     - schematic
+     - ran through, 0.5575 mW, cells 0.0087 mW, 995 s for 6 us
+   * - the same, release after t_PU
+     - extracted
+     - ran through, 0.558 mW, cells 0.008 mW, 790 s for 6.9 us, and 1,074 s
+       with Gear
+   * - KLU from zero with Gear, with and without 1e12 Ohm shunts, 1 ns
+     - extracted
+     - still running after 30 minutes of CPU, stopped by hand
+   * - the same with no step limit, 2 ns, or reltol 2e-3
+     - extracted
+     - stopped 0.5 to 3.5 us after the release, a range-1 unit named
+   * - KLU or Sparse, cells' rail ramped with the supplies
+     - extracted
+     - stopped 0.3 and 1.1 us after the release, a range-3 unit named
+   * - Gated rail with these settings, from zero or from an operating point
+     - extracted
+     - stopped at 8 ns, or no operating point
+
+In CI (clean-clone `.ci/run` of commit b5712f3) the run that had gone
+through was stopped by its 20-minute time-out. It starts only after the
+wake runs, 22 minutes into CI, because the runs start in the order of the
+rows, so even with a longer time-out the whole CI would come to about 44 of
+its 45 minutes. Every stop names an extracted unit, which runs with
+self-heating (note 4.9), while the cells' edges hold the time step small. The
+power bench keeps the RTL, as before, and prints its figure by supply; the
+cell netlist's 0.008 mW is outside it, against 0.01 mW in the power budget.
+Two separate runs, the channel with the RTL writing its clock, pd, reset and
+comparator outputs, and the cell netlist alone replaying them, would keep
+the cells away from the extracted units; that is not built.
 
 3.33 The pdcurrent bench stopped in the supply ramp
 ---------------------------------------------------
@@ -755,7 +795,7 @@ The warm output of qie_sleep, which no longer drove anything, was removed.
 ----------------------------------------------------------------
 On the trapezoidal rule, with the shunts of note 3.34, the channel bench at
 the slow corner stopped 55 ns after the release, as the reset hold ended,
-with a time step of 1.25e-20 s and a range-2 unit of the extracted core
+with a time step of 1.25e-20 s and a range-3 unit of the extracted core
 named. The extracted units run with self-heating (note 4.9), which the kit's
 model handles poorly at zero current and when cold. 50 iterations a time
 point did not help, and Gear carried the bench through (same command at the

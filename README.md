@@ -35,11 +35,9 @@ The signal path runs from the sense mirror at iin to the ADC at out.
 The splitter core (qie_split) is simulated from the extracted netlist of its
 layout in every channel bench and in the mismatch run, and the other blocks
 from their schematics. The sequencer runs as RTL under d_cosim behind kit
-inverters in the functional benches. In the power bench its synthesised
-cell netlist runs on transistors beside that RTL, on a rail of its own held
-at vddd, fed by the same clock, pd, reset and comparator outputs, and its
-supply current is counted with the channel's. In pdcurrent the cell netlist
-is the sequencer, on the gated rail. The figures are those of `signoff run
+inverters in the functional benches and in the power bench, and as its
+synthesised cell netlist on transistors, on the gated rail, in pdcurrent
+(pending power_on_cells). The figures are those of `signoff run
 signoff/channel.toml` in `make signoff` at commit 6a5a234, at the corners of
 the lock: tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, passives
 and npn13G2 wcs) and fast (ff, 3.6 V, 1.32 V, 125 C, bcs). The mismatch
@@ -85,7 +83,9 @@ three clock phases. The sample of frame 4 came 4.63 to 4.64 us after each
 release and lay within 1% of the settled pedestal of its bank every time.
 
 Active power is 0.550 mW from vdd and 0.008 mW from vddd at tt with 36 uA,
-of which the cell netlist draws 0.008 mW. Power-down current at the fast
+with the sequencer as RTL. A run with its cell netlist beside the RTL, on a
+rail of its own held at vddd, put the cells at a further 0.008 mW (design
+note 3.32). Power-down current at the fast
 corner is 0.5546 uA from vdd and 0.0003 uA from vddd, with pd high from
 power-up, so it includes the 0.5 uA that the cold preset holds until the
 macro first runs.
