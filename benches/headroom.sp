@@ -17,7 +17,6 @@
 vvdd   vdd      0 pwl(0 0 20n 0 120n {vdd})
 vpd    pd       0 pwl(0 0 20n 0 120n {vdd} 1u {vdd} 1.002u 0)
 vpdb   pd_b     0 pwl(0 0 1u 0 1.002u {vdd})
-vcold  cold     0 0
 vvcm   vcm_src  0 pwl(0 0 20n 0 120n 0.30)
 rvcm   vcm_src  vcm 1k
 vvthr  vthr_src 0 pwl(0 0 20n 0 120n 1.85)
@@ -58,7 +57,7 @@ isink4 bus4     0 pwl(0 0 1.1u 0 1.3u 24u)
 * ==============================================================================
 
 xbias  ibias vcm vthr in vcas vclamp vlo vf ib_ota ibb pd pd_b start vdd 0 qie_bias
-xota   in vcm base vlo vf vcas ib_ota ibias start cold pd pd_b vdd 0 qie_ota
+xota   in vcm base vlo vf vcas ib_ota ibias start pd pd_b vdd 0 qie_ota
 xsplit in base vcas vclamp bus1 bus2 bus3 bus4 vdd 0 qie_split
 
 * ==============================================================================

@@ -13,7 +13,6 @@
 vvdd   vdd    0      {vdd}
 vpd    pd     0      0
 vpdb   pd_b   0      {vdd}
-vcold  cold   0      0
 vcmx   vcmx   0      0.30
 rcm    vcmx   vcm    1k
 vthx   vthx   0      1.85
@@ -41,7 +40,7 @@ cin    in     0      2p
 * The OTA output drives the base through a 1 GH choke that closes
 * the loop at DC and opens it for the .ac probe.
 xbias  ibias vcm vthr in vcas vclamp vlo vf ib_ota ibb pd pd_b start vdd 0 qie_bias
-xota   in vcm bo vlo vf vcas ib_ota ibias start cold pd pd_b vdd 0 qie_ota
+xota   in vcm bo vlo vf vcas ib_ota ibias start pd pd_b vdd 0 qie_ota
 xsplit in bs vcas vclamp bus1 bus2 bus3 bus4 vdd 0 qie_split
 lbrk   bo     bs     1g
 cbrk   bs     vac    1

@@ -14,8 +14,7 @@
 
 xbias  ibias vcm vthr iin vcas vclamp vlo vf ib_ota ib_buf pdh pdh_b start vdd
 +      vss qie_bias
-xota   iin vcm base vlo vf vcas ib_ota ibias start cold pdh pdh_b vdd vss
-+      qie_ota
+xota   iin vcm base vlo vf vcas ib_ota ibias start pdh pdh_b vdd vss qie_ota
 xsplit iin base vcas vclamp bus1 bus2 bus3 bus4 vdd vss qie_split
 
 * ==============================================================================
@@ -47,9 +46,9 @@ xbuf mbus out out ib_buf pdh pdh_b vdd vss qie_buf
 
 xseq clk pd rst_n cmp1 cmp2 cmp3 cmp4 code0 code1 valid bank samp_a
 +    samp_b strobe pre rst_a rst_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pda
-+    warmed vddl vss qie_seq
++    vddl vss qie_seq
 
-xsleep pd pda warmed rst_n cold pdh pdh_b vddl vdd vddd vss qie_sleep
+xsleep pd pda rst_n pdh pdh_b vddl vdd vddd vss qie_sleep
 
 xdrv bank samp_a samp_b strobe pre rst_a rst_b sel0 sel1 sel2 sel3 sel4 sel5
 +    sel6 sel7 ia ia_b ib ib_b ra_b rb_b sa sa_b sb sb_b st pre_b

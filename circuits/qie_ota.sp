@@ -2,7 +2,7 @@
 * qie_ota.sp    input OTA driving the splitter common base
 * ---------------------------------------------------------------
 
-.subckt qie_ota in vcm base vlo vf vcas ib_ota ibias start cold pd pd_b vdd vss
+.subckt qie_ota in vcm base vlo vf vcas ib_ota ibias start pd pd_b vdd vss
 
 * ---------------------------------------------------------------
 * Bias
@@ -24,13 +24,15 @@ xmpcp  vcp    vcp    vdd    vdd sg13_hv_pmos w=1u   l=6u   as=0.34p ad=0.34p ps=
 * ---------------------------------------------------------------
 * Ready after a release
 * ---------------------------------------------------------------
-* on_b rises with pd at once. After a release it falls on 54 fF at
+* on_b rises with pd at once. After a release it falls on 26 fF at
 * about 0.3 uA once the OTA bias and the cascode level are up, so
-* the OTA reaches x only when it has settled, about 0.4 us later.
+* the OTA reaches x about 0.5 us after the release. With 54 fF in
+* was let go about 0.2 us later, and at 125 C the window of frame 4
+* read 0.25% to 0.35% further from settled.
 xmonp  on_b   pd_b   vdd    vdd sg13_hv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xmonn  on_b   nb     onc    vss sg13_hv_nmos w=2u   l=16u  as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xmonc  onc    vcas   vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xcon   on_b   vss    cap_cmim w=6u l=6u
+xcon   on_b   vss    cap_cmim w=4.2u l=4.2u
 xmrp   rdy    on_b   vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmrn   rdy    on_b   vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmwp   sw_b   rdy    vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
@@ -60,8 +62,7 @@ xmqa   xp     vcp    la     vdd sg13_hv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=
 xmqb   y      vcp    lb     vdd sg13_hv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 
 * Both output branches reach x through PMOS switches, so that in
-* power-down x and the zero capacitor float together and keep the
-* loop's own level. The switches are small to keep their gate
+* power-down x follows the held zero capacitor. The switches are small to keep their gate
 * charge on x low, and their well is x, since with the well at vdd
 * the body effect opened the NMOS branch at the fast corner.
 xmsn   xn     sw_b   x      x   sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
@@ -88,9 +89,8 @@ xmfs   base   nb     vss    vss sg13_hv_nmos w=4u   l=2u   as=1.36p ad=1.36p ps=
 * Power-down state of the input
 * ---------------------------------------------------------------
 * The follower's drain opens and the base is grounded in
-* power-down, so no emitter current flows. Until the bias is ready in is held at vcm,
-* so the loop restarts from its own level and x from the zero
-* capacitor.
+* power-down, so no emitter current flows. in is held at vcm until
+* the OTA has taken over x from the zero capacitor trim.
 xmbo   base   pd     vss    vss sg13_hv_nmos w=1u   l=8u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmho   in     hold   vcm    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
@@ -103,7 +103,7 @@ xmho   in     hold   vcm    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=
 * where the emitters are cut off.
 xmcl   kc2    vlo    x      vss sg13_hv_nmos w=1u   l=4u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 * vlo stays up in power-down, so the clamp is cut at its drain until
-* the output switches close, and cannot charge the floating island.
+* the output switches close, and cannot charge x while z is held.
 * Enabled by pd_b instead, it read the first clean frame after a
 * short power-down 1.2% low at the typical corner.
 xmcw   kd     rdy    kc2    vss sg13_hv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
@@ -134,8 +134,7 @@ xmkr   ks     yk     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=
 * above it. The follower runs all the time and only its output is
 * switched, because a tail switched with ks drew channel charge from
 * vf, which carries only 36 nA, and moved the preset by up to 100 mV.
-* kn = not (ks or pre): the transmission gate also closes for the cold
-* preset
+* kn = not (ks or pre): the transmission gate also closes in power-down
 xmki   kn     ks     kq     vdd sg13_hv_pmos w=0.3u l=1u   as=0.10p ad=0.10p ps=1.28u  pd=1.28u
 xmkq   kq     pre    vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmkj   kn     ks     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
@@ -154,26 +153,88 @@ xmzs   z      kn     zo     vdd sg13_hv_pmos w=4u   l=0.5u as=1.36p ad=1.36p ps=
 xmzn   z      kp     zo     vss sg13_hv_nmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 
 * ---------------------------------------------------------------
-* Cold preset of the zero capacitor
+* Zero capacitor hold in power-down
 * ---------------------------------------------------------------
-* From power-up until the warm latch first sets, z is held on the
-* follower of vf through power-down, so that the first release starts
-* near the loop's level. Later power-downs leave the island floating,
-* because the replica lies some 10 mV from the loop's own level.
-xmwa   pre_b  cold   vdd    vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+* In every power-down z is held on the follower of vf, so its level
+* at the release does not depend on how long the macro slept.
+* Floating, it rose toward 1.97 V at 125 C, some 6 mV a millisecond.
 xmwb   pre_b  pd     vdd    vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
-xmwc   pre_b  cold   pc     vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmwe   pc     pd     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmwe   pre_b  pd     vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmwf   pre    pre_b  vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmwg   pre    pre_b  vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * follower tail in power-down: 5 uA while start is high, which slews
-* the 2.5 pF at 2 V/us, and 0.5 uA after it, which is drawn through
-* every cold power-down. With 0.2 uA z lay 59 mV high 1.5 us after
-* power-up at tt, against 46 mV with 0.5 uA.
+* the 2.5 pF at 2 V/us, and 0.5 uA after it. With 0.2 uA z lay 59 mV
+* high 1.5 us after power-up at tt, against 46 mV with 0.5 uA.
 xmzw   zs     pre    zw     vss sg13_hv_nmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 xmzh   zw     ibias  vss    vss sg13_hv_nmos w=1u   l=4u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmzk   zk     ibias  vss    vss sg13_hv_nmos w=10u  l=4u   as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
 xmzv   zw     start  zk     vss sg13_hv_nmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+
+* ---------------------------------------------------------------
+* Zero capacitor trim after a release
+* ---------------------------------------------------------------
+* The held level lies up to some 40 mV from the loop's own level at
+* the ends of supply, process and temperature, mostly through the Vgs
+* of the long follower replica in qie_bias. So from the release until
+* in is let go, z is driven instead until the base sits one Vbe
+* replica above vcm, and the real follower sets x.
+* window: released and in still held
+xmen1  en_b   pd_b   vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmen2  en_b   hold   vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmen3  en_b   pd_b   enm    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmen4  enm    hold   vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmen5  en     en_b   vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmen6  en     en_b   vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+
+* Vbe replica at the units' zero-input density, four 4x units at 36 nA
+* as in qie_bias. Its emitters sit on vcm at all times, so it is settled
+* at every release, and its 36 nA is the only current that vcm carries
+* while the loop runs. Switched onto in, the emitters put channel charge
+* into the frame. Switched onto vcm in power-down alone, they let vbt
+* rise to vdd while the loop ran, and the charge that it gave up at the
+* next power-down stopped ngspice at -40 C.
+xmur   tr     ibias  vss    vss sg13_hv_nmos w=0.3u l=16.7u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xmud   tr     tr     vdd    vdd sg13_hv_pmos w=0.5u l=4u   as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+xmum   vbt    tr     vdd    vdd sg13_hv_pmos w=0.5u l=4u   as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+xqu1   vbt    vbt    et1    vss npn13G2 Nx=4 selft=0
+xqu2   vbt    vbt    et2    vss npn13G2 Nx=4 selft=0
+xqu3   vbt    vbt    et3    vss npn13G2 Nx=4 selft=0
+xqu4   vbt    vbt    et4    vss npn13G2 Nx=4 selft=0
+xru1   et1    vcm    vss    rhigh w=4u l=169u
+xru2   et2    vcm    vss    rhigh w=4u l=169u
+xru3   et3    vcm    vss    rhigh w=4u l=169u
+xru4   et4    vcm    vss    rhigh w=4u l=169u
+
+* Symmetrical OTA at 5 uA, on only in the window. The base side is
+* mirrored up to source the output, so a low base raises z. It holds
+* z through the output switches' kick as the OTA connects, until in
+* is let go. Its tail mirrors a diode of its own at 1.25 uA, since a
+* tail gate switched on ib_ota kicked the OTA's bias as in was let go.
+xmun   tgd    nb     vss    vss sg13_hv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmuv   tgd    tgd    vdd    vdd sg13_hv_pmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmus   tg     en_b   tgd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmuq   tg     en     vdd    vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmut   ts     tg     vdd    vdd sg13_hv_pmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+* The pair's well is at vdd: on a well at its grounded tail, the gate
+* accumulated and loaded the base with its whole oxide, some 40 fF, and
+* the frame 2.5 us after a full-scale fall read 0.08% further off at ff,
+* 3.6 V, 125 C with slow passives.
+xmua   ta     base   ts     vdd sg13_hv_pmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+xmub   tb     vbt    ts     vdd sg13_hv_pmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+xmuda  ta     ta     vss    vss sg13_hv_nmos w=2u   l=4u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmudb  tb     tb     vss    vss sg13_hv_nmos w=2u   l=4u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmuc   tc     ta     vss    vss sg13_hv_nmos w=2u   l=4u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmup   tc     tc     vdd    vdd sg13_hv_pmos w=2u   l=4u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmuo   to     tc     vdd    vdd sg13_hv_pmos w=2u   l=4u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmuk   to     tb     vss    vss sg13_hv_nmos w=2u   l=4u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmugn  z      en     to     vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmugp  z      en_b   to     vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+* While the trim is off its tail gate sits at vdd and its tail and
+* output are grounded, so that no node of it floats. With the tail on
+* and only a switch at its source, the loop bench found no operating
+* point at some crossed corners.
+xmuy   ts     en_b   vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmuw   to     en_b   vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 .ends qie_ota

@@ -2,7 +2,7 @@
 * qie_sleep.sp    sleep latch, logic rail header and reset
 * ---------------------------------------------------------------
 
-.subckt qie_sleep pd pda warmed rst_n wh_b pdh pdh_b vddl vdd vddd vss
+.subckt qie_sleep pd pda rst_n pdh pdh_b vddl vdd vddd vss
 
 * ---------------------------------------------------------------
 * pd and pda shifters
@@ -71,29 +71,5 @@ xrh_i    rst_n    rst_h    vddl     vss   sg13g2_inv_1
 xrh_n3   hold_c   hold_b   vss      vss   sg13_hv_nmos w=0.5u l=0.45u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xrh_p3   hold_c   hold_b   vdd      vdd   sg13_hv_pmos w=1u   l=0.4u  as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xrh_n4   rst_n    hold_c   vss      vss   sg13_hv_nmos w=0.5u l=0.45u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-
-* ---------------------------------------------------------------
-* warm latch
-* ---------------------------------------------------------------
-* Always on. It comes up cold with vdd and is set for good once the
-* sequencer reports warmed after its first frames. While it is cold,
-* wh_b keeps the zero capacitor preset in qie_ota acting through
-* power-down. pdh holds the shifter's high side low while the rail is
-* off, because its power-up state is otherwise open.
-xwd_n1   wd_hb    warmed   vss      vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xwd_n2   wd_h     vddl     warmed   vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xwd_p1   wd_hb    wd_h     vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xwd_p2   wd_h     wd_hb    vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xwd_pd   wd_h     pdh      vss      vss  sg13_hv_nmos w=1u   l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-
-* weak inverters, so the 2u set device flips them; the capacitors pull
-* wh_b up with vdd at power-up
-xwl_p1   wh       wh_b     vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xwl_n1   wh       wh_b     vss      vss  sg13_hv_nmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xwl_p2   wh_b     wh       vdd      vdd  sg13_hv_pmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xwl_n2   wh_b     wh       vss      vss  sg13_hv_nmos w=0.5u l=1.0u  as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xwl_set  wh_b     wd_h     vss      vss  sg13_hv_nmos w=2u   l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xwl_cb   wh_b     vdd      cap_cmim w=5u l=5u
-xwl_c    wh       vss      cap_cmim w=5u l=5u
 
 .ends qie_sleep

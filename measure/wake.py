@@ -31,12 +31,12 @@ def first_after(instants, start, stop):
     return next((instant for instant in instants if start < instant <= stop), None)
 
 
-def evaluate(table):
+def evaluate(table, count=RELEASES, settled_after=SETTLED_AFTER):
     time = table["time"]
     supply = max(table["v(vddd)"])
     releases = waveform.crossings(time, table["v(pd)"], supply / 2, rising=False)
-    if len(releases) != RELEASES:
-        raise waveform.BadWaveform(f"pd is released {len(releases)} times, not {RELEASES}")
+    if len(releases) != count:
+        raise waveform.BadWaveform(f"pd is released {len(releases)} times, not {count}")
     ends = releases[1:] + [time[-1]]
     resets = waveform.crossings(time, table["v(xchan.rst_n)"], supply / 2, rising=True)
     frames = waveform.crossings(time, table["v(xchan.pre)"], supply / 2, rising=True)
@@ -56,11 +56,11 @@ def evaluate(table):
     # ==========================================================================
 
     settled, spread, lines = {}, {}, []
-    late = [sample for sample in own(RELEASES - 1) if sample.time >= releases[-1] + SETTLED_AFTER]
+    late = [sample for sample in own(count - 1) if sample.time >= releases[-1] + settled_after]
     for side in "AB":
         reference = [pedestal(sample) for sample in late if bank(sample) == side]
         if len(reference) < REFERENCE:
-            raise waveform.BadWaveform(f"{len(reference)} samples of bank {side} 5 us or more after the last release,"
+            raise waveform.BadWaveform(f"{len(reference)} samples of bank {side} {1e6 * settled_after:g} us or more after the last release,"
                                        f" and its settled pedestal needs {REFERENCE}")
         settled[side] = sum(reference) / len(reference)
         if settled[side] <= 0:
@@ -105,7 +105,7 @@ def evaluate(table):
     figures = {"bad_samples": bad, "pedestal_pct": 100 * mean / readout.FULL_SCALE, "settled_pedestal_mv": 1e3 * mean,
                "bank_split_pct": 100 * (settled["A"] - settled["B"]) / mean,
                "reference_spread_pct": 100 * max(spread.values()), "frame_start_ns": 1e9 * max(starts)}
-    if len(times) == RELEASES:
+    if len(times) == count:
         figures["wake_us"] = 1e6 * max(times.values())
     figures |= {f"wake{number + 1}_us": 1e6 * value for number, value in sorted(times.items())}
     return figures, lines

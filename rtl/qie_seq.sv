@@ -29,8 +29,7 @@ module qie_seq (
     output logic sel5,
     output logic sel6,
     output logic sel7,
-    output logic pda,
-    output logic warmed
+    output logic pda
 );
 
     // ==========================================================================
@@ -174,7 +173,6 @@ module qie_seq (
     assign rst_a  = ~run | (reset_q & held_a);
     assign rst_b  = ~run | (reset_q & ~held_a);
     assign pda    = ~run;
-    assign warmed = run & (wake_frames == FIRST_VALID);
 
     assign sel0 = mux_enable & window & range_hot[0] &  held_a;
     assign sel1 = mux_enable & window & range_hot[0] & ~held_a;

@@ -9,7 +9,7 @@
 
 .subckt qie_seq clk pd rst_n cmp1 cmp2 cmp3 cmp4 code0 code1 valid bank
 + samp_a samp_b strobe pre rst_a rst_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
-+ pda warmed vddl vss
++ pda vddl vss
 
 * bridges and the RTL
 .model to_logic adc_bridge (in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=10p fall_delay=10p)
@@ -18,10 +18,10 @@
 
 ain [clk pd rst_n cmp1 cmp2 cmp3 cmp4] [dclk dpd drst dc1 dc2 dc3 dc4] to_logic
 artl [dclk dpd drst dc1 dc2 dc3 dc4]
-+ [dcode0 dcode1 dvalid dbank dsa dsb dst dpre dra drb ds0 ds1 ds2 ds3 ds4 ds5 ds6 ds7 dpda dwd]
++ [dcode0 dcode1 dvalid dbank dsa dsb dst dpre dra drb ds0 ds1 ds2 ds3 ds4 ds5 ds6 ds7 dpda]
 + sequencer_rtl
-aout [dcode0 dcode1 dvalid dbank dsa dsb dst dpre dra drb ds0 ds1 ds2 ds3 ds4 ds5 ds6 ds7 dpda dwd]
-+ [ocode0 ocode1 ovalid obank osa osb ost opre ora orb os0 os1 os2 os3 os4 os5 os6 os7 opda owd] to_volts
+aout [dcode0 dcode1 dvalid dbank dsa dsb dst dpre dra drb ds0 ds1 ds2 ds3 ds4 ds5 ds6 ds7 dpda]
++ [ocode0 ocode1 ovalid obank osa osb ost opre ora orb os0 os1 os2 os3 os4 os5 os6 os7 opda] to_volts
 
 * output inverters
 xbo0  code0  ocode0 vddl vss sg13g2_inv_1
@@ -43,5 +43,4 @@ xbo15 sel5   os5    vddl vss sg13g2_inv_1
 xbo16 sel6   os6    vddl vss sg13g2_inv_1
 xbo17 sel7   os7    vddl vss sg13g2_inv_1
 xbo18 pda    opda   vddl vss sg13g2_inv_1
-xbo19 warmed owd    vddl vss sg13g2_inv_1
 .ends qie_seq

@@ -29,8 +29,7 @@ module qie_seq_cosim (
     output wire sel5,
     output wire sel6,
     output wire sel7,
-    output wire pda,
-    output wire warmed
+    output wire pda
 );
 
     qie_seq sequencer (.*);

@@ -5,7 +5,7 @@
 import pytest
 
 import synthetic
-from measure import chargeloss, readout, waveform, wake
+from measure import chargeloss, readout, waveform, wake, wake_long
 
 MEMORY = readout.C_BUS / readout.C_BANK
 PULSES = [(0, 0.0), (10.075e-6, 10e-6), (10.175e-6, 0.0), (16.575e-6, 10e-6), (16.675e-6, 0.0)]
@@ -193,3 +193,56 @@ def test_wake_with_a_garbled_line_fails(tmp_path):
     open(path, "w").write("\n".join(lines) + "\n")
     with pytest.raises(waveform.BadWaveform):
         waveform.read(path, wake.VECTORS)
+
+
+# ==============================================================================
+# Wake-up after a long power-down
+# ==============================================================================
+# One release from the operating point, as on the wake_long bench.
+
+LONG_RELEASE = (0.4923e-6,)
+LONG_STOP    = 13.14e-6
+
+
+def long_result(tmp_path, **options):
+    columns = synthetic.wake_table(LONG_RELEASE, (), LONG_STOP, (0.141e-6,), **options)
+    return evaluate(wake_long, columns, tmp_path)
+
+
+def test_long_release_reads_frame_4(tmp_path):
+    result = long_result(tmp_path)
+    assert result["bad_samples"] == 0
+    assert result["wake_us"] == pytest.approx(4.641, abs=0.006)
+    assert result["settled_pedestal_mv"] == pytest.approx(36.4, abs=0.01)
+
+
+@pytest.mark.parametrize("share", [0.144, -0.144])
+def test_long_release_far_off_in_frame_4_waits_for_frame_5(share, tmp_path):
+    result = long_result(tmp_path, offset=off_on(1, 4, share))
+    assert result["bad_samples"] == 1
+    assert result["wake_us"] == pytest.approx(5.641, abs=0.006)
+
+
+def test_long_release_with_an_early_frame_marked_valid_is_bad(tmp_path):
+    # frames 4 to 6 off by 1.1%, so the first clean sample is frame 7
+    result = long_result(tmp_path, offset=lambda number, frame, side: 0.011 if frame in (4, 5, 6) else 0.0)
+    assert result["bad_samples"] == 3
+    assert result["wake_us"] == pytest.approx(7.641, abs=0.006)
+
+
+def test_long_release_read_as_three_fails(tmp_path):
+    columns = synthetic.wake_table(LONG_RELEASE, (), LONG_STOP, (0.141e-6,))
+    with pytest.raises(waveform.BadWaveform):
+        evaluate(wake, columns, tmp_path)
+
+
+def test_three_releases_read_as_one_fails(tmp_path):
+    with pytest.raises(waveform.BadWaveform):
+        evaluate(wake_long, synthetic.wake_table(RELEASES, REQUESTS, STOP, DELAYS), tmp_path)
+
+
+def test_long_release_cut_short_fails(tmp_path):
+    # ends after frame 10, two samples a bank from 7 us
+    columns = synthetic.wake_table(LONG_RELEASE, (), 11.2e-6, (0.141e-6,))
+    with pytest.raises(waveform.BadWaveform):
+        evaluate(wake_long, columns, tmp_path)

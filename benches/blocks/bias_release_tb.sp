@@ -13,7 +13,6 @@
 vvdd   vdd    0      pwl(0 0 0.5u {vdd})
 vpd    pd     0      pwl(0 0 0.5u {vdd} 2u {vdd} 2.002u 0 10u 0 10.002u {vdd} 11u {vdd} 11.002u 0)
 vpdb   pd_b   0      pwl(0 0 2u 0 2.002u {vdd} 10u {vdd} 10.002u 0 11u 0 11.002u {vdd})
-vcold  cold   0      0
 vcmx   vcmx   0      pwl(0 0 0.5u 0.30)
 rcm    vcmx   vcm    1k
 vthx   vthx   0      pwl(0 0 0.5u 1.85)
@@ -39,7 +38,7 @@ cin    in     0      2p
 * Blocks
 * ---------------------------------------------------------------
 xbias  ibias vcm vthr in vcas vclamp vlo vf ib_ota ibb pd pd_b start vdd 0 qie_bias
-xota   in vcm base vlo vf vcas ib_ota ibias start cold pd pd_b vdd 0 qie_ota
+xota   in vcm base vlo vf vcas ib_ota ibias start pd pd_b vdd 0 qie_ota
 xsplit in base vcas vclamp bus1 bus2 bus3 bus4 vdd 0 qie_split
 
 .control

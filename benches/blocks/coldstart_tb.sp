@@ -8,14 +8,13 @@
 * Timing
 * ---------------------------------------------------------------
 * Supplies ramp from 20 ns to 120 ns as in the channel fixture. pd is
-* released t_PU after that, the warm latch sets 9 us later, and a warm
-* power-down of 5 us follows the first 10 us of operation. vf and vlo
-* are judged against their levels at the end of that power-down, z
-* against the loop's own level before it.
+* released t_PU after that, and a power-down of 5 us follows the first
+* 10 us of operation. vf and vlo are judged against their levels at the
+* end of that power-down, z against the loop's own level before it, both
+* at the end of t_PU and where the trim after each release ends.
 .param tpu   = 2.5u
 .param hold  = {tpu}
 .param rel1  = {120n + hold}
-.param warm1 = {rel1 + 9u}
 .param down  = {rel1 + 10u}
 .param rel2  = {down + 5u}
 .param tend  = {rel2 + 10u}
@@ -33,7 +32,6 @@ vpd    pd     0      pwl(0 0 20n 0 120n {vdd} {rel1} {vdd} {rel1+5n} 0
 +                        {down} 0 {down+5n} {vdd} {rel2} {vdd} {rel2+5n} 0)
 vpdb   pd_b   0      pwl(0 0 {rel1} 0 {rel1+5n} {vdd}
 +                        {down} {vdd} {down+5n} 0 {rel2} 0 {rel2+5n} {vdd})
-vcold  cold   0      pwl(0 0 20n 0 120n {vdd} {warm1} {vdd} {warm1+5n} 0)
 vcmx   vcmx   0      pwl(0 0 20n 0 120n 0.30)
 rcm    vcmx   vcm    1k
 vthx   vthx   0      pwl(0 0 20n 0 120n 1.85)
@@ -59,12 +57,12 @@ cin    in     0      2p
 * ---------------------------------------------------------------
 xbias  ibias vcm vthr in vcas vclamp vlo vf ib_ota ibb pd pd_b start vdd 0
 +      qie_bias
-xota   in vcm base vlo vf vcas ib_ota ibias start cold pd pd_b vdd 0 qie_ota
+xota   in vcm base vlo vf vcas ib_ota ibias start pd pd_b vdd 0 qie_ota
 xsplit in base vcas vclamp bus1 bus2 bus3 bus4 vdd 0 qie_split
 
 .control
 set num_threads=1
-save i(vb1) i(vvdd) v(xota.z) v(vf) v(vlo) v(start)
+save i(vb1) i(vvdd) v(xota.z) v(vf) v(vlo) v(start) v(xota.hold)
 tran 1n $&tend 0 2n
 
 * ---------------------------------------------------------------
@@ -91,6 +89,16 @@ echo "vf_err_mv = $&vf_err_mv"
 echo "vlo_err_mv = $&vlo_err_mv"
 echo "z_err_mv = $&z_err_mv"
 echo "idd_cold_na = $&idd_cold_na"
+meas tran t_trim1 when v(xota.hold)=$&half fall=1
+meas tran t_trim2 when v(xota.hold)=$&half fall=2
+let at1 = t_trim1 - 5n
+let at2 = t_trim2 - 5n
+meas tran z_trim1 find v(xota.z) at=$&at1
+meas tran z_trim2 find v(xota.z) at=$&at2
+let z_trim1_mv = 1000*(z_trim1 - z_own)
+let z_trim2_mv = 1000*(z_trim2 - z_own)
+echo "z_trim1_mv = $&z_trim1_mv"
+echo "z_trim2_mv = $&z_trim2_mv"
 
 * ---------------------------------------------------------------
 * Range-1 pedestal in 1 us windows

@@ -34,13 +34,12 @@ cseq     vddl    vss     1p
 * ---------------------------------------------------------------
 * blocks under test
 * ---------------------------------------------------------------
-xsleep   pd pda 0 rst_n cold pdh pdh_b vddl vdd vddd vss qie_sleep
+xsleep   pd pda rst_n pdh pdh_b vddl vdd vddd vss qie_sleep
 xdrv low low low low low high high low low low low low low low low
 + ia ia_b ib ib_b ra_b rb_b sa sa_b sb sb_b st pre_b m0 m0_b m1 m1_b m2 m2_b
 + m3 m3_b m4 m4_b m5 m5_b m6 m6_b m7 m7_b pdh vdd vddl vss qie_drv
 
 * analog power-down pins and driver lines
-ccold    cold    0   5f
 cpdh     pdh     0   150f
 cpdhb    pdh_b   0   150f
 cwia     ia      0   50f
@@ -59,9 +58,6 @@ cwst     st      0   140f
 .meas tran up_ra_b     find v(ra_b)  at=450n
 .meas tran up_ia       find v(ia)    at=450n
 .meas tran up_st       find v(st)    at=450n
-.meas tran up_warm     find v(xsleep.wh) at=450n
-.meas tran down_warm   find v(xsleep.wh) at=1190n
-.meas tran up_cold     find v(cold) at=450n
 .meas tran rail_ns     trig v(pd) val=halfl fall=1 targ v(vddl) val={0.95*vddd} rise=1
 .meas tran reset_ns    trig v(pd) val=halfl fall=1 targ v(rst_n) val=halfl rise=last
 .meas tran awake_ra_b  find v(ra_b)  at=640n

@@ -8,8 +8,8 @@
 * Supplies and references
 * ---------------------------------------------------------------
 * Powered down from the start, released at 1 us, down again from
-* 9 us to 19 us and from 26 us to 26.3 us. The warm latch sets at 8 us,
-* so the first release is a cold one after a t_PU of only 0.5 us.
+* 9 us to 19 us and from 26 us to 26.3 us. The first release comes after
+* a t_PU of only 0.5 us.
 vvdd   vdd    0      pwl(0 0 0.5u {vdd})
 vpd    pd     0      pwl(0 0 0.5u {vdd} 1u {vdd} 1.005u 0
 +                        9u 0 9.005u {vdd} 19u {vdd} 19.005u 0
@@ -17,7 +17,6 @@ vpd    pd     0      pwl(0 0 0.5u {vdd} 1u {vdd} 1.005u 0
 vpdb   pd_b   0      pwl(0 0 1u 0 1.005u {vdd}
 +                        9u {vdd} 9.005u 0 19u 0 19.005u {vdd}
 +                        26u {vdd} 26.005u 0 26.3u 0 26.305u {vdd})
-vcold  cold   0      pwl(0 0 0.5u {vdd} 8u {vdd} 8.005u 0)
 vcmx   vcmx   0      0.30
 rcm    vcmx   vcm    1k
 vthx   vthx   0      1.85
@@ -42,7 +41,7 @@ cin    in     0      2p
 * Blocks
 * ---------------------------------------------------------------
 xbias  ibias vcm vthr in vcas vclamp vlo vf ib_ota ibb pd pd_b start vdd 0 qie_bias
-xota   in vcm base vlo vf vcas ib_ota ibias start cold pd pd_b vdd 0 qie_ota
+xota   in vcm base vlo vf vcas ib_ota ibias start pd pd_b vdd 0 qie_ota
 xsplit in base vcas vclamp bus1 bus2 bus3 bus4 vdd 0 qie_split
 
 .control

@@ -16,28 +16,30 @@
 .param t_pu    = 2.5u
 .param release = {0.4925u + 62.5n*ceil((120n + t_pu - 0.4925u)/62.5n)}
 .param frame0  = {release + 132.5n}
+.param up      = 0
 
 * ==============================================================================
 * Supplies and references
 * ==============================================================================
 * The analog supply, references and bias ramp up from zero between 20 ns and
 * 120 ns, so the run starts from a simple operating point instead of one that
-* must be trusted. The logic supply is up from the start, so that pd holds
+* must be trusted. A deck that starts asleep with everything up sets up = 1
+* after this file. The logic supply is up from the start, so that pd holds
 * the sequencer idle until its release. References come from the chip
 * through 1 kOhm, vrst through 200 Ohm.
 
-vdd   vdd   0 pwl(0 0 20n 0 120n {vdd})
+vdd   vdd   0 pwl(0 {vdd*up} 20n {vdd*up} 120n {vdd})
 vddd  vddd  0 {vddd}
 
-vvcm  vcm_src  0 pwl(0 0 20n 0 120n 0.30)
+vvcm  vcm_src  0 pwl(0 {0.30*up} 20n {0.30*up} 120n 0.30)
 rvcm  vcm_src  vcm  1k
-vvthr vthr_src 0 pwl(0 0 20n 0 120n 1.85)
+vvthr vthr_src 0 pwl(0 {1.85*up} 20n {1.85*up} 120n 1.85)
 rvthr vthr_src vthr 1k
-vvrst vrst_src 0 pwl(0 0 20n 0 120n 2.45)
+vvrst vrst_src 0 pwl(0 {2.45*up} 20n {2.45*up} 120n 2.45)
 rvrst vrst_src vrst 200
 
 * master bias: 5 uA into the pin from a source of 10 MOhm
-ibias 0 ibias pwl(0 0 20n 0 120n 5u)
+ibias 0 ibias pwl(0 {5u*up} 20n {5u*up} 120n 5u)
 rbias ibias 0 10Meg
 
 * ==============================================================================
@@ -73,7 +75,7 @@ xpd    pd  pd_src  vbench 0 sg13g2_buf_1
 * drives valid, ngspice stopped with a time step too small at the first valid
 * edge after the cold wait at the fast corner.
 
-vadc     vadc    0 pwl(0 0 20n 0 120n {vdd})
+vadc     vadc    0 pwl(0 {vdd*up} 20n {vdd*up} 120n {vdd})
 eadc_on  adc_on_s  0 valid 0 {vdd/vddd}
 radc_on  adc_on_s  adc_on  5k
 cadc_on  adc_on    0 200f
