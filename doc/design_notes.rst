@@ -863,6 +863,101 @@ minutes (commit 6a5a234). Every run but the power bench had ended after
 29 minutes; the power bench comes last in the order of the rows and ran
 alone for its last 13 minutes.
 
+3.39 Wake-up after a long power-down and at the cold, fast crossing
+-------------------------------------------------------------------
+From the second power-down on, the zero-capacitor island floated, and at
+125 C junction leakage moved z some 6 mV a millisecond toward 1.97 V. The
+wake_long bench, which starts from the operating point asleep, found z at
+1.965 V (fast) and 2.185 V (ss, 3.0 V, 125 C) against about 1.2 and 1.34 V
+in operation, and read frame 4 at -14.3% and +5.0% of its bank's settled
+pedestal, for a wake of 7.63 and 6.63 us. The cold preset, which held z on
+the follower of vf until the warm latch set, lay 41 mV from the loop's own
+level at ff, 3.6 V, -40 C, and the wake bench read frame 4 after the first
+release +1.09% there (`signoff sim signoff/channel.toml wake_long` and
+`wake --corner fast --at temp=-40` on the design of commit 338facd,
+extracted core).
+
+The follower's level carries four replica errors. On a variant of the
+cold-start block bench run outside the project at twelve crossings of
+process (tt, ss and ff with their own passives), supply and temperature,
+schematic, the vcm copy at e0 lay 10 to 31 mV below in, the replica Vbe 1
+to 6 mV low, the 0.5u/3.5u follower replica's Vgs -19 to +55 mV off that
+of the 10u/0.5u follower (21 mV per volt of vdd, from the real follower's
+drain), and the preset follower 1 to 13 mV high, -26 to +35 mV in all.
+
+Each attempt below ran on that block bench variant unless a channel run is
+named.
+
+- The hold in every power-down alone fixed the long power-down at the fast
+  corner (z 1.221 V at the release), but at ff, 3.6 V, -40 C the window of
+  frame 4 read +0.97% after the first release and +0.74% after a warm one.
+- A vcm copy at e0 from sinks of one geometry brought e0 within 2 to 5 mV
+  of in, but the held level then lay up to 67 mV high through the follower
+  replica alone, and the lower clamp's rest current would have grown about
+  ninefold. Not kept.
+- A trim of z on a Vbe replica whose emitters were switched onto in while
+  in was held put the switch's channel charge into the frame, and the
+  floating emitters leaked into in afterwards: -0.86% at tt, 3.6 V, 125 C.
+- The trim ended as the output switches closed, with the OTA's branches
+  parked on the preset follower. The branches moved that follower by up to
+  100 mV while the bias came up, and the switches' gate charge still
+  stepped z by 3 to 6 mV. Not kept.
+- With the trim held until in is let go, the channel at the fast corner
+  read frame 4 at -0.85%, -0.83% and -0.97% (`signoff sim
+  signoff/channel.toml wake --corner fast`). in is held at vcm while the
+  loop's own in sits 1.5 to 3 mV above it, where the OTA supplies the lower
+  clamp's rest current, and its approach after the hold still ran into
+  frame 4 at 125 C. With 26 fF instead of 54 fF on on_b, in is let go
+  about 0.2 us earlier, and the same run read -0.46%, -0.41% and -0.50%.
+- The replica's emitters on vcm in power-down alone let vbt rise to vdd
+  while the loop ran, and the channel run at tt, 3.3 V, -40 C stopped at
+  the next power-down. With vbt on the base while the loop ran, the run at
+  fast, -40 C stopped at the release. The emitters now sit on vcm for good.
+- With the trim amplifier's tail switched at its source, its floating nodes
+  cost the loop bench its operating point at some crossed corners. Its
+  tail gate switched on ib_ota defined them but kicked the OTA's bias as in
+  was let go, and frame 4 at the fast corner read 0.3% further off
+  (-0.78%). The tail now mirrors a diode of its own.
+- With the tail grounded while the trim is off and the pair's well at its
+  tail, the gate accumulated and loaded the base with its whole oxide, and
+  on the recovery block bench the frame 2.5 us after a full-scale fall
+  read -1.39% against -1.31% before at ff, 3.6 V, 125 C with slow
+  passives. A transmission gate that connected the base to the pair only
+  in the window gave -1.31%, but stopped ngspice at the release in 1 of
+  the 20 mismatch samples of the gain bench in `make signoff`, and in 2 of
+  20 with the gate parked at vbt while off. A pair of a quarter of the
+  area read -1.32%, at twice the offset. The pair now sits on a well at
+  vdd, where its gate loads the base with depletion only: -1.34% at that
+  corner and +1.58% at ss, 3.0 V, 125 C (+1.65% before), and all 20
+  mismatch samples ran (`signoff sim signoff/channel.toml gain --corner
+  tt --samples 20`).
+
+The design now holds z on the follower of vf in every power-down, and from
+each release until in is let go drives z so that the base sits one Vbe
+replica above vcm, through the real follower. The warm latch has no task
+left and is gone, with the sequencer's warmed output. The hold adds 0.5 uA
+and the replica 0.07 uA to the power-down current, and vcm carries the
+replica's 36 nA. The operating point asleep of the wake_long bench is fragile
+at the fast corner, with the extracted units at zero current and their
+self-heating on (note 4.9): Newton's iteration ended on a NaN in their
+temperature limit under KLU while the trim pair's well sat at its tail,
+and under Sparse once it sat at vdd. The bench runs on KLU, as the other
+channel benches do. A .nodeset of in helped the loop bench at the crossed
+corners but cost the planted shorted zero resistor its operating point at
+tt, so the loop bench stays as it was.
+
+In `make signoff` at commit 11b6d88 (extracted core) frame 4 read -0.48%
+after the long power-down at the fast corner and -0.24% at ss, 3.0 V,
+125 C, +0.07% at worst after the releases at ff, 3.6 V, -40 C, and -0.60%
+at worst at the fast corner, for a wake of 4.63 to 4.64 us everywhere. The
+power-down current at the fast corner is 0.619 uA. On `make crossed`
+(block benches, schematic) the windows from 3.1 us after a release lay
+within 0.71% of settled at every crossing (-1.28% before), and the trim
+left z within 6.5 mV of the loop's own level. The split bench at ff,
+3.6 V, -40 C found no operating point at zero input until a .nodeset of
+in at vcm, and still finds none with 36 uA and range 1 at the floor; that
+stays on the pending list.
+
 4. Splitter core
 ================
 

@@ -187,8 +187,8 @@ those runs are in the README.
        capacitor's replica preset missed the loop's own level by about
        10 mV.
      - breaks wake
-     - The zero capacitor, the OTA output and its resistor float together
-       in power-down and keep the loop's own level. The clamp reference runs
+     - The zero capacitor is held in every power-down and trimmed after
+       each release (T8). The clamp reference runs
        through power-down from the ibias diode, and the lower clamp is cut
        at its drain until the output switches close. The rail and reset
        take 35 ns at typical and 59 ns at slow. The first frame marked valid
@@ -230,8 +230,9 @@ those runs are in the README.
 ========================================
 
 The plan was revised after the corners build and read again by hand. The table
-holds the seven findings, the fix in the design and the run that covers each.
-Figures of those runs are in the README and the design notes.
+holds the seven findings and one found later in simulation (T8), the fix in
+the design and the run that covers each. Figures of those runs are in the
+README and the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -277,13 +278,13 @@ Figures of those runs are in the README and the design notes.
        zero capacitor acts in every power-down, where it overwrites the
        loop's own level with a replica's, or never.
      - breaks wake or pd_current
-     - The always-on warm latch in qie_sleep is set once the first frame
-       marked valid starts and ends the preset for good. Until then the
-       preset holds z on the follower of vf at 0.5 uA through power-down,
-       after a start-up that brings vf and vlo up within t_PU (2.5 us).
+     - The preset holds z on the follower of vf at 0.5 uA through every
+       power-down, after a start-up that brings vf and vlo up within t_PU
+       (2.5 us), and a trim after each release removes the replica's offset
+       (T8). The warm latch is gone.
      - wake and wake_valid_clean at every corner, the first release after
        power-up included; pd_current at the fast corner, which measures the
-       cold preset; the cold-start block bench
+       hold; the cold-start block bench
    * - T5
      - With t_PU, four unmarked frames and the extracted core, the bench
        lengths of the plan did not close the 45-minute budget.
@@ -314,3 +315,9 @@ Figures of those runs are in the README and the design notes.
        C_held is sized for the boundaries at typical (T1).
      - readout_settling at every corner (mux_buf bench); the full-scale
        current of each range printed by the gain bench
+   * - T8
+     - A long power-down at 125 C leaked z to 1.97 V; the cold preset sat
+       41 mV off at ff, 3.6 V, -40 C.
+     - breaks wake
+     - z held in every power-down, then trimmed on a Vbe replica (note 3.39).
+     - wake_long; wake_fast_cold

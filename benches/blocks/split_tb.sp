@@ -9,6 +9,11 @@
 * zero-input share of range 4 by 0.02%. At 1 TOhm the shunts on the buses
 * moved the zero-input shares by 0.15%.
 .option rshunt=1e13
+* With the zero-capacitor trim in qie_ota, Newton found no operating point
+* at zero input at ff, 3.6 V, -40 C from its own start; from in at vcm it
+* does. The one with 36 uA and range 1 at the floor still fails there
+* (design note 3.39, on the pending list).
+.nodeset v(in)=0.3
 .include $ROOT/circuits/qie_bias.sp
 .include $ROOT/circuits/qie_ota.sp
 .include $ROOT/circuits/qie_split.sp

@@ -26,8 +26,8 @@ The signal path runs from the sense mirror at iin to the ADC at out.
                                               [ qie_cmp x4 ]             [ qie_mux 8:1 ]--[ qie_buf ]--> out (2 pF)
                                                    | cmp1..4                     ^ m0..m7
    clk --> [ qie_seq (sg13g2 cells on vddl) ] -----+--> [ qie_drv: level shifters, non-overlap ] --> switches
-                     | code1, code0, valid     ^ rst_n  v warmed  | pdh (held while asleep)
-   pd  --> [ qie_sleep: sleep latch, vddl header, reset hold, warm latch ] --> pdh, pdh_b to the analog blocks
+                     | code1, code0, valid     ^ rst_n            | pdh (held while asleep)
+   pd  --> [ qie_sleep: sleep latch, vddl header, reset hold ] --> pdh, pdh_b to the analog blocks
 ```
 
 ## 2. Results
@@ -38,11 +38,13 @@ from their schematics. The sequencer runs as RTL under d_cosim behind kit
 inverters in the functional benches and in the power bench, and as its
 synthesised cell netlist on transistors, on the gated rail, in pdcurrent
 (pending power_on_cells). The figures are those of `signoff run
-signoff/channel.toml` in `make signoff` at commit 6a5a234, at the corners of
+signoff/channel.toml` in `make signoff` at commit 11b6d88, at the corners of
 the lock: tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, passives
 and npn13G2 wcs) and fast (ff, 3.6 V, 1.32 V, 125 C, bcs). The mismatch
-column is the worst of the 20 fixed-seed samples at tt. Every row that is
-not met or not built stands in `signoff/pending` with its reason.
+column is the worst of the 20 fixed-seed samples at tt. The rows wake_long
+run at 125 C and the rows wake_fast_cold at -40 C, as their cells say. Every
+row that is not met or not built stands in `signoff/pending` with its
+reason.
 
 The table lists each row of the lock and of the project.
 
@@ -51,21 +53,25 @@ The table lists each row of the lock and of the project.
 | channel_typ         | 0 samples        | 0      |        |        |                    | met     |
 | channel             | 0 samples        | 0      | 0      | 0      |                    | met     |
 | range_code          | 0 currents       | 0      | 0      | 0      |                    | met     |
-| gain_ratio          | 2 %              | 0.45   | 0.33   | 0.54   |                    | met     |
-| gain_ratio_mismatch | 8 %              |        |        |        | 2.37               | met     |
-| residual            | 0.5 % FS         | 0.28   | 0.22   | 0.42   |                    | met     |
-| charge_loss         | 2 %              | 0.0004 | 0.20   | 0.021  |                    | met     |
-| pulse_charge        | 2 %              | 0.37   | 0.12   | 0.45   |                    | met     |
+| gain_ratio          | 2 %              | 0.47   | 0.41   | 0.56   |                    | met     |
+| gain_ratio_mismatch | 8 %              |        |        |        | 1.98               | met     |
+| residual            | 0.5 % FS         | 0.29   | 0.22   | 0.43   |                    | met     |
+| charge_loss         | 2 %              | 0.0010 | 0.20   | 0.014  |                    | met     |
+| pulse_charge        | 2 %              | 0.28   | 0.15   | 0.25   |                    | met     |
 | wake                | 5 us             | 4.64   | 4.64   | 4.64   |                    | met     |
 | wake_valid_clean    | 0 samples        | 0      | 0      | 0      |                    | met     |
+| wake_long           | 5 us             |        | 4.63 at 125 C | 4.63 at 125 C |     | met     |
+| wake_long_valid_clean | 0 samples      |        | 0 at 125 C | 0 at 125 C |           | met     |
+| wake_fast_cold      | 5 us             |        |        | 4.64 at -40 C |             | met     |
+| wake_fast_cold_valid_clean | 0 samples |        |        | 0 at -40 C |                | met     |
 | pedestal_pct        | 10 % FS          | 4.22   | 3.50   | 5.44   |                    | met     |
-| active_power        | 1.6 mW           | 0.558  |        |        |                    | met     |
-| pd_current          | 2 uA             |        |        | 0.555  |                    | met     |
+| active_power        | 1.6 mW           | 0.555  |        |        |                    | met     |
+| pd_current          | 2 uA             |        |        | 0.619  |                    | met     |
 | readout_settling    | 0.05 % FS        | 0.0003 | 0.0002 | 0.0012 |                    | met     |
 | headroom_cascode    | at least 0 mV    | 122    | 40     | 233    |                    | met     |
-| headroom_vbc        | 300 mV           | 118    | 260    | -9     |                    | met     |
+| headroom_vbc        | 300 mV           | 118    | 261    | -9     |                    | met     |
 | headroom_vce        | 1.2 V            | 0.82   | 0.83   | 0.76   |                    | met     |
-| input_loop_pm       | 45 deg           | 74.7   | 67.6   | 66.0   |                    | met     |
+| input_loop_pm       | 45 deg           | 74.7   | 67.2   | 66.0   |                    | met     |
 | buffer_pm           | 45 deg           | 74.1   | 76.0   | 72.2   |                    | met     |
 | noise (stretch)     | 0.5 fC           | 0.53   | 0.47   | 0.62   |                    | printed |
 | model_agreement     | 1 %              | no bench |      |        |                    | pending |
@@ -73,22 +79,42 @@ The table lists each row of the lock and of the project.
 
 The macro powers up asleep. pd must stay high for t_PU = 2.5 us after the
 supplies reach their levels, while a start-up path brings the clamp
-reference up and a preset puts the input loop's zero capacitor near its
-operating level. After every release, the first after power-up included,
-the first frame starts within three clock periods, the first three frames
-are never marked valid, and the sample of the fourth is taken at the end of
-state 7 of the fifth. The wake bench releases pd three times, from power-up,
-after 1.5 us of power-down and three clocks after the sleep latch set, at
-three clock phases. The sample of frame 4 came 4.63 to 4.64 us after each
-release and lay within 1% of the settled pedestal of its bank every time.
+reference up. Through every power-down the input loop's zero capacitor is
+held on a follower of the clamp reference, so its level at a release does
+not depend on how long the macro slept. From each release until the input
+node is let go, about 0.6 us later, a trim amplifier drives it instead so
+that the common base sits one Vbe replica above vcm. After every release,
+the first after power-up included, the first frame starts within three
+clock periods, the first three frames are never marked valid, and the
+sample of the fourth is taken at the end of state 7 of the fifth.
 
-Active power is 0.550 mW from vdd and 0.008 mW from vddd at tt with 36 uA,
+Two benches release pd. The wake bench releases it three times at three
+clock phases: from power-up, after 1.5 us of power-down, and three clocks
+after the sleep latch set. The wake_long bench releases it once, from the
+operating point asleep, which is where a power-down of a second or more
+ends. The rows wake_long run it at 125 C at the slow and fast corners, and
+the rows wake_fast_cold run the wake bench at the fast corner at -40 C. The
+sample of frame 4 came 4.63 to 4.64 us after every release. The table gives
+its offset from the settled pedestal of its bank, in %.
+
+| Release                                | tt     | slow   | fast   | fast at -40 C | 125 C, slow | 125 C, fast |
+|----------------------------------------|--------|--------|--------|---------------|-------------|-------------|
+| wake: from power-up                    | -0.150 | -0.039 | -0.516 | +0.007        |             |             |
+| wake: after 1.5 us of power-down       | -0.127 | -0.038 | -0.502 | +0.069        |             |             |
+| wake: three clocks after the latch set | -0.164 | -0.024 | -0.599 | -0.005        |             |             |
+| wake_long: from asleep                 |        |        |        |               | -0.240      | -0.481      |
+
+Every sample marked valid lay within 1% of its bank's settled pedestal.
+
+Active power is 0.554 mW from vdd and 0.0002 mW from vddd at tt with 36 uA,
 with the sequencer as RTL. A run with its cell netlist beside the RTL, on a
 rail of its own held at vddd, put the cells at a further 0.008 mW (design
-note 3.32). Power-down current at the fast
-corner is 0.5546 uA from vdd and 0.0003 uA from vddd, with pd high from
-power-up, so it includes the 0.5 uA that the cold preset holds until the
-macro first runs.
+note 3.32). Power-down current at the fast corner is 0.6185 uA from vdd
+and 0.0004 uA from vddd, with pd high from power-up. It includes the
+0.5 uA of the zero capacitor's hold and the 0.07 uA of the trim's Vbe
+replica. That replica returns its 36 nA to vcm, which therefore carries it
+at all times, as well as the sense mirror's current through the hold switch
+in power-down.
 
 The channel bench also prints the memory of the first frame after its
 largest rise (30 nA to 36 uA) and fall (36 uA to 30 nA) against the settled
@@ -131,25 +157,26 @@ time. Eight runs shared the eight cores.
 
 | Bench      | Simulated | tt      | slow    | fast    |
 |------------|-----------|---------|---------|---------|
-| channel    | 20.4 us   | 267 s   | 284 s   | 278 s   |
-| codes      | 18.4 us   | 242 s   | 255 s   | 234 s   |
-| gain       | 14.4 us   | 170 s   | 187 s   | 181 s   |
-| linearity  | 29.4 us   | 425 s   | 463 s   | 411 s   |
-| chargeloss | 20.4 us   | 271 s   | 295 s   | 266 s   |
-| wake       | 25.3 us   | 319 s   | 325 s   | 321 s   |
-| power      | 6.9 us    | 1074 s  |         |         |
-| pdcurrent  | 4 us      |         |         | 116 s   |
+| channel    | 20.4 us   | 231 s   | 257 s   | 246 s   |
+| codes      | 18.4 us   | 207 s   | 223 s   | 208 s   |
+| gain       | 14.4 us   | 168 s   | 165 s   | 159 s   |
+| linearity  | 29.4 us   | 444 s   | 485 s   | 438 s   |
+| chargeloss | 20.4 us   | 317 s   | 332 s   | 301 s   |
+| wake       | 25.3 us   | 329 s   | 381 s   | 360 s   |
+| wake_long  | 13.1 us   |         | 199 s   | 205 s   |
+| power      | 6.9 us    | 140 s   |         |         |
+| pdcurrent  | 4 us      |         |         | 167 s   |
 
-The 20 mismatch samples of the gain bench took 168 s to 209 s each. The
-headroom, loop, bufloop, mux_buf and noise benches take seconds each. The
-benches use KLU with a pivot threshold of 1e-20, 1e13 Ohm shunts on every
-node and Gear integration (design notes 3.24, 3.34 and 3.35); the noise and
-loop benches use Sparse (design note 3.11), and the power bench Sparse from
-zero (design note 3.32). `make signoff` took 35.6 minutes (173 CPU
-minutes). Every other run had ended after 29 minutes; the power bench comes
-last in the order of the rows and ran alone for its last 13 minutes. A
-functional bench holds about 450 PSP devices, 36 more with the extracted
-core's cascode fingers.
+The wake bench at the fast corner and -40 C took 360 s, and wake_long ran
+at 125 C. The 20 mismatch samples of the gain bench took 155 s to 213 s
+each. The headroom, loop, bufloop, mux_buf and noise benches take seconds
+each. The benches use KLU with a pivot threshold of 1e-20, 1e13 Ohm shunts
+on every node and Gear integration (design notes 3.24, 3.34 and 3.35); the
+noise and loop benches use Sparse (design note 3.11), and the power bench
+Sparse from zero (design note 3.32). The spec check of `make signoff` took
+24.5 minutes, with 166 CPU minutes of ngspice analysis; the wake bench at
+the fast corner and -40 C ended last. A functional bench holds about 465
+PSP devices, 36 more with the extracted core's cascode fingers.
 
 ## 4. Set-up
 
@@ -177,17 +204,19 @@ make test
 supply, temperature and passives that the specification's ranges allow
 (`benches/crossed.toml`), outside CI, and writes their figures to
 `doc/crossed_corners.rst`. The locked corners stay as they are, and the
-block benches simulate the schematic of the core. In the last run (commit
-91e6d46) every bench ran at every crossing. The comparator made no wrong
-decision, the least cascode margin was 33 mV (ss NMOS with ff PMOS), the
-largest Vbc 251 mV, and the loop margins lay between 64 and 77 degrees. Two
-findings stand on the pending list. At ff, 3.6 V and 125 C with slow
-passives the window from 3.1 us after the first release from power-up reads
--1.28% of settled on the cold-start bench (-0.73% from 3.25 us), and the
-window from 3.1 us after a short power-down -1.04% on the input-side wake
-bench. The recovery bench's 30 nA window 2.5 us after a full-scale fall reads
-+1.65% at ss, 3.0 V and 125 C and -1.31% at ff, 3.6 V and 125 C with slow
-passives.
+block benches simulate the schematic of the core. In the last run, on the
+design of commit 11b6d88, every bench ran at every crossing but the split
+bench at ff, 3.6 V, -40 C. The comparator made no wrong decision, the least
+cascode margin was 33 mV (ss NMOS with ff PMOS), the largest Vbc 251 mV, and
+the loop margins lay between 64 and 77 degrees. After a release the windows
+from 3.1 us, where frame 4 can start, lay within 0.71% of settled on the
+cold-start and input-side wake benches at every crossing, and the trim left
+z within 6.5 mV of the loop's own level. Two findings stand on the pending
+list. The recovery bench's 30 nA window 2.5 us after a full-scale fall reads
++1.58% at ss, 3.0 V and 125 C and -1.34% at ff, 3.6 V and 125 C with slow
+passives (+1.65% and -1.31% before the trim). On the split bench at ff,
+3.6 V, -40 C the operating point with 36 uA and range 1 at its floor fails,
+so the clamp share at the floor is not measured there.
 
 ## 6. Drawn splitter core
 
@@ -207,7 +236,7 @@ script draws its own routing, with the four collector nets at 579.5 to
 581.9 um of wire.
 
 `signoff run signoff/core.toml` judges the core alone, on the extracted
-netlist of the drawn core (Magic). In `make signoff` at commit 6a5a234 it
+netlist of the drawn core (Magic). In `make signoff` at commit 11b6d88 it
 passed DRC and LVS, LVS caught the planted fault that moves one range-1
 collector onto the range-2 net, and the core bench gave the figures below.
 The core takes 27,706 um2 (100.3 x 276.1 um) with 1,893 fF of extracted
