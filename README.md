@@ -119,7 +119,12 @@ in power-down.
 The channel bench also prints the memory of the first frame after its
 largest rise (30 nA to 36 uA) and fall (36 uA to 30 nA) against the settled
 frame at the same input, in % of full scale, and the largest distance of any
-sample from the nominal transfer, whose band is 15% (design note 3.37).
+sample from the nominal transfer, whose band is 15% (design note 3.37). The
+fall lies in the middle of a frame, and its figure is that of the first full
+frame after it. A negative figure is a frame that read more charge than the
+settled one. After a fall at or near a frame boundary the first frame also
+takes the charge that the emitters pass while they charge the input node far
+enough to turn off, and reads more than the table gives.
 
 | Figure                          | tt     | slow   | fast   |
 |---------------------------------|--------|--------|--------|
