@@ -2,8 +2,9 @@
 * ------------------------------------------------------------------------------
 * Zero input. The run starts from the operating point with the supplies up, pd
 * high and the sleep latch set, which is where a power-down of a second or
-* more ends: every node left floating in power-down sits at its leakage level. pd is released once, and the release runs for twelve frames,
-* whose samples from 7 us on give each bank's settled pedestal.
+* more ends: every node left floating in power-down sits at its leakage
+* level. pd is released once, and the release runs for twelve frames, whose
+* samples from 7 us on give each bank's settled pedestal.
 
 .include $ROOT/benches/common/fixture.sp
 .include $ROOT/circuits/qie_channel.sp

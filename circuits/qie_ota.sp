@@ -62,9 +62,10 @@ xmqa   xp     vcp    la     vdd sg13_hv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=
 xmqb   y      vcp    lb     vdd sg13_hv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 
 * Both output branches reach x through PMOS switches, so that in
-* power-down x follows the held zero capacitor. The switches are small to keep their gate
-* charge on x low, and their well is x, since with the well at vdd
-* the body effect opened the NMOS branch at the fast corner.
+* power-down x follows the held zero capacitor. The switches are
+* small to keep their gate charge on x low, and their well is x,
+* since with the well at vdd the body effect opened the NMOS branch
+* at the fast corner.
 xmsn   xn     sw_b   x      x   sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmsp   xp     sw_b   x      x   sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmgp   xp     sw_b   vss    vss sg13_hv_nmos w=1u   l=8u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u

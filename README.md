@@ -201,7 +201,10 @@ make sim
 make test
 ```
 
-`.ci/run` checks the tools and calls `make test`.
+`.ci/run` checks the tools and calls `make test`. On a clean clone of
+commit 325f83f, as root with an empty HOME on 8 cores, it ended with exit 0
+after 21 minutes 25 seconds (79 tests passed, SIGNOFF OPEN for the channel
+with every open row on the pending list, SIGNOFF PASS for the core).
 
 ## 5. Crossed corners
 
